@@ -1,0 +1,85 @@
+* BIAS DAC
+.subckt bias_dac code0 code1 code2 code3 code4 vg vdd vss
+
+* INPUT INVERTERS
+XMI0N codeb0 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; code bits see one small gate pair
+XMI0P codeb0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMI1N codeb1 code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMI1P codeb1 code1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMI2N codeb2 code2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMI2P codeb2 code2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMI3N codeb3 code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMI3P codeb3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMI4N codeb4 code4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMI4P codeb4 code4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* LEG SWITCHES
+* A leg sits at vdd for a one bit. Switch resistance in a 2R leg unbalances the
+* binary weights, so the switches are wide enough to keep DNL near 0.06 LSB.
+XMS0N leg0 codeb0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; about 200 Ohm on
+XMS0P leg0 codeb0 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; matched to the nfet on resistance
+XMS1N leg1 codeb1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS1P leg1 codeb1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMS2N leg2 codeb2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS2P leg2 codeb2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMS3N leg3 codeb3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS3P leg3 codeb3 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMS4N leg4 codeb4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS4P leg4 codeb4 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* R-2R LADDER
+* Unit R is 13.6 kOhm, and every 2R is two units in series.
+XRL0A leg0 mid0 vss sky130_fd_pr__res_high_po w=0.69 l=27.7
+XRL0B mid0 node0 vss sky130_fd_pr__res_high_po w=0.69 l=27.7
+XRT0A vss midt vss sky130_fd_pr__res_high_po w=0.69 l=27.7  ; 2R termination
+XRT0B midt node0 vss sky130_fd_pr__res_high_po w=0.69 l=27.7
+XRS1 node0 node1 vss sky130_fd_pr__res_high_po w=0.69 l=27.7
+XRL1A leg1 mid1 vss sky130_fd_pr__res_high_po w=0.69 l=27.7
+XRL1B mid1 node1 vss sky130_fd_pr__res_high_po w=0.69 l=27.7
+XRS2 node1 node2 vss sky130_fd_pr__res_high_po w=0.69 l=27.7
+XRL2A leg2 mid2 vss sky130_fd_pr__res_high_po w=0.69 l=27.7
+XRL2B mid2 node2 vss sky130_fd_pr__res_high_po w=0.69 l=27.7
+XRS3 node2 node3 vss sky130_fd_pr__res_high_po w=0.69 l=27.7
+XRL3A leg3 mid3 vss sky130_fd_pr__res_high_po w=0.69 l=27.7
+XRL3B mid3 node3 vss sky130_fd_pr__res_high_po w=0.69 l=27.7
+XRS4 node3 vg vss sky130_fd_pr__res_high_po w=0.69 l=27.7
+XRL4A leg4 mid4 vss sky130_fd_pr__res_high_po w=0.69 l=27.7
+XRL4B mid4 vg vss sky130_fd_pr__res_high_po w=0.69 l=27.7
+
+* PEDESTAL
+* With the ladder's own 13.6 kOhm these set vg = vdd*(0.48 + 0.368*code/32)
+* and leave 5 kOhm at vg.
+XRPU vdd vg vss sky130_fd_pr__res_high_po w=0.69 l=20.95  ; 10.4 kOhm to vdd
+XRPD vg vss vss sky130_fd_pr__res_high_po w=0.69 l=68.55  ; 32.9 kOhm to vss
+
+* OUTPUT FILTER
+* The plates give 18 pF, and the core's gates add about 2 pF, for 20 pF on
+* 5 kOhm and a pole near 1.6 MHz. Bottom plates sit on vss, so their parasitic
+* is shorted.
+XCF1 vg vss sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4  ; four 4.5 pF plates
+XCF2 vg vss sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4
+XCF3 vg vss sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4
+XCF4 vg vss sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4
+
+* WIRE LOADS
+Cw_code0 code0 vss 2f ; wire estimate
+Cw_code1 code1 vss 2f ; wire estimate
+Cw_code2 code2 vss 2f ; wire estimate
+Cw_code3 code3 vss 2f ; wire estimate
+Cw_code4 code4 vss 2f ; wire estimate
+Cw_codeb0 codeb0 vss 2f ; wire estimate
+Cw_codeb1 codeb1 vss 2f ; wire estimate
+Cw_codeb2 codeb2 vss 2f ; wire estimate
+Cw_codeb3 codeb3 vss 2f ; wire estimate
+Cw_codeb4 codeb4 vss 2f ; wire estimate
+Cw_leg0 leg0 vss 3f ; wire estimate
+Cw_leg1 leg1 vss 3f ; wire estimate
+Cw_leg2 leg2 vss 3f ; wire estimate
+Cw_leg3 leg3 vss 3f ; wire estimate
+Cw_leg4 leg4 vss 3f ; wire estimate
+Cw_node0 node0 vss 4f ; wire estimate
+Cw_node1 node1 vss 4f ; wire estimate
+Cw_node2 node2 vss 4f ; wire estimate
+Cw_node3 node3 vss 4f ; wire estimate
+Cw_vg vg vss 30f ; wire estimate, filter plates and the run to the core
+.ends bias_dac

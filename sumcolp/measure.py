@@ -1,0 +1,271 @@
+"""Frequency, amplitude, tank and phase-noise measurements on simulated waveforms."""
+
+import math
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+
+
+class MeasureError(ValueError):
+    """A waveform or table that cannot give the asked figure."""
+
+
+# INPUT CHECKS
+
+def _as_arrays(time, value, least=3):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or value.shape != time.shape:
+        raise MeasureError("time and value must be equal one-dimensional arrays")
+    if time.size < least:
+        raise MeasureError(f"need at least {least} points, got {time.size}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("waveform holds a non-finite value")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise strictly")
+    return time, value
+
+
+def _window(time, value, start, stop):
+    keep = np.ones(time.size, dtype=bool)
+    if start is not None:
+        keep &= time >= start
+    if stop is not None:
+        keep &= time <= stop
+    return time[keep], value[keep]
+
+
+# ZERO CROSSINGS
+
+def rising_crossings(time, value, level=0.0):
+    """Times at which value rises through level, linearly interpolated."""
+    time, value = _as_arrays(time, value)
+    shifted = value - level
+    below = shifted[:-1] < 0
+    above = shifted[1:] >= 0
+    index = np.nonzero(below & above)[0]
+    fraction = -shifted[index] / (shifted[index + 1] - shifted[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def frequency(time, value, start=None, stop=None):
+    """Mean frequency over whole cycles between the first and last rising crossings."""
+    time, value = _as_arrays(time, value)
+    time, value = _window(time, value, start, stop)
+    edges = rising_crossings(time, value, level=float(np.mean(value)))
+    if edges.size < 3:
+        raise MeasureError("fewer than two whole cycles in the window")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+# AMPLITUDE
+
+def _peak(time, value, index):
+    """Parabolic refinement of a sampled extreme at index."""
+    if index == 0 or index == value.size - 1:
+        return value[index]
+    left, middle, right = value[index - 1], value[index], value[index + 1]
+    curvature = left - 2 * middle + right
+    if (middle - left) * (middle - right) <= 0 or curvature == 0:
+        return middle
+    offset = 0.5 * (left - right) / curvature
+    return middle - 0.25 * (left - right) * offset
+
+
+def cycle_amplitudes(time, value):
+    """Half the peak-to-peak value of each whole cycle, with the cycle's centre time."""
+    time, value = _as_arrays(time, value)
+    edges = np.nonzero((value[:-1] - np.mean(value) < 0) & (value[1:] - np.mean(value) >= 0))[0] + 1
+    if edges.size < 2:
+        raise MeasureError("no whole cycle in the waveform")
+    centres, amplitudes = [], []
+    for first, last in zip(edges[:-1], edges[1:]):
+        segment = value[first:last + 1]
+        high = _peak(time, value, first + int(np.argmax(segment)))
+        low = _peak(time, value, first + int(np.argmin(segment)))
+        amplitudes.append(0.5 * (high - low))
+        centres.append(0.5 * (time[first] + time[last]))
+    return np.array(centres), np.array(amplitudes)
+
+
+def peak_amplitude(time, value, start=None, stop=None):
+    """Mean peak amplitude (half of peak-to-peak) over the whole cycles in the window."""
+    time, value = _as_arrays(time, value)
+    time, value = _window(time, value, start, stop)
+    _, amplitudes = cycle_amplitudes(time, value)
+    return float(np.mean(amplitudes))
+
+
+def settling_time(time, value, fraction=0.9, start=0.0, final_span=None):
+    """Time after start at which the cycle amplitude first reaches fraction of its final value.
+
+    The final value is the mean cycle amplitude over the last final_span seconds
+    (default: the last fifth of the record)."""
+    time, value = _as_arrays(time, value)
+    centres, amplitudes = cycle_amplitudes(time, value)
+    span = final_span if final_span is not None else 0.2 * (time[-1] - start)
+    tail = centres >= time[-1] - span
+    if not np.any(tail):
+        raise MeasureError("no cycle in the final span")
+    final = float(np.mean(amplitudes[tail]))
+    reached = np.nonzero((amplitudes >= fraction * final) & (centres >= start))[0]
+    if reached.size == 0:
+        raise MeasureError("the amplitude never reaches the asked fraction")
+    return float(centres[reached[0]] - start), final
+
+
+# TANK AND NOISE
+
+def tank_resonance(freq, impedance):
+    """Resonance, parallel resistance and loaded Q of a tank from its complex impedance.
+
+    Rp is |Z| at its peak, and Q is the peak frequency over the -3 dB width,
+    with both band edges interpolated on |Z|."""
+    freq = np.asarray(freq, dtype=float)
+    magnitude = np.abs(np.asarray(impedance))
+    if freq.ndim != 1 or magnitude.shape != freq.shape or freq.size < 5:
+        raise MeasureError("need matching frequency and impedance arrays")
+    if not np.all(np.isfinite(magnitude)) or np.any(np.diff(freq) <= 0):
+        raise MeasureError("impedance table is not finite or not in rising frequency")
+    top = int(np.argmax(magnitude))
+    if top == 0 or top == freq.size - 1:
+        raise MeasureError("the impedance peak lies at the edge of the sweep")
+    rp = magnitude[top]
+    edge = rp / math.sqrt(2)
+    lower = np.nonzero(magnitude[:top] < edge)[0]
+    upper = np.nonzero(magnitude[top:] < edge)[0]
+    if lower.size == 0 or upper.size == 0:
+        raise MeasureError("the sweep does not reach both -3 dB edges")
+    low_index = lower[-1]
+    high_index = top + upper[0]
+    f_low = np.interp(edge, magnitude[low_index:low_index + 2], freq[low_index:low_index + 2])
+    f_high = np.interp(-edge, -magnitude[high_index - 1:high_index + 1],
+                       freq[high_index - 1:high_index + 1])
+    f0 = freq[top]
+    return float(f0), float(rp), float(f0 / (f_high - f_low))
+
+
+def leeson_phase_noise(f0, offset, amplitude, rp, q_loaded, noise_current, temp_c):
+    """Leeson estimate of L(offset) in dBc/Hz.
+
+    amplitude is the differential peak voltage across the tank, rp the tank's parallel
+    resistance, and noise_current the total differential noise current density (A^2/Hz)
+    across the tank, tank loss included, so that the noise factor is
+    F = noise_current / (4 k T / rp)."""
+    for name, number in (("f0", f0), ("offset", offset), ("amplitude", amplitude),
+                         ("rp", rp), ("q_loaded", q_loaded), ("noise_current", noise_current)):
+        if not (isinstance(number, (int, float)) and math.isfinite(number) and number > 0):
+            raise MeasureError(f"{name} must be a positive finite number")
+    kelvin = temp_c + 273.15
+    factor = noise_current / (4 * BOLTZMANN * kelvin / rp)
+    power = amplitude ** 2 / (2 * rp)
+    ratio = (2 * factor * BOLTZMANN * kelvin / power) * (f0 / (2 * q_loaded * offset)) ** 2
+    return 10 * math.log10(ratio), factor
+
+
+# TABLES
+
+def read_table(path, columns):
+    """Read an ngspice wrdata file as columns of floats.
+
+    wrdata writes a time (or frequency) column before each vector, so a file of n
+    vectors has 2n columns; columns is the expected count."""
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            text = line.strip()
+            if not text:
+                continue
+            fields = text.split()
+            if len(fields) != columns:
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError as error:
+                raise MeasureError(f"{path}:{number}: {error}") from None
+    if not rows:
+        raise MeasureError(f"{path}: no data")
+    return np.array(rows).T
+
+
+def worst(values, sense):
+    """The worst of several figures: the highest for sense 'max', the lowest for 'min'."""
+    values = [float(v) for v in values]
+    if not values or not all(math.isfinite(v) for v in values):
+        raise MeasureError("no finite figure to choose from")
+    if sense == "max":
+        return max(values)
+    if sense == "min":
+        return min(values)
+    raise MeasureError(f"unknown sense {sense!r}")
+
+
+def read_raw(path):
+    """Read the first plot of an ngspice binary raw file as a dict of name to array."""
+    with open(path, "rb") as handle:
+        data = handle.read()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: not a binary raw file")
+    header = data[:marker].decode("ascii", errors="replace").splitlines()
+    fields = {}
+    names = []
+    reading_names = False
+    for line in header:
+        if reading_names:
+            parts = line.split()
+            if len(parts) >= 3 and parts[0].isdigit():
+                names.append(parts[1])
+                continue
+            reading_names = False
+        if line.startswith("Variables:"):
+            reading_names = True
+            continue
+        if ":" in line:
+            key, _, text = line.partition(":")
+            fields[key.strip().lower()] = text.strip()
+    try:
+        count = int(fields["no. variables"])
+        points = int(fields["no. points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: header lacks the variable or point count") from None
+    if len(names) != count:
+        raise MeasureError(f"{path}: {len(names)} names for {count} variables")
+    complex_values = "complex" in fields.get("flags", "").lower()
+    width = 2 if complex_values else 1
+    body = np.frombuffer(data, dtype="<f8", offset=marker + len(b"Binary:\n"))
+    if body.size != points * count * width:
+        raise MeasureError(f"{path}: {body.size} numbers for {points} points of {count} variables")
+    table = body.reshape(points, count * width)
+    if complex_values:
+        table = table[:, 0::2] + 1j * table[:, 1::2]
+    result = {name.lower(): table[:, column].copy() for column, name in enumerate(names)}
+    if not all(np.all(np.isfinite(column)) for column in result.values()):
+        raise MeasureError(f"{path}: a non-finite value")
+    return result
+
+
+def time_average(time, value, start=None, stop=None):
+    """Time-weighted mean of a waveform on a possibly uneven grid over a window."""
+    time, value = _as_arrays(time, value, least=2)
+    time, value = _window(time, value, start, stop)
+    if time.size < 2:
+        raise MeasureError("fewer than two points in the window")
+    return float(np.trapezoid(value, time) / (time[-1] - time[0]))
+
+
+def first_crossing(time, value, level, rising=True, after=None):
+    """First time after the given one at which value crosses level in the given sense."""
+    time, value = _as_arrays(time, value, least=2)
+    if after is not None:
+        time, value = _window(time, value, after, None)
+        if time.size < 2:
+            raise MeasureError("fewer than two points after the given time")
+    sign = 1.0 if rising else -1.0
+    shifted = sign * (value - level)
+    index = np.nonzero((shifted[:-1] < 0) & (shifted[1:] >= 0))[0]
+    if index.size == 0:
+        raise MeasureError("no crossing of the level")
+    i = index[0]
+    return float(time[i] + (time[i + 1] - time[i]) * (-shifted[i]) / (shifted[i + 1] - shifted[i]))
