@@ -22,7 +22,7 @@ pytest:
 	python3 -m pytest -q tests
 
 logic: rtl
-	$(MAKE) -C tests/logic
+	tests/logic/run.sh build/logic
 
 signoff: rtl
 	@for config in $(CONFIGS); do \
@@ -36,7 +36,7 @@ calibrate: rtl
 
 flip:
 	@for corner in $(CORNERS); do \
-	  signoff sim signoff/sumcolp.toml flip --corner $$corner || exit 1; \
+	  signoff sim benches/design.toml flip --corner $$corner || exit 1; \
 	done
 
 clean:

@@ -18,6 +18,7 @@ STEP = 10e-12
 NOISE_HOLD = 50e-12
 SETTLED_SPAN = 200e-9
 OFFSET = 1e6
+MIN_AMPLITUDE = 0.05
 
 # core nets whose device voltages are reported during the search
 CORE_NETS = ["vg", "xcore.sp", "xcore.sn", "xcore.tail"]
@@ -38,6 +39,7 @@ def environment():
             "corner": os.environ["SIGNOFF_CORNER"],
             "process": os.environ.get("SIGNOFF_PROCESS", ""),
             "edge": int(float(os.environ.get("SIGNOFF_EDGE", "0"))),
+            "seed": os.environ.get("SIGNOFF_SEED", ""),
         }
     except KeyError as missing:
         raise BenchError(f"signoff variable {missing} is not set") from None
@@ -168,10 +170,12 @@ def measure_loop(setting, wave):
         "fail": fail,
         "code": code,
         "amp_v": measure.peak_amplitude(time, tank, start=start),
-        "f_ghz": measure.frequency(time, tank, start=start) * 1e-9,
         "idd_ma": measure.time_average(time, supply, start=start) * 1e3,
         "idd_off_ua": measure.time_average(time, supply, start=20e-9, stop=EN_RISE - 5e-9) * 1e6,
     }
+    # a tank that only carries the seeded noise has no frequency to report
+    if figures["amp_v"] >= MIN_AMPLITUDE:
+        figures["f_ghz"] = measure.frequency(time, tank, start=start) * 1e-9
 
     # device voltages from enable to done
     stop = t_done if t_done is not None else time[-1]
@@ -240,6 +244,91 @@ def small_signal(setting, code, f_center, name, header=None):
     return f_tank, rp, q_loaded, density
 
 
+# SLOW-CORNER CODE FOR THE CURRENT SAVING
+
+TRIAL_RELEASE = 240e-9
+TRIAL_STROBE = 302.5e-9
+TRIAL_READ = 318e-9
+
+
+def slow_header(setting):
+    """The typical header with the slow transistor section at 1.62 V and -20 C.
+
+    Passives stay nominal, since they barely move the code."""
+    text = Path(setting["header"]).read_text()
+    swaps = [("parameters_fet_tt.spice", "parameters_fet_ss.spice"),
+             ("corners/tt.spice", "corners/ss.spice"),
+             ("corners/tt/specialized_cells.spice", "corners/ss/specialized_cells.spice"),
+             (".temp 27", ".temp -20"),
+             (".param vdd=1.8", ".param vdd=1.62")]
+    for old, new in swaps:
+        if text.count(old) != 1:
+            raise BenchError(f"header has {text.count(old)} lines with {old!r}, expected one")
+        text = text.replace(old, new)
+    path = setting["dir"] / "slow_header.spice"
+    path.write_text(text)
+    return path
+
+
+def trial_deck(setting, header, vdd, code, sigma, name):
+    return f"""* sumcolp block-level trial at code {code}
+{includes(setting, header)}
+Vdd vdd 0 {vdd}
+{tank_sources(setting)}
+{code_sources(code, vdd)}
+Ven en 0 pwl(0 0 2n 0 2.1n {vdd})
+Vrst det_rst 0 pwl(0 {vdd} {TRIAL_RELEASE} {vdd} {TRIAL_RELEASE + 0.1e-9} 0)
+Vstrobe strobe 0 pwl(0 0 {TRIAL_STROBE} 0 {TRIAL_STROBE + 0.1e-9} {vdd})
+Inoise outp outn dc 0 trrandom(2 {NOISE_HOLD} 0 {sigma} 0)
+XCORE outp outn vg en vdd 0 colpitts_core
+XBANK outp outn vtune band0 band1 band2 band3 vdd 0 tank_bank
+XIND outp outn vdd sumcolp_inductor
+XDAC code0 code1 code2 code3 code4 vg vdd 0 bias_dac
+XDET outp outn vb vref det_rst det ref vdd 0 peak_detector
+XCMP det ref strobe cmp vdd 0 strongarm
+.tran {STEP} {TRIAL_READ + 2e-9} 0 {STEP}
+.control
+save time v(cmp) i(vdd)
+run
+meas tran cmp_read find v(cmp) at={TRIAL_READ}
+meas tran idd_avg avg i(vdd) from={TRIAL_RELEASE - 60e-9} to={TRIAL_RELEASE}
+echo trial_cmp = $&cmp_read
+echo trial_idd = $&idd_avg
+quit
+.endc
+.end
+"""
+
+
+def trial(setting, header, vdd, code, sigma, name):
+    deck = setting["dir"] / f"{name}.sp"
+    deck.write_text(trial_deck(setting, header, vdd, code, sigma, name))
+    log = run_ngspice(deck, setting["dir"] / f"{name}.log")
+    values = {}
+    for line in log.splitlines():
+        if line.startswith("trial_") and "=" in line:
+            key, _, text = line.partition("=")
+            try:
+                values[key.strip()] = float(text)
+            except ValueError:
+                raise BenchError(f"{name}: unreadable line {line.strip()!r}") from None
+    if set(values) != {"trial_cmp", "trial_idd"}:
+        raise BenchError(f"{name}: trial figures missing from the log")
+    return values["trial_cmp"] > 0.5 * vdd, -values["trial_idd"]
+
+
+def slow_code(setting, sigma):
+    """The same search as the logic's, run trial by trial under the slow transistors."""
+    header = slow_header(setting)
+    acc = 0
+    for weight in (16, 8, 4, 2, 1):
+        passed, _ = trial(setting, header, 1.62, acc + weight - 1, sigma, f"slow_{acc + weight - 1}")
+        if not passed:
+            acc += weight
+    # a sixth trial at code 31 only sets fail, so it is not run
+    return acc
+
+
 def main():
     setting = environment()
     setting["dir"].mkdir(parents=True, exist_ok=True)
@@ -256,15 +345,32 @@ def main():
     figures = measure_loop(setting, wave)
     (setting["dir"] / "loop.raw").unlink()
 
-    f_tank, rp, q_loaded, density = small_signal(
-        setting, figures["code"], figures["f_ghz"] * 1e9, "leeson")
-    pn, factor = measure.leeson_phase_noise(
-        figures["f_ghz"] * 1e9, OFFSET, figures["amp_v"], rp, q_loaded, density, setting["temp"])
-    figures.update({"noise_sigma_ua": sigma * 1e6, "tank_f_ghz": f_tank * 1e-9, "rp_ohm": rp,
-                    "ql": q_loaded, "noise_factor": factor, "pn1m_dbc": pn})
+    figures["noise_sigma_ua"] = sigma * 1e6
+    if "f_ghz" in figures:
+        f_tank, rp, q_loaded, density = small_signal(
+            setting, figures["code"], figures["f_ghz"] * 1e9, "leeson")
+        pn, factor = measure.leeson_phase_noise(
+            figures["f_ghz"] * 1e9, OFFSET, figures["amp_v"], rp, q_loaded, density,
+            setting["temp"])
+        figures.update({"tank_f_ghz": f_tank * 1e-9, "rp_ohm": rp, "ql": q_loaded,
+                        "noise_factor": factor, "pn1m_dbc": pn})
+    else:
+        print(f"no oscillation at code {figures['code']} ({figures['amp_v']:.3g} V): "
+              "f_ghz and pn1m_dbc not measured", file=sys.stderr)
 
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}", flush=True)
+
+    # current saving, at the typical corner and not in mismatch samples
+    if setting["corner"] == "tt" and not setting["seed"]:
+        code_slow = slow_code(setting, sigma)
+        _, idd_slow = trial(setting, None, setting["vdd"], code_slow, sigma, "typical_at_slow_code")
+        _, idd_cal = trial(setting, None, setting["vdd"], figures["code"], sigma, "typical_at_code")
+        figures.update({"slow_code": code_slow, "idd_slow_code_ma": idd_slow * 1e3,
+                        "idd_block_ma": idd_cal * 1e3,
+                        "saving_pct": 100 * (1 - idd_cal / idd_slow)})
+        for name in ("slow_code", "idd_slow_code_ma", "idd_block_ma", "saving_pct"):
+            print(f"{name} = {figures[name]:.6g}", flush=True)
     return 0
 
 

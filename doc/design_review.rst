@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed against the specification before any circuit existed, by reviewers who
 had no part in it. They worked cases by hand from the kit's model cards and ran no simulation.
-A second reading of the plan later added case S1. Each row gives the failing case, how serious it
+A second reading of the plan later added case S1. Case D1 is a change of the architecture that
+simulation forced after the review. It was worked through by hand and by simulation against the
+same cases, and no separate review has been held on it yet. Each row gives the failing case, how serious it
 was, the fix now in the design, and the bench or run that covers it. Where that bench is not
 built yet, the row says so and the item stands in ``signoff/pending``.
 
@@ -89,7 +91,8 @@ built yet, the row says so and the item stands in ``signoff/pending``.
      - Read as a full scale, the 0.29 vdd span of codes 3 to 28 leaves code 31 at 1.26 V at
        ss_cold, below the 1.30 V needed.
      - minor
-     - Full scale is 0.36 vdd above a 0.48 vdd pedestal, with the LSB given at each corner.
+     - Full scale is 0.36 vdd above a 0.48 vdd pedestal, with the LSB given at each corner. D1
+       later moved the range to 0.38 vdd above 0.58 vdd.
      - ``dac_noise`` prints vg at codes 0, 15 and 31
    * - S1
      - After done the code is frozen, but the PLL then changes band. The inductor's series R is
@@ -101,3 +104,15 @@ built yet, the row says so and the item stands in ``signoff/pending``.
        and every later band change needs an en low pulse and a new search before the output is
        used.
      - documented in README.md (Ports); no bench changes the band after done
+   * - D1
+     - With the Colpitts gates at vg and the cross-coupled pair straight on the footer, the
+       average current rises with the swing, because the sources follow the conduction peaks and
+       drive the pair's gates. The onset is hard: 0 V at code 20, 0.52 V at code 22 and 1.16 V
+       at code 24 (tt, band 0), against at most 60 mV a code. A tail resistor would need 200 to
+       300 Ohm, more drop than the supply leaves at 2.9 mA.
+     - serious
+     - A saturated tail source under the pair, mirrored from a one-twentieth replica of the stack
+       whose gate is also on vg and whose drop sits across a resistor. The DAC range moves up to
+       vg = vdd (0.58 + 0.38 code/32). The corner spread of the two stacked Vgs is not yet
+       covered by the code range (open in ``signoff/pending``).
+     - ``startup``, loop bench rows at every corner

@@ -1,4 +1,3 @@
-* BIAS DAC
 .subckt bias_dac code0 code1 code2 code3 code4 vg vdd vss
 
 * INPUT INVERTERS
@@ -29,32 +28,33 @@ XMS4P leg4 codeb4 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd
 
 * R-2R LADDER
 * Unit R is 13.6 kOhm, and every 2R is two units in series.
-XRL0A leg0 mid0 vss sky130_fd_pr__res_high_po w=0.69 l=27.7
-XRL0B mid0 node0 vss sky130_fd_pr__res_high_po w=0.69 l=27.7
-XRT0A vss midt vss sky130_fd_pr__res_high_po w=0.69 l=27.7  ; 2R termination
-XRT0B midt node0 vss sky130_fd_pr__res_high_po w=0.69 l=27.7
-XRS1 node0 node1 vss sky130_fd_pr__res_high_po w=0.69 l=27.7
-XRL1A leg1 mid1 vss sky130_fd_pr__res_high_po w=0.69 l=27.7
-XRL1B mid1 node1 vss sky130_fd_pr__res_high_po w=0.69 l=27.7
-XRS2 node1 node2 vss sky130_fd_pr__res_high_po w=0.69 l=27.7
-XRL2A leg2 mid2 vss sky130_fd_pr__res_high_po w=0.69 l=27.7
-XRL2B mid2 node2 vss sky130_fd_pr__res_high_po w=0.69 l=27.7
-XRS3 node2 node3 vss sky130_fd_pr__res_high_po w=0.69 l=27.7
-XRL3A leg3 mid3 vss sky130_fd_pr__res_high_po w=0.69 l=27.7
-XRL3B mid3 node3 vss sky130_fd_pr__res_high_po w=0.69 l=27.7
-XRS4 node3 vg vss sky130_fd_pr__res_high_po w=0.69 l=27.7
-XRL4A leg4 mid4 vss sky130_fd_pr__res_high_po w=0.69 l=27.7
-XRL4B mid4 vg vss sky130_fd_pr__res_high_po w=0.69 l=27.7
+XRL0A leg0 mid0 vss sky130_fd_pr__res_high_po w=0.69 l=26.83
+XRL0B mid0 node0 vss sky130_fd_pr__res_high_po w=0.69 l=26.83
+XRT0A vss midt vss sky130_fd_pr__res_high_po w=0.69 l=26.83  ; 2R termination
+XRT0B midt node0 vss sky130_fd_pr__res_high_po w=0.69 l=26.83
+XRS1 node0 node1 vss sky130_fd_pr__res_high_po w=0.69 l=26.83
+XRL1A leg1 mid1 vss sky130_fd_pr__res_high_po w=0.69 l=26.83
+XRL1B mid1 node1 vss sky130_fd_pr__res_high_po w=0.69 l=26.83
+XRS2 node1 node2 vss sky130_fd_pr__res_high_po w=0.69 l=26.83
+XRL2A leg2 mid2 vss sky130_fd_pr__res_high_po w=0.69 l=26.83
+XRL2B mid2 node2 vss sky130_fd_pr__res_high_po w=0.69 l=26.83
+XRS3 node2 node3 vss sky130_fd_pr__res_high_po w=0.69 l=26.83
+XRL3A leg3 mid3 vss sky130_fd_pr__res_high_po w=0.69 l=26.83
+XRL3B mid3 node3 vss sky130_fd_pr__res_high_po w=0.69 l=26.83
+XRS4 node3 vg vss sky130_fd_pr__res_high_po w=0.69 l=26.83
+XRL4A leg4 mid4 vss sky130_fd_pr__res_high_po w=0.69 l=26.83
+XRL4B mid4 vg vss sky130_fd_pr__res_high_po w=0.69 l=26.83
 
 * PEDESTAL
-* With the ladder's own 13.6 kOhm these set vg = vdd*(0.48 + 0.368*code/32)
-* and leave 5 kOhm at vg.
-XRPU vdd vg vss sky130_fd_pr__res_high_po w=0.69 l=20.95  ; 10.4 kOhm to vdd
-XRPD vg vss vss sky130_fd_pr__res_high_po w=0.69 l=68.55  ; 32.9 kOhm to vss
+* With the ladder's own 13.2 kOhm these set vg = vdd*(0.58 + 0.38*code/32)
+* and leave 5 kOhm at vg. The range sits high because the core's stack and its
+* replica's drop need about 1.4 V at typical.
+XRPU vdd vg vss sky130_fd_pr__res_high_po w=0.69 l=17.19  ; 8.6 kOhm to vdd
+XRPD vg vss vss sky130_fd_pr__res_high_po w=0.69 l=264.3  ; 125 kOhm to vss
 
 * OUTPUT FILTER
-* The plates give 18 pF, and the core's gates add about 2 pF, for 20 pF on
-* 5 kOhm and a pole near 1.6 MHz. Bottom plates sit on vss, so their parasitic
+* The plates give 18 pF, and the core's gates add about 1 pF, for 19 pF on
+* 5 kOhm and a pole near 1.7 MHz. Bottom plates sit on vss, so their parasitic
 * is shorted.
 XCF1 vg vss sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4  ; four 4.5 pF plates
 XCF2 vg vss sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4

@@ -74,3 +74,25 @@ testbench checks `^{...} === 1'bx` instead.
 0.45 and 0.55 vdd. A rising clock then reached the logic as 0 to X to 1, which is two posedge
 events, so every trial ran at half its length and the first run stopped at code 15 after 1.1 us.
 The bridge now has a single threshold at vdd/2.
+
+## Colpitts core, second and third attempts
+
+**Tail degeneration resistor (second attempt).** A res_high_po tail resistor of 170 to 242 Ohm,
+with and without a second-harmonic bypass, softened the onset at band 15 but not at band 0. Band
+15 needs more than about 3 k Rse 2n (roughly 200 to 300 Ohm) to stop the swing feeding the
+current, where k is the fundamental over the DC current, Rse half the differential Rp and n the
+divider ratio. Band 0 needs about 2.9 mA for 0.5 V on its 208 Ohm, so the drop would exceed the
+headroom. Lowering n cuts the start-up conductance as fast as it cuts the feedback.
+
+**Replica-biased tail source (third attempt, now in the design).** A saturated nfet tail source
+takes the swing out of the DC current, and a one-twentieth replica of the stack with a 2.5 kOhm
+resistor sets that current from vg. At tt the onset is soft at both edges (steps of about 31 mV
+at band 0 and 60 to 64 mV at band 15 near 0.5 V). The corners still fail: the replica keeps the
+full process spread of the two stacked Vgs (about 0.4 V between ss and ff), and at ss_cold the
+stack needs vg near 1.60 V for 2.9 mA, above any ratiometric DAC at 1.62 V. ss_cold found no
+passing code and ff_hot passed already at code 0. A bias law that does not carry the stack's
+Vgs, and a stack with lower Vgs, are the next steps.
+
+**The pfet mirror runs 25% high.** The replica's pfet diode and its mirror sit at different
+source-drain voltages at l = 0.35 um, so the core runs about 25% above N I_r. The calibration
+absorbs it, and a longer or cascoded mirror would remove it.

@@ -1,0 +1,90 @@
+# sumcolp
+
+sumcolp is a 2.4 GHz LC VCO hard block in SKY130 for the Bluetooth Low Energy radio of a
+wearable patch. A noise-shifting differential Colpitts core oscillates in a tank of a lumped
+2 nH, Q 10 inductor, a 4-bit switched MIM bank and an inversion-mode varactor. At each rising
+enable a successive-approximation search sets the core's gate bias to the lowest code at which
+a peak detector and a StrongARM comparator see the target swing, so a fast part runs at less
+current than a slow, cold one needs.
+
+```
+            vdd (center tap)
+               |
+          L 2 nH diff, Q 10 (lumped, top netlist)
+          outp |          | outn ---------------> next buffer input (bench load)
+   +-----------+----------+------------+
+   |  tank_bank: 4-bit MIM bank, varactor pair   <-- band[3:0], vtune
+   |  colpitts_core: CG Colpitts on cross-coupled pair  <-- vg, en
+   +-----------+----------+------------+
+               |          |
+        peak_detector (AC-coupled followers, hold cap, replica) <-- vb, vref
+               | det, ref |
+          strongarm comparator + SR latch  <-- strobe
+               | cmp
+        sumcolp_cal (SAR logic, SystemVerilog, d_cosim)  <-- clk, en
+          | code[4:0], det_rst, strobe, done, fail
+        bias_dac: 5-bit R-2R, 20 pF filter --> vg
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.8 V (1.62 to 1.98 V), -20 to 85 C |
+| en | in | enable; a rising edge restarts the search from reset, and a low level of any length clears the logic |
+| band[3:0] | in | band code, frequency rises with the code; must be stable before en rises |
+| vtune | in | 0.3 to 1.5 V from the PLL loop filter, frequency rises with vtune |
+| clk | in | 32 MHz calibration clock |
+| vb | in | detector bias, 1.30 V, through 10 kOhm |
+| vref | in | amplitude reference vb + 0.23 V (1.53 V), through 10 kOhm |
+| outp, outn | out | tank nodes, loaded by the next buffer's input |
+| code[4:0] | out | calibrated bias code |
+| done | out | search finished; code, done and fail hold until en falls |
+| fail | out | no code reached the reference; code holds at 31 |
+
+The calibrated code is only valid for the band at which it was found. The tank's loss changes
+with frequency (the inductor's series resistance is fixed, so its parallel resistance falls
+about 22% from 2.76 to 2.44 GHz), and a code found at one band can give a swing outside 0.40 to
+0.65 V at another. The band must therefore be stable before en rises, and every later band change
+needs an en low pulse and a new search before the output is used.
+
+## Calibration
+
+After en rises and passes a two-flop synchroniser, the logic assumes that code 31 passes and
+finds the number of failing codes in five binary trials at acc + 15, acc + 7, acc + 3, acc + 1
+and acc, where acc gains each weight whose trial fails. Only when acc reaches 31 does a sixth
+trial check code 31, and a failure there raises fail with the code held at 31. Each trial sets
+the code, holds the detector in reset, releases it two cycles before the strobe and reads the
+latched comparator on the next edge. Trials last 20, 17, 14, 11, 8 and 8 cycles, so the longest
+search takes 80 cycles from the first clock edge after en rises.
+
+## Use
+
+The tools come with the machine image: ngspice 45 with d_cosim, Icarus Verilog 13, Yosys and
+`signoff`, the project's sign-off command, which the project needs. Only a `signoff run` whose
+last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the
+list of open items in `signoff/pending`.
+
+```
+make calibrate     # the whole circuit calibrating at typical, with its figures
+make test          # pytest, the logic test and signoff run on every configuration
+```
+
+`.ci/run` installs what is missing and runs `make test`. `make flip` prints the differential
+amplitude at which the detector and comparator flip at each corner.
+
+## Files
+
+| path | content |
+|---|---|
+| spice/ | one block a file, and the top netlist `sumcolp.spice` with the inductor, the bench load, the receivers and the bridges to the logic |
+| rtl/sumcolp_cal.sv | calibration logic |
+| benches/ | ngspice decks and the loop bench (`loop.py`) |
+| sumcolp/measure.py | frequency, amplitude, tank and phase-noise measurements |
+| signoff/ | sign-off configuration, the locked limits and the open items |
+| doc/ | design review table and design notes |
+| tests/ | pytest tests of the measurements, the logic test and planted faults |
