@@ -28,7 +28,35 @@ current than a slow, cold one needs.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one `signoff run signoff/sumcolp.toml` on this revision, with every
+block simulated from its schematic (no block is drawn yet, so nothing is extracted) and no model
+figure. Two values are band 0 at vtune 0.3 V and band 15 at vtune 1.5 V. The phase noise is an
+estimate by Leeson's formula from .noise on the core at its calibrated bias and the tank Q from
+.ac, as ngspice has no periodic noise analysis.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| enable to done (us) | at most 3.0 | 2.233 / 2.233 | 2.483 / 2.483 | 2.232 / 2.232 | met |
+| fail after the search | 0 | 0 / 0 | 1 / 1 | 0 / 0 | missed at ss_cold |
+| calibrated code | | 24 / 12 | 31 / 31 | 0 / 0 | |
+| calibrated amplitude (V, differential peak) | 0.40 to 0.65 | 0.514 / 0.541 | 0.000 / 0.350 | 0.537 / 1.275 | missed at ss_cold and ff_hot |
+| amplitude under mismatch, 5 samples, band 15 (V) | 0.40 to 0.65 | 0.514 to 0.553 | | | met |
+| band 0 frequency (GHz) | at most 2.380 | 2.166 | not measured, no oscillation | 2.274 | open |
+| band 15 frequency (GHz) | at least 2.5035 | 2.836 | 2.733 | 2.933 | met |
+| phase noise at 1 MHz (dBc/Hz, estimate) | at most -105 | -118.0 / -118.1 | not measured / -116.1 | -117.8 / -121.7 | open at ss_cold |
+| phase noise at 1 MHz, stretch (dBc/Hz) | at most -112 | -118.0 / -118.1 | | | met |
+| supply current after calibration (mA) | at most 4.5 | 3.58 / 1.95 | | | met |
+| current saving, stretch (%) | at least 25 | 23.2 / 59.2 | | | missed at band 0 |
+| bias DAC noise, 10 kHz to 10 MHz at 85 C (uV) | at most 20 | 15.4 | 14.7 | 16.1 | met |
+| comparator offset sigma, 30 samples (mV) | at most 5 | 2.50 | | | met |
+| core start-up at code 31 (ns) | at most 100 | 15.8 / 9.6 | no start / 27.8 | 6.7 / 4.7 | missed at ss_cold band 0 |
+
+The current saving compares with code 31 because the block-level search under the slow
+transistor section at 1.62 V and -20 C found no passing code. The model, logic and flow rows are
+not built yet, and every open item is listed in `signoff/pending`. The flip amplitude of the
+detector and comparator (`make flip`, schematic) is 0.499, 0.500 and 0.494 V at tt, ss_cold and
+ff_hot. With en low the whole circuit draws 160 uA at tt, which is the DAC and the detector,
+since the core's footer and bias branches are off.
 
 ## Ports
 

@@ -62,8 +62,11 @@ small") one and a half periods in. The bench clock's edges now sit on the 10 ps 
 **XSPICE devices cut trtol to 1.** With the bridges and d_cosim in the netlist ngspice reduces
 trtol from 7 to 1 and takes several times more steps. The loop deck sets `xtrtol=7`. A 10 ps
 hold on the seeded noise source also forced a breakpoint every step, so the noise is held for
-50 ps, which keeps it flat well past 2.8 GHz. One loop run fell from over 11 CPU minutes for
-less than a third of the record to the figure in the README.
+50 ps, which keeps it flat well past 2.8 GHz. The first loop runs stopped past 11 CPU minutes
+with less than a third of the record done. In the full run recorded in the README, one loop
+transient takes about 7 CPU minutes, still over the plan's 6, and the two tt runs add about 6
+more each for the current-saving search. The whole `signoff run` took 17 minutes on 8 cores
+(130 CPU minutes), so a 2-core machine needs about an hour.
 
 ## Logic
 
@@ -96,3 +99,17 @@ Vgs, and a stack with lower Vgs, are the next steps.
 **The pfet mirror runs 25% high.** The replica's pfet diode and its mirror sit at different
 source-drain voltages at l = 0.35 um, so the core runs about 25% above N I_r. The calibration
 absorbs it, and a longer or cascoded mirror would remove it.
+
+## Flip amplitude
+
+`make flip` drives the detector from a differential current into the lumped inductor and 4.2 pF
+a side, and finds the differential tank peak at which det equals ref 60 ns after the reset is
+released, and at which the comparator's output changes. Schematic, nominal devices:
+
+| corner | flip, det = ref (V) | flip, comparator (V) | hold level (V) | detector current (uA) |
+|---|---|---|---|---|
+| tt | 0.4986 | 0.4988 | 0.786 | 18.9 |
+| ss_cold | 0.5003 | 0.4989 | 0.753 | 14.2 |
+| ff_hot | 0.4942 | 0.4986 | 0.822 | 24.6 |
+
+The comparator column has about 12 mV of resolution (a six-point sweep).
