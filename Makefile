@@ -32,7 +32,7 @@ signoff: rtl
 
 # DESIGN RUNS
 calibrate: rtl
-	signoff sim signoff/sumcolp.toml loop --corner tt
+	signoff sim signoff/sumcolp.toml loop --corner tt --samples 0
 
 flip:
 	@for corner in $(CORNERS); do \

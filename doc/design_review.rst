@@ -103,7 +103,9 @@ built yet, the row says so and the item stands in ``signoff/pending``.
      - Operating rule in the ports table and the datasheet: band must be stable before en rises,
        and every later band change needs an en low pulse and a new search before the output is
        used.
-     - documented in README.md (Ports); no bench changes the band after done
+     - README.md (Ports) and the datasheet's pending row. The tt loop runs show the case: band 0
+       calibrates at code 24 and band 15 at code 12, so a code kept across the band change is
+       12 codes off. No bench changes the band after done, because the rule forbids it.
    * - D1
      - With the Colpitts gates at vg and the cross-coupled pair straight on the footer, the
        average current rises with the swing, because the sources follow the conduction peaks and

@@ -22,7 +22,7 @@ XMN1A sw1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XMP1A sw1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN1B bias1 sw1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP1B bias1 sw1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS1 a1 sw1 b1 vss sky130_fd_pr__nfet_01v8 w=36.8 l=0.15 nf=4 ad=5.336 as=8.004 pd=37.96 ps=56.94
+XMS1 a1 sw1 b1 vss sky130_fd_pr__nfet_01v8 w=36.8 l=0.15 nf=4 ad=5.336 as=8.004 pd=37.96 ps=56.94  ; twice bit 0, same on resistance per unit capacitor
 XCP1_0 outp a1 sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
 XCP1_1 outp a1 sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
 XCN1_0 outn b1 sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
@@ -37,7 +37,7 @@ XMN2A sw2 band2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XMP2A sw2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN2B bias2 sw2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP2B bias2 sw2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS2 a2 sw2 b2 vss sky130_fd_pr__nfet_01v8 w=73.6 l=0.15 nf=8 ad=10.67 as=13.34 pd=75.92 ps=94.9
+XMS2 a2 sw2 b2 vss sky130_fd_pr__nfet_01v8 w=73.6 l=0.15 nf=8 ad=10.67 as=13.34 pd=75.92 ps=94.9  ; four times bit 0
 XCP2_0 outp a2 sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
 XCP2_1 outp a2 sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
 XCP2_2 outp a2 sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
@@ -56,7 +56,7 @@ XMN3A sw3 band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XMP3A sw3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN3B bias3 sw3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP3B bias3 sw3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS3 a3 sw3 b3 vss sky130_fd_pr__nfet_01v8 w=147.2 l=0.15 nf=16 ad=21.34 as=24.01 pd=151.8 ps=170.8
+XMS3 a3 sw3 b3 vss sky130_fd_pr__nfet_01v8 w=147.2 l=0.15 nf=16 ad=21.34 as=24.01 pd=151.8 ps=170.8  ; eight times bit 0
 XCP3_0 outp a3 sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
 XCP3_1 outp a3 sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
 XCP3_2 outp a3 sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8

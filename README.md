@@ -98,7 +98,7 @@ last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing i
 list of open items in `signoff/pending`.
 
 ```
-make calibrate     # the whole circuit calibrating at typical, with its figures
+make calibrate     # the whole circuit calibrating at typical (both band edges), with its figures
 make test          # pytest, the logic test and signoff run on every configuration
 ```
 
