@@ -64,7 +64,7 @@ trtol from 7 to 1 and takes several times more steps. The loop deck sets `xtrtol
 hold on the seeded noise source also forced a breakpoint every step, so the noise is held for
 50 ps, which keeps it flat well past 2.8 GHz. The first loop runs stopped past 11 CPU minutes
 with less than a third of the record done. In the full run recorded in the README, one loop
-transient takes about 7 CPU minutes, still over the plan's 6, and the two tt runs add about 6
+transient takes about 7 CPU minutes, over the 6-minute budget, and the two tt runs add about 6
 more each for the current-saving search. The whole `signoff run` took 17 minutes on 8 cores
 (130 CPU minutes), so a 2-core machine needs about an hour.
 
