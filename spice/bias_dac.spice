@@ -2,48 +2,48 @@
 
 * INPUT INVERTERS
 XMI0N codeb0 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; code bits see one small gate pair
-XMI0P codeb0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMI1N codeb1 code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMI1P codeb1 code1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMI2N codeb2 code2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMI2P codeb2 code2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMI3N codeb3 code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMI3P codeb3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMI4N codeb4 code4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMI4P codeb4 code4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMI0P codeb0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; twice the nfet for balanced edges
+XMI1N codeb1 code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; code bit sees one small gate pair
+XMI1P codeb1 code1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; twice the nfet for balanced edges
+XMI2N codeb2 code2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; code bit sees one small gate pair
+XMI2P codeb2 code2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; twice the nfet for balanced edges
+XMI3N codeb3 code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; code bit sees one small gate pair
+XMI3P codeb3 code3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; twice the nfet for balanced edges
+XMI4N codeb4 code4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; code bit sees one small gate pair
+XMI4P codeb4 code4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; twice the nfet for balanced edges
 
 * LEG SWITCHES
 * A leg sits at vdd for a one bit. Switch resistance in a 2R leg unbalances the
 * binary weights, so the switches are wide enough to keep DNL near 0.06 LSB.
 XMS0N leg0 codeb0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; about 200 Ohm on
 XMS0P leg0 codeb0 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; matched to the nfet on resistance
-XMS1N leg1 codeb1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS1P leg1 codeb1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMS2N leg2 codeb2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS2P leg2 codeb2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMS3N leg3 codeb3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS3P leg3 codeb3 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMS4N leg4 codeb4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMS4P leg4 codeb4 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMS1N leg1 codeb1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; about 200 Ohm on, as XMS0N
+XMS1P leg1 codeb1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; matched to the nfet on resistance
+XMS2N leg2 codeb2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; about 200 Ohm on, as XMS0N
+XMS2P leg2 codeb2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; matched to the nfet on resistance
+XMS3N leg3 codeb3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; about 200 Ohm on, as XMS0N
+XMS3P leg3 codeb3 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; matched to the nfet on resistance
+XMS4N leg4 codeb4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; about 200 Ohm on, as XMS0N
+XMS4P leg4 codeb4 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; matched to the nfet on resistance
 
 * R-2R LADDER
-* Unit R is 13.6 kOhm, and every 2R is two units in series.
-XRL0A leg0 mid0 vss sky130_fd_pr__res_high_po w=0.69 l=26.83
-XRL0B mid0 node0 vss sky130_fd_pr__res_high_po w=0.69 l=26.83
+* Unit R is 13.2 kOhm, and every 2R is two units in series.
+XRL0A leg0 mid0 vss sky130_fd_pr__res_high_po w=0.69 l=26.83  ; one unit R of a 2R leg
+XRL0B mid0 node0 vss sky130_fd_pr__res_high_po w=0.69 l=26.83  ; one unit R of a 2R leg
 XRT0A vss midt vss sky130_fd_pr__res_high_po w=0.69 l=26.83  ; 2R termination
-XRT0B midt node0 vss sky130_fd_pr__res_high_po w=0.69 l=26.83
-XRS1 node0 node1 vss sky130_fd_pr__res_high_po w=0.69 l=26.83
-XRL1A leg1 mid1 vss sky130_fd_pr__res_high_po w=0.69 l=26.83
-XRL1B mid1 node1 vss sky130_fd_pr__res_high_po w=0.69 l=26.83
-XRS2 node1 node2 vss sky130_fd_pr__res_high_po w=0.69 l=26.83
-XRL2A leg2 mid2 vss sky130_fd_pr__res_high_po w=0.69 l=26.83
-XRL2B mid2 node2 vss sky130_fd_pr__res_high_po w=0.69 l=26.83
-XRS3 node2 node3 vss sky130_fd_pr__res_high_po w=0.69 l=26.83
-XRL3A leg3 mid3 vss sky130_fd_pr__res_high_po w=0.69 l=26.83
-XRL3B mid3 node3 vss sky130_fd_pr__res_high_po w=0.69 l=26.83
-XRS4 node3 vg vss sky130_fd_pr__res_high_po w=0.69 l=26.83
-XRL4A leg4 mid4 vss sky130_fd_pr__res_high_po w=0.69 l=26.83
-XRL4B mid4 vg vss sky130_fd_pr__res_high_po w=0.69 l=26.83
+XRT0B midt node0 vss sky130_fd_pr__res_high_po w=0.69 l=26.83  ; one unit R of a 2R leg
+XRS1 node0 node1 vss sky130_fd_pr__res_high_po w=0.69 l=26.83  ; unit R series arm
+XRL1A leg1 mid1 vss sky130_fd_pr__res_high_po w=0.69 l=26.83  ; one unit R of a 2R leg
+XRL1B mid1 node1 vss sky130_fd_pr__res_high_po w=0.69 l=26.83  ; one unit R of a 2R leg
+XRS2 node1 node2 vss sky130_fd_pr__res_high_po w=0.69 l=26.83  ; unit R series arm
+XRL2A leg2 mid2 vss sky130_fd_pr__res_high_po w=0.69 l=26.83  ; one unit R of a 2R leg
+XRL2B mid2 node2 vss sky130_fd_pr__res_high_po w=0.69 l=26.83  ; one unit R of a 2R leg
+XRS3 node2 node3 vss sky130_fd_pr__res_high_po w=0.69 l=26.83  ; unit R series arm
+XRL3A leg3 mid3 vss sky130_fd_pr__res_high_po w=0.69 l=26.83  ; one unit R of a 2R leg
+XRL3B mid3 node3 vss sky130_fd_pr__res_high_po w=0.69 l=26.83  ; one unit R of a 2R leg
+XRS4 node3 vg vss sky130_fd_pr__res_high_po w=0.69 l=26.83  ; unit R series arm
+XRL4A leg4 mid4 vss sky130_fd_pr__res_high_po w=0.69 l=26.83  ; one unit R of a 2R leg
+XRL4B mid4 vg vss sky130_fd_pr__res_high_po w=0.69 l=26.83  ; one unit R of a 2R leg
 
 * PEDESTAL
 * With the ladder's own 13.2 kOhm these set vg = vdd*(0.58 + 0.38*code/32)
@@ -57,9 +57,9 @@ XRPD vg vss vss sky130_fd_pr__res_high_po w=0.69 l=264.3  ; 125 kOhm to vss
 * 5 kOhm and a pole near 1.7 MHz. Bottom plates sit on vss, so their parasitic
 * is shorted.
 XCF1 vg vss sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4  ; four 4.5 pF plates
-XCF2 vg vss sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4
-XCF3 vg vss sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4
-XCF4 vg vss sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4
+XCF2 vg vss sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4  ; one of four 4.5 pF plates
+XCF3 vg vss sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4  ; one of four 4.5 pF plates
+XCF4 vg vss sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4  ; one of four 4.5 pF plates
 
 * WIRE LOADS
 Cw_code0 code0 vss 2f ; wire estimate

@@ -12,10 +12,10 @@ Rn xn outn 1.533
 * NEXT BUFFER INPUT
 * Bench load on the tank, fed from its own supply vdd_load.
 .subckt sumcolp_load outp outn vdd_load vss
-XMLP dp outp tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMLN dn outn tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XRP vdd_load dp vss sky130_fd_pr__res_high_po w=5.73 l=4.9
-XRN vdd_load dn vss sky130_fd_pr__res_high_po w=5.73 l=4.9
+XMLP dp outp tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; the next buffer's input pair, 20 um a side
+XMLN dn outn tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; matched to XMLP
+XRP vdd_load dp vss sky130_fd_pr__res_high_po w=5.73 l=4.0  ; 300 Ohm drain load, head resistance included
+XRN vdd_load dn vss sky130_fd_pr__res_high_po w=5.73 l=4.0  ; matched to XRP
 Itail tail vss 1m
 .ends sumcolp_load
 
@@ -26,8 +26,8 @@ Itail tail vss 1m
 + code0 code1 code2 code3 code4 done fail
 
 * receivers
-XBUFCLK clk_in vss vss vdd vdd clk_buf sky130_fd_sc_hd__buf_2
-XBUFEN en_in vss vss vdd vdd en_buf sky130_fd_sc_hd__buf_2
+XBUFCLK clk_in vss vss vdd vdd clk_buf sky130_fd_sc_hd__buf_2  ; kit cell, squares the 200 ps bench edge
+XBUFEN en_in vss vss vdd vdd en_buf sky130_fd_sc_hd__buf_2  ; kit cell, also drives the core's footer
 
 * analog blocks
 XCORE outp outn vg en_buf vdd vss colpitts_core
@@ -52,8 +52,8 @@ AOUT [code4_d code3_d code2_d code1_d code0_d det_rst_d strobe_d done_d fail_d]
 + [code4 code3 code2 code1 code0 det_rst strobe done_int fail_int] sumcolp_dac
 
 * output drivers
-XBUFDONE done_int vss vss vdd vdd done sky130_fd_sc_hd__buf_2
-XBUFFAIL fail_int vss vss vdd vdd fail sky130_fd_sc_hd__buf_2
+XBUFDONE done_int vss vss vdd vdd done sky130_fd_sc_hd__buf_2  ; kit cell, drives the pin
+XBUFFAIL fail_int vss vss vdd vdd fail sky130_fd_sc_hd__buf_2  ; kit cell, drives the pin
 .ends sumcolp
 
 * BRIDGES

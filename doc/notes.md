@@ -113,3 +113,9 @@ released, and at which the comparator's output changes. Schematic, nominal devic
 | ff_hot | 0.4942 | 0.4986 | 0.822 | 24.6 |
 
 The comparator column has about 12 mV of resolution (a six-point sweep).
+
+## Bench load
+
+**The load's drain resistors were 350 Ohm.** They were sized from the body's sheet resistance
+alone, and the res_high_po head adds about 59 Ohm at 5.73 um wide. An operating-point check gave
+350 Ohm for l = 4.9 um and 299 Ohm for l = 4.0 um, which the load now uses.
