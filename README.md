@@ -23,7 +23,7 @@ current than a slow, cold one needs.
                | cmp
         sumcolp_cal (SAR logic, SystemVerilog, d_cosim)  <-- clk, en
           | code[4:0], det_rst, strobe, done, fail
-        bias_dac: 5-bit R-2R, 20 pF filter --> vg
+        bias_dac: 5-bit R-2R, 18 pF MIM filter --> vg
 ```
 
 ## Results
@@ -39,11 +39,11 @@ estimate by Leeson's formula from .noise on the core at its calibrated bias and 
 | enable to done (us) | at most 3.0 | 2.233 / 2.233 | 2.483 / 2.483 | 2.232 / 2.232 | met |
 | fail after the search | 0 | 0 / 0 | 1 / 1 | 0 / 0 | missed at ss_cold |
 | calibrated code | | 24 / 12 | 31 / 31 | 0 / 0 | |
-| calibrated amplitude (V, differential peak) | 0.40 to 0.65 | 0.514 / 0.541 | 0.000 / 0.350 | 0.537 / 1.275 | missed at ss_cold and ff_hot |
-| amplitude under mismatch, 5 samples, band 15 (V) | 0.40 to 0.65 | 0.514 to 0.553 | | | met |
+| calibrated amplitude (V, differential peak) | 0.40 to 0.65 | 0.514 / 0.541 | 0.000 / 0.350 | 0.537 / 1.276 | missed at ss_cold and ff_hot |
+| amplitude under mismatch, 5 samples, band 15 (V) | 0.40 to 0.65 | 0.514 to 0.554 | | | met |
 | band 0 frequency (GHz) | at most 2.380 | 2.166 | not measured, no oscillation | 2.274 | open |
-| band 15 frequency (GHz) | at least 2.5035 | 2.836 | 2.733 | 2.933 | met |
-| phase noise at 1 MHz (dBc/Hz, estimate) | at most -105 | -118.0 / -118.1 | not measured / -116.1 | -117.8 / -121.7 | open at ss_cold |
+| band 15 frequency (GHz) | at least 2.5035 | 2.837 | 2.733 | 2.933 | met |
+| phase noise at 1 MHz (dBc/Hz, estimate) | at most -105 | -118.0 / -118.1 | not measured / -116.2 | -117.8 / -121.7 | open at ss_cold |
 | phase noise at 1 MHz, stretch (dBc/Hz) | at most -112 | -118.0 / -118.1 | | | met |
 | supply current after calibration (mA) | at most 4.5 | 3.58 / 1.95 | | | met |
 | current saving, stretch (%) | at least 25 | 23.2 / 59.2 | | | missed at band 0 |
@@ -75,9 +75,10 @@ since the core's footer and bias branches are off.
 | fail | out | no code reached the reference; code holds at 31 |
 
 The calibrated code is only valid for the band at which it was found. The tank's loss changes
-with frequency (the inductor's series resistance is fixed, so its parallel resistance falls
-about 22% from 2.76 to 2.44 GHz), and a code found at one band can give a swing outside 0.40 to
-0.65 V at another. The band must therefore be stable before en rises, and every later band change
+with frequency, because the inductor's series resistance is fixed and the bank's switches load
+the low bands. The loaded tank's Rp is 208 Ohm at band 0 and 407 Ohm at band 15 (tt loop runs,
+schematic), and those runs calibrate at codes 24 and 12, so a code found at one band gives a
+swing far outside 0.40 to 0.65 V at another. The band must therefore be stable before en rises, and every later band change
 needs an en low pulse and a new search before the output is used.
 
 ## Calibration
