@@ -4,9 +4,12 @@ CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 VVP := build/rtl/sumcolp_cal.vvp
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all rtl test pytest logic signoff calibrate flip clean
+.PHONY: all rtl layout test pytest logic signoff calibrate flip clean
 
-all: rtl
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+
+all: rtl layout
 
 # LOGIC FOR D_COSIM
 rtl: $(VVP)
@@ -14,6 +17,15 @@ rtl: $(VVP)
 $(VVP): rtl/sumcolp_cal.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# LAYOUT
+# Each script draws one cell from the kit's generators and writes build/layout/CELL.gds.
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	test -s $@
 
 # TESTS
 test: pytest logic signoff
@@ -24,7 +36,7 @@ pytest:
 logic: rtl
 	tests/logic/run.sh build/logic
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -36,7 +48,7 @@ calibrate: rtl
 
 flip:
 	@for corner in $(CORNERS); do \
-	  signoff sim benches/design.toml flip --corner $$corner || exit 1; \
+	  signoff sim benches/design.toml flip --corner $$corner --at f0=2.24e9,2.7e9 || exit 1; \
 	done
 
 clean:

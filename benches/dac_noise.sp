@@ -23,6 +23,7 @@ XCORE outp outn vg vdd vdd 0 colpitts_core
 XIND outp outn vdd sumcolp_inductor
 
 .control
+set num_threads=1
 * Each code prints its own figures as soon as its analyses are done, because
 * every analysis opens a new plot.
 

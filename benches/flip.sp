@@ -3,7 +3,8 @@ peak detector flip amplitude
 
 .param amp=0.5
 .param f0=2.44g
-.param rtank=307
+.param ctank={1/(39.478418*f0*f0*1e-9)}
+.param rtank={39.478418*f0*f0*4e-18/3.066}
 .param trel=40n
 .param tstrobe=102.5n
 
@@ -17,11 +18,12 @@ Vvref vref_src 0 1.53
 Rvref vref_src vref 10k
 
 * TANK
-* The lumped tank inductor and a tank capacitance resonate near f0. A
-* differential current sets the swing through the tank's parallel resistance.
+* The lumped tank inductor and a tank capacitance resonate at f0. A
+* differential current sets the swing through the tank's parallel resistance,
+* which the inductor's fixed series resistance gives.
 XIND outp outn vdd sumcolp_inductor
-Ctankp outp 0 4.2p
-Ctankn outn 0 4.2p
+Ctankp outp 0 {ctank}
+Ctankn outn 0 {ctank}
 Idrive outp outn sin(0 {amp/rtank} {f0})
 
 * RESET
@@ -36,6 +38,7 @@ XCMP det ref clk out vdd 0 strongarm
 Cout out 0 5f
 
 .control
+set num_threads=1
 save v(outp) v(outn) v(det) v(ref) v(out) i(Vdet)
 let amps = vector(6)
 let diffs = vector(6)

@@ -2,26 +2,48 @@
 
 import math
 import os
+import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from sumcolp import measure  # noqa: E402
 
+# SEARCH TIMING
 CLOCK_PERIOD = 31.25e-9
 EN_RISE = 50e-9
-STOP = 3.1e-6
-STEP = 10e-12
-NOISE_HOLD = 50e-12
+SYNC_CYCLES = 2
+SEARCH_CYCLES = 80
+DONE_CYCLES = 1
 SETTLED_SPAN = 200e-9
+STOP = EN_RISE + (SYNC_CYCLES + SEARCH_CYCLES + DONE_CYCLES) * CLOCK_PERIOD + SETTLED_SPAN + 1e-9
+
+# TRANSIENT SETTINGS
+# A 15 ps step gives 23 points a cycle at 2.9 GHz. The trapezoidal rule then reads the
+# frequency 17 MHz low, which measure.trapezoidal_frequency takes back out.
+STEP = 15e-12
+NOISE_SPACING = 50e-12
+NOISE_CHUNK = 4000
+OPTIONS = "xtrtol=7"
+
 OFFSET = 1e6
 MIN_AMPLITUDE = 0.05
 
-# core nets whose device voltages are reported during the search
-CORE_NETS = ["vg", "xcore.sp", "xcore.sn", "xcore.tail"]
+# DEVICE VOLTAGES
+# Blocks whose MOS devices are reported, by subcircuit, with the figure prefix.
+WATCHED = {"colpitts_core": "core", "tank_bank": "bank"}
+MOS_MODEL = re.compile(r"sky130_fd_pr__\w*[np]fet\w*$")
+TERMINAL_PAIRS = {"vgd": ("gate", "drain"), "vgs": ("gate", "source"), "vds": ("drain", "source")}
+
+# Top-level instance of the whole circuit, as the loop deck writes it.
+DUT_PORTS = ["vdd", "0", "en_in", "clk_in", "band0", "band1", "band2", "band3", "vtune", "vb", "vref",
+             "outp", "outn", "code0", "code1", "code2", "code3", "code4", "done", "fail"]
 
 
 class BenchError(RuntimeError):
@@ -43,24 +65,77 @@ def environment():
         }
     except KeyError as missing:
         raise BenchError(f"signoff variable {missing} is not set") from None
+    except ValueError as error:
+        raise BenchError(f"signoff variable unreadable: {error}") from None
     if setting["edge"] not in (0, 1):
         raise BenchError(f"edge must be 0 or 1, not {setting['edge']}")
     return setting
 
 
+# NGSPICE
+
+USAGE = {"points": re.compile(r"^\s*Transient timepoints\s*=\s*(\d+)", re.M),
+         "iterations": re.compile(r"^\s*Transient iterations\s*=\s*(\d+)", re.M)}
+
+# CPU seconds of each ngspice run, by deck
+CPU_SECONDS = {}
+
+
+# A pause at a stop breakpoint prints "simulation interrupted" too, so only the
+# error form of it counts.
+FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                     r"interrupted due to error|no such vector|could not find a valid modelname",
+                     re.I)
+
+
+def child_cpu():
+    spent = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return spent.ru_utime + spent.ru_stime
+
+
 def run_ngspice(deck_path, log_path):
-    result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
-                            stdout=open(log_path, "w"), stderr=subprocess.STDOUT)
+    before = child_cpu()
+    with open(log_path, "w") as log_file:
+        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
+                                stdout=log_file, stderr=subprocess.STDOUT)
+    CPU_SECONDS[deck_path.stem] = child_cpu() - before
     log = log_path.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"ngspice failed on {deck_path.name}, see {log_path}")
     for line in log.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "simulation interrupted" in lowered:
+        if FAILURE.search(line):
             raise BenchError(f"{deck_path.name}: {line.strip()}")
-        if "transient op" in lowered:
+        if "transient op" in line.lower():
             raise BenchError(f"{deck_path.name}: operating point failed ({line.strip()})")
     return log
+
+
+def usage(log):
+    """Time points and iterations that 'rusage all' printed."""
+    found = {}
+    for name, pattern in USAGE.items():
+        values = [float(text) for text in pattern.findall(log)]
+        if values:
+            found[name] = sum(values)
+    return found
+
+
+def echoed(log, prefix, names, deck_name):
+    """Figures that a deck echoed as 'prefix_name = number'."""
+    values = {}
+    for line in log.splitlines():
+        key, equal, text = line.partition("=")
+        key = key.strip()
+        if not equal or not key.startswith(prefix):
+            continue
+        try:
+            values[key[len(prefix):]] = float(text)
+        except ValueError:
+            raise BenchError(f"{deck_name}: unreadable line {line.strip()!r}") from None
+    missing = set(names) - set(values)
+    if missing:
+        raise BenchError(f"{deck_name}: {', '.join(sorted(missing))} missing from the log")
+    return values
 
 
 def includes(setting, header=None):
@@ -91,16 +166,221 @@ Rvref vref_src vref 10k
 XLOAD outp outn vdd_load 0 sumcolp_load"""
 
 
+def noise_sources(sigma, seed, stop, spacing=None):
+    """Seeded Gaussian noise current across the tank, linear between samples spacing apart.
+
+    A trrandom or PWL source sets a breakpoint at every sample, and ngspice restarts at first
+    order with a tenth of the step after each one, which doubled the loop's time points. A B
+    source on pwl(time) sets none. Its pwl extrapolates past the ends, so each part of the
+    record is zero outside its own span, and the parts add up to one interpolation."""
+    spacing = spacing or NOISE_SPACING
+    count = int(math.ceil(stop / spacing)) + 2
+    samples = np.random.default_rng(seed).normal(0.0, sigma, count)
+    sources = []
+    for part, first in enumerate(range(0, count, NOISE_CHUNK)):
+        last = min(first + NOISE_CHUNK, count)
+        points = [(-1.0, 0.0)]
+        if first > 0:
+            points.append(((first - 1) * spacing, 0.0))
+        points += [(index * spacing, samples[index]) for index in range(first, last)]
+        points += [(last * spacing, 0.0), (1.0, 0.0)]
+        pairs = [f"{when:.9g},{value:.5g}" for when, value in points]
+        lines = [f"Bnoise{part} outp outn I = pwl(time,"]
+        for start in range(0, len(pairs), 8):
+            lines.append("+ " + ", ".join(pairs[start:start + 8]))
+        lines[-1] += ")"
+        lines[1:-1] = [line + "," for line in lines[1:-1]]
+        sources.append("\n".join(lines))
+    return "\n".join(sources)
+
+
+def noise_seed(setting):
+    try:
+        return int(float(setting["seed"])) if setting["seed"] else 1
+    except ValueError:
+        raise BenchError(f"unreadable seed {setting['seed']!r}") from None
+
+
+def noise_sigma(density, f_tank, spacing=None):
+    """Sample size of interpolated Gaussian noise whose one-sided density at f_tank is density.
+
+    Samples of variance sigma^2, spacing T apart and joined by straight lines, have the
+    density 2 sigma^2 T sinc^4(pi f T), so the sinc at the tank's frequency is divided out."""
+    spacing = spacing or NOISE_SPACING
+    if not (density > 0 and math.isfinite(density)):
+        raise BenchError(f"noise density {density} is not a positive number")
+    x = math.pi * f_tank * spacing
+    if not 0 < x < 0.5 * math.pi:
+        raise BenchError(f"a {spacing:g} s noise spacing is too long for {f_tank:g} Hz")
+    return math.sqrt(density / (2 * spacing)) / (math.sin(x) / x) ** 2
+
+
+# NETLIST READING
+
+def logical_lines(text):
+    """SPICE lines in lower case, with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";", 1)[0].split(" $ ", 1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise BenchError(f"continuation with nothing before it: {raw.strip()!r}")
+            lines[-1] += " " + line[1:].strip()
+            continue
+        lines.append(line)
+    return [re.sub(r"\s*=\s*", "=", line.lower()) for line in lines]
+
+
+def read_subcircuits(text, base=None, depth=0):
+    """{name: (ports, element lines as word lists)} of every subcircuit in a SPICE text."""
+    found = {}
+    current = None
+    for line in logical_lines(text):
+        words = line.split()
+        if words[0] == ".include" and len(words) > 1 and depth < 5:
+            path = Path(words[1].strip("\"'"))
+            if base is not None and not path.is_absolute():
+                path = base / path
+            if not path.is_file():
+                raise BenchError(f"included netlist {path} is missing")
+            for name, value in read_subcircuits(path.read_text(), path.parent, depth + 1).items():
+                found.setdefault(name, value)
+        elif words[0] == ".subckt":
+            if current is not None or len(words) < 2:
+                raise BenchError(f"nested or empty .subckt line: {line!r}")
+            ports = []
+            for word in words[2:]:
+                if word == "params:" or "=" in word:
+                    break
+                ports.append(word)
+            current = (words[1], ports, [])
+        elif words[0] == ".ends":
+            if current is None:
+                raise BenchError(".ends without .subckt")
+            found.setdefault(current[0], (current[1], current[2]))
+            current = None
+        elif current is not None and not words[0].startswith("."):
+            current[2].append(words)
+    if current is not None:
+        raise BenchError(f"subcircuit {current[0]} has no .ends")
+    return found
+
+
+def instance_parts(words):
+    """(nodes, subcircuit) of an X line."""
+    plain = [word for word in words[1:] if "=" not in word and word != "params:"]
+    if len(plain) < 2:
+        raise BenchError(f"instance line too short: {' '.join(words)!r}")
+    return plain[:-1], plain[-1]
+
+
+def mos_devices(subcircuits, cell, path, connect):
+    """Every MOS device under cell: (name, model, {terminal: node}), with nodes named from the top.
+
+    path is the instance path of cell (such as ['xdut', 'xcore']), and connect maps each of its
+    ports to the node that it is wired to."""
+    if cell not in subcircuits:
+        raise BenchError(f"subcircuit {cell} is not in the netlist")
+    ports, elements = subcircuits[cell]
+    if len(connect) != len(ports):
+        raise BenchError(f"{cell} has {len(ports)} ports, wired to {len(connect)} nodes")
+    mapping = dict(zip(ports, connect))
+
+    def node(net):
+        if net in ("0", "gnd"):
+            return "0"
+        return mapping.get(net) or ".".join(path + [net])
+
+    found = []
+    for words in elements:
+        name = words[0]
+        if name.startswith("m"):
+            plain = [word for word in words[1:] if "=" not in word]
+            if len(plain) < 5:
+                raise BenchError(f"MOS line too short: {' '.join(words)!r}")
+            drain, gate, source = plain[:3]
+            found.append((".".join(path[1:] + [name]), plain[4],
+                          {"drain": node(drain), "gate": node(gate), "source": node(source)}))
+        elif name.startswith("x"):
+            nodes, model = instance_parts(words)
+            if MOS_MODEL.match(model):
+                if len(nodes) < 4:
+                    raise BenchError(f"MOS instance with {len(nodes)} nodes: {' '.join(words)!r}")
+                drain, gate, source = nodes[:3]
+                found.append((".".join(path[1:] + [name]), model,
+                              {"drain": node(drain), "gate": node(gate), "source": node(source)}))
+            elif model in subcircuits:
+                found += mos_devices(subcircuits, model, path + [name], [node(net) for net in nodes])
+    return found
+
+
+def watched_devices(netlist_text, top_text, netlist_base=None):
+    """{prefix: devices} of each watched block inside the whole circuit."""
+    subcircuits = read_subcircuits(netlist_text, netlist_base)
+    for name, value in read_subcircuits(top_text).items():
+        subcircuits.setdefault(name, value)
+    if "sumcolp" not in subcircuits:
+        raise BenchError("the top netlist has no subcircuit sumcolp")
+    top_ports, top_elements = subcircuits["sumcolp"]
+    if len(top_ports) != len(DUT_PORTS):
+        raise BenchError(f"sumcolp has {len(top_ports)} ports, the bench wires {len(DUT_PORTS)}")
+    outside = dict(zip(top_ports, DUT_PORTS))
+
+    def top_node(net):
+        if net in ("0", "gnd"):
+            return "0"
+        return outside.get(net) or f"xdut.{net}"
+
+    found = {}
+    for words in top_elements:
+        if not words[0].startswith("x"):
+            continue
+        nodes, model = instance_parts(words)
+        if model in WATCHED:
+            prefix = WATCHED[model]
+            if prefix in found:
+                raise BenchError(f"sumcolp holds more than one {model}")
+            found[prefix] = mos_devices(subcircuits, model, ["xdut", words[0]],
+                                        [top_node(net) for net in nodes])
+    for model, prefix in WATCHED.items():
+        if not found.get(prefix):
+            raise BenchError(f"no MOS device found in {model} inside sumcolp")
+    return found
+
+
+def probe(node):
+    """The save name of a node; a bracket needs quotes, or ngspice reads it as an index."""
+    return f'"{node}"' if re.search(r"[\[\]]", node) else f"v({node})"
+
+
+def probed_nodes(devices):
+    nodes = {node for group in devices.values() for _, _, terminals in group
+             for node in terminals.values() if node != "0"}
+    return sorted(nodes)
+
+
+def raw_key(name):
+    """A raw file's vector name, reduced to the node: v(xdut.vg) and "xdut.vg" give xdut.vg."""
+    name = name.strip()
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1]
+    return name.strip("\"'")
+
+
 # LOOP TRANSIENT
 
-def loop_deck(setting, sigma):
+def loop_deck(setting, sigma, nodes):
     vdd = setting["vdd"]
     vvp = ROOT / "build" / "rtl" / "sumcolp_cal.vvp"
     if not vvp.is_file():
-        raise BenchError(f"{vvp} is missing; run make first")
-    probes = " ".join(f"v(xdut.{net})" for net in CORE_NETS)
-    # clock edges sit on the 10 ps step grid; an edge between grid points once
-    # stalled the run with a 1e-23 s step
+        raise BenchError(f"{vvp} is missing; run make rtl first")
+    vectors = ["v(outp)", "v(outn)", "v(en_in)", "v(done)", "v(fail)"]
+    vectors += [f"v(code{bit})" for bit in range(5)] + ["i(vdd)"]
+    vectors += [probe(node) for node in nodes if node not in ("outp", "outn")]
+    listed = " ".join(dict.fromkeys(vectors))
+    done_level = 0.5 * vdd
     high = CLOCK_PERIOD / 2 - 0.225e-9
     return f"""* sumcolp loop, {setting['corner']}, edge {setting['edge']}
 {includes(setting)}
@@ -119,19 +399,34 @@ Cdone done 0 10f
 Cfail fail 0 10f
 
 * seeded tank noise, sized from .noise
-Inoise outp outn dc 0 trrandom(2 {NOISE_HOLD} 0 {sigma} 0)
+{noise_sources(sigma, noise_seed(setting), STOP)}
 
-XDUT vdd 0 en_in clk_in band0 band1 band2 band3 vtune vb vref outp outn
-+ code0 code1 code2 code3 code4 done fail sumcolp
+XDUT {' '.join(DUT_PORTS)} sumcolp
 
 * XSPICE devices cut trtol to 1 by default, which multiplies the steps by about 7
-.option xtrtol=7
+.option {OPTIONS}
 .tran {STEP} {STOP} 0 {STEP}
 .control
-save time v(outp) v(outn) v(en_in) v(done) v(fail) v(code0) v(code1) v(code2) v(code3) v(code4) i(vdd) {probes}
+set num_threads=1
+save {listed}
+
+* The run stops one settled span after done, or at the longest search. A resume
+* after the end would run the whole transient again. The stop can land a few ps
+* before the point that crossed, so the span gets 1 ns more.
+stop when v(done) > {done_level}
 run
+let t_now = time[length(time) - 1]
+let t_resume = t_now + {SETTLED_SPAN + 1e-9}
+if t_now < {STOP * (1 - 1e-6):.9g}
+  delete all
+  if t_resume < {STOP:.9g}
+    stop when time > $&t_resume
+  end
+  resume
+end
+rusage all
 set filetype=binary
-write {setting['dir'] / 'loop.raw'} v(outp) v(outn) v(en_in) v(done) v(fail) v(code0) v(code1) v(code2) v(code3) v(code4) i(vdd) {probes}
+write {setting['dir'] / 'loop.raw'} {listed}
 quit
 .endc
 .end
@@ -144,7 +439,7 @@ def digital(wave, name, vdd, at):
     return int(float(value[min(int(at), time.size - 1)]) > 0.5 * vdd)
 
 
-def measure_loop(setting, wave):
+def measure_loop(setting, wave, devices):
     vdd = setting["vdd"]
     time = wave["time"]
     tank = wave["v(outp)"] - wave["v(outn)"]
@@ -164,6 +459,9 @@ def measure_loop(setting, wave):
     done = digital(wave, "done", vdd, last)
 
     start = time[-1] - SETTLED_SPAN
+    if t_done is not None and start < t_done:
+        raise measure.MeasureError(f"the run ends {(time[-1] - t_done) * 1e9:.1f} ns after done, "
+                                   f"short of the {SETTLED_SPAN * 1e9:.0f} ns settled span")
     figures = {
         "t_done_us": done_delay * 1e6,
         "done": done,
@@ -171,27 +469,24 @@ def measure_loop(setting, wave):
         "code": code,
         "amp_v": measure.peak_amplitude(time, tank, start=start),
         "idd_ma": measure.time_average(time, supply, start=start) * 1e3,
-        "idd_off_ua": measure.time_average(time, supply, start=20e-9, stop=EN_RISE - 5e-9) * 1e6,
     }
     # a tank that only carries the seeded noise has no frequency to report
     if figures["amp_v"] >= MIN_AMPLITUDE:
-        figures["f_ghz"] = measure.frequency(time, tank, start=start) * 1e-9
+        found, read = measure.trapezoidal_frequency(time, tank, start=start)
+        figures["f_ghz"] = found * 1e-9
+        figures["f_read_ghz"] = read * 1e-9
 
     # device voltages from enable to done
     stop = t_done if t_done is not None else time[-1]
-    keep = (time >= t_en) & (time <= stop)
-    net = {name: wave[f"v(xdut.{name})"][keep] for name in CORE_NETS}
-    net["outp"] = wave["v(outp)"][keep]
-    net["outn"] = wave["v(outn)"][keep]
-    drain_source = max(
-        (net["outp"] - net["xcore.sp"]).max(), (net["outn"] - net["xcore.sn"]).max(),
-        (net["xcore.sp"] - net["xcore.tail"]).max(), (net["xcore.sn"] - net["xcore.tail"]).max())
-    gate_drain = max(
-        abs(net["vg"] - net["outp"]).max(), abs(net["vg"] - net["outn"]).max(),
-        abs(net["xcore.sn"] - net["xcore.sp"]).max())
-    figures["vds_max_v"] = float(drain_source)
-    figures["vgd_max_v"] = float(gate_drain)
-    return figures
+    nodes = {raw_key(name): value for name, value in wave.items()}
+    lines = []
+    for prefix, group in devices.items():
+        worst = measure.largest_differences(time, nodes, group, TERMINAL_PAIRS, t_en, stop)
+        for pair, (volts, name, first, second, when) in worst.items():
+            figures[f"{prefix}_{pair}_max_v"] = volts
+            lines.append(f"{prefix} worst {pair}: {volts:.3f} V on {name} "
+                         f"({first} to {second}) at {when * 1e9:.2f} ns")
+    return figures, lines
 
 
 # SMALL-SIGNAL RUNS AT A FIXED CODE
@@ -211,18 +506,29 @@ Vdd vdd 0 {vdd}
 {code_sources(code, vdd)}
 Ven en 0 0
 Vrst det_rst 0 0
-XCORE outp outn vg en vdd 0 colpitts_core
+
+* The center tap and the core's own vdd pin have their own sources, which split the
+* stack current from the replica and bias branches.
+Vctap vdd ctap 0
+Vcore vdd vdd_core 0
+XCORE outp outn vg en vdd_core 0 colpitts_core
 XBANK outp outn vtune band0 band1 band2 band3 vdd 0 tank_bank
-XIND outp outn vdd sumcolp_inductor
+XIND outp outn ctap sumcolp_inductor
 XDAC code0 code1 code2 code3 code4 vg vdd 0 bias_dac
 XDET outp outn vb vref det_rst det ref vdd 0 peak_detector
 Itest outn outp dc 0 ac 1
 
 .control
+set num_threads=1
 ac lin 601 {low} {high}
 set filetype=binary
 write {setting['dir'] / (name + '_ac.raw')} v(outp) v(outn)
 alter ven dc = {vdd}
+op
+let tail = i(vctap)
+let bias = i(vcore)
+echo small_tail = $&tail
+echo small_bias = $&bias
 noise v(outp,outn) itest lin 3 {f_center - OFFSET} {f_center + OFFSET}
 setplot noise1
 write {setting['dir'] / (name + '_noise.raw')} inoise_spectrum
@@ -235,20 +541,77 @@ quit
 def small_signal(setting, code, f_center, name, header=None):
     deck = setting["dir"] / f"{name}.sp"
     deck.write_text(small_signal_deck(setting, code, f_center, name, header))
-    run_ngspice(deck, setting["dir"] / f"{name}.log")
+    log = run_ngspice(deck, setting["dir"] / f"{name}.log")
+    currents = echoed(log, "small_", ("tail", "bias"), deck.name)
     ac = measure.read_raw(setting["dir"] / f"{name}_ac.raw")
     noise = measure.read_raw(setting["dir"] / f"{name}_noise.raw")
     f_tank, rp, q_loaded = measure.tank_resonance(
         ac["frequency"].real, ac["v(outp)"] - ac["v(outn)"])
     density = float(abs(noise["inoise_spectrum"][1])) ** 2
-    return f_tank, rp, q_loaded, density
+    return {"f_tank": f_tank, "rp": rp, "q_loaded": q_loaded, "density": density,
+            "tail": currents["tail"], "bias": currents["bias"]}
+
+
+# IDLE CURRENT
+
+IDLE_STOP = 30e-9
+IDLE_SPAN = 10e-9
+
+
+def idle_deck(setting):
+    vdd = setting["vdd"]
+    return f"""* sumcolp idle current, en low at the reset code 15
+{includes(setting)}
+Vdd vdd 0 {vdd}
+{tank_sources(setting)}
+{code_sources(15, vdd)}
+Ven en 0 0
+Vrst det_rst 0 {vdd}
+Vstrobe strobe 0 0
+XCORE outp outn vg en vdd 0 colpitts_core
+XBANK outp outn vtune band0 band1 band2 band3 vdd 0 tank_bank
+XIND outp outn vdd sumcolp_inductor
+XDAC code0 code1 code2 code3 code4 vg vdd 0 bias_dac
+XDET outp outn vb vref det_rst det ref vdd 0 peak_detector
+XCMP det ref strobe cmp vdd 0 strongarm
+.tran 0.1n {IDLE_STOP}
+.control
+set num_threads=1
+save i(vdd) v(vg)
+run
+meas tran idd_avg avg i(vdd) from={IDLE_STOP - IDLE_SPAN} to={IDLE_STOP}
+meas tran vg_start find v(vg) at={IDLE_STOP - IDLE_SPAN}
+meas tran vg_end find v(vg) at={IDLE_STOP}
+echo idle_idd = $&idd_avg
+echo idle_vg_start = $&vg_start
+echo idle_vg_end = $&vg_end
+quit
+.endc
+.end
+"""
+
+
+def idle_current(setting):
+    deck = setting["dir"] / "idle.sp"
+    deck.write_text(idle_deck(setting))
+    log = run_ngspice(deck, setting["dir"] / "idle.log")
+    values = echoed(log, "idle_", ("idd", "vg_start", "vg_end"), deck.name)
+    # vg must already sit at the reset code when the average is taken
+    if abs(values["vg_end"] - values["vg_start"]) > 1e-3:
+        raise BenchError(f"vg still moves by {values['vg_end'] - values['vg_start']:.4f} V "
+                         "in the idle current window")
+    return -values["idd"]
 
 
 # SLOW-CORNER CODE FOR THE CURRENT SAVING
+# The DAC starts settled at the trial's code from the operating point, and the core must
+# start within 100 ns of en by the start-up row, so a trial is shorter than the logic's.
 
-TRIAL_RELEASE = 240e-9
-TRIAL_STROBE = 302.5e-9
-TRIAL_READ = 318e-9
+TRIAL_EN = 2e-9
+TRIAL_RELEASE = 100e-9
+TRIAL_STROBE = TRIAL_RELEASE + 2 * CLOCK_PERIOD
+TRIAL_READ = TRIAL_STROBE + 15.5e-9
+TRIAL_CURRENT_SPAN = 40e-9
 
 
 def slow_header(setting):
@@ -270,113 +633,154 @@ def slow_header(setting):
     return path
 
 
-def trial_deck(setting, header, vdd, code, sigma, name):
+def trial_deck(setting, header, vdd, code, sigma, read):
+    """A trial at a fixed code. Without read it stops at the detector release, since only
+    its current is wanted."""
+    stop = TRIAL_READ + 2e-9 if read else TRIAL_RELEASE
+    measures = [f"meas tran idd_avg avg i(vdd) from={TRIAL_RELEASE - TRIAL_CURRENT_SPAN} to={TRIAL_RELEASE}",
+                f"meas tran swing_high max swing from={TRIAL_RELEASE - TRIAL_CURRENT_SPAN} to={TRIAL_RELEASE}",
+                f"meas tran swing_low min swing from={TRIAL_RELEASE - TRIAL_CURRENT_SPAN} to={TRIAL_RELEASE}",
+                "let amp = (swing_high - swing_low) / 2",
+                "echo trial_idd = $&idd_avg",
+                "echo trial_amp = $&amp"]
+    if read:
+        measures += [f"meas tran cmp_read find v(cmp) at={TRIAL_READ}", "echo trial_cmp = $&cmp_read"]
+    measured = "\n".join(measures)
     return f"""* sumcolp block-level trial at code {code}
 {includes(setting, header)}
 Vdd vdd 0 {vdd}
 {tank_sources(setting)}
 {code_sources(code, vdd)}
-Ven en 0 pwl(0 0 2n 0 2.1n {vdd})
+Ven en 0 pwl(0 0 {TRIAL_EN} 0 {TRIAL_EN + 0.1e-9} {vdd})
 Vrst det_rst 0 pwl(0 {vdd} {TRIAL_RELEASE} {vdd} {TRIAL_RELEASE + 0.1e-9} 0)
 Vstrobe strobe 0 pwl(0 0 {TRIAL_STROBE} 0 {TRIAL_STROBE + 0.1e-9} {vdd})
-Inoise outp outn dc 0 trrandom(2 {NOISE_HOLD} 0 {sigma} 0)
+{noise_sources(sigma, noise_seed(setting), stop)}
 XCORE outp outn vg en vdd 0 colpitts_core
 XBANK outp outn vtune band0 band1 band2 band3 vdd 0 tank_bank
 XIND outp outn vdd sumcolp_inductor
 XDAC code0 code1 code2 code3 code4 vg vdd 0 bias_dac
 XDET outp outn vb vref det_rst det ref vdd 0 peak_detector
 XCMP det ref strobe cmp vdd 0 strongarm
-.tran {STEP} {TRIAL_READ + 2e-9} 0 {STEP}
+.option {OPTIONS}
+.tran {STEP} {stop} 0 {STEP}
 .control
-save time v(cmp) i(vdd)
+set num_threads=1
+save time v(cmp) v(outp) v(outn) i(vdd)
 run
-meas tran cmp_read find v(cmp) at={TRIAL_READ}
-meas tran idd_avg avg i(vdd) from={TRIAL_RELEASE - 60e-9} to={TRIAL_RELEASE}
-echo trial_cmp = $&cmp_read
-echo trial_idd = $&idd_avg
+rusage all
+let swing = v(outp) - v(outn)
+{measured}
 quit
 .endc
 .end
 """
 
 
-def trial(setting, header, vdd, code, sigma, name):
+def trial(setting, header, vdd, code, sigma, name, read=True):
+    """(passed or None, supply current, swing before the release)."""
     deck = setting["dir"] / f"{name}.sp"
-    deck.write_text(trial_deck(setting, header, vdd, code, sigma, name))
+    deck.write_text(trial_deck(setting, header, vdd, code, sigma, read))
     log = run_ngspice(deck, setting["dir"] / f"{name}.log")
-    values = {}
-    for line in log.splitlines():
-        if line.startswith("trial_") and "=" in line:
-            key, _, text = line.partition("=")
-            try:
-                values[key.strip()] = float(text)
-            except ValueError:
-                raise BenchError(f"{name}: unreadable line {line.strip()!r}") from None
-    if set(values) != {"trial_cmp", "trial_idd"}:
-        raise BenchError(f"{name}: trial figures missing from the log")
-    return values["trial_cmp"] > 0.5 * vdd, -values["trial_idd"]
+    values = echoed(log, "trial_", ("cmp", "idd", "amp") if read else ("idd", "amp"), deck.name)
+    passed = values["cmp"] > 0.5 * vdd if read else None
+    return passed, -values["idd"], values["amp"]
 
 
 def slow_code(setting, sigma):
     """The same search as the logic's, run trial by trial under the slow transistors."""
     header = slow_header(setting)
     acc = 0
+    lines = []
     for weight in (16, 8, 4, 2, 1):
-        passed, _ = trial(setting, header, 1.62, acc + weight - 1, sigma, f"slow_{acc + weight - 1}")
+        code = acc + weight - 1
+        passed, _, amp = trial(setting, header, 1.62, code, sigma, f"slow_{code}")
+        lines.append(f"slow trial at code {code}: {'pass' if passed else 'fail'}, "
+                     f"{amp:.3f} V before the release")
         if not passed:
             acc += weight
     # a sixth trial at code 31 only sets fail, so it is not run
-    return acc
+    return acc, lines
 
+
+# MAIN
 
 def main():
     setting = environment()
     setting["dir"].mkdir(parents=True, exist_ok=True)
     f_guess = 2.75e9 if setting["edge"] else 2.2e9
+    notes = []
 
-    # noise current across the tank: one-sided density S held for NOISE_HOLD
-    _, _, _, density = small_signal(setting, 15, f_guess, "noise_size")
-    sigma = math.sqrt(density / (2 * NOISE_HOLD))
+    # noise current across the tank, sized from the tank's own noise at code 15
+    sized = small_signal(setting, 15, f_guess, "noise_size")
+    sigma = noise_sigma(sized["density"], sized["f_tank"])
 
+    netlist = Path(setting["netlist"])
+    devices = watched_devices(netlist.read_text(), (ROOT / "spice" / "sumcolp.spice").read_text(),
+                              netlist.parent)
     deck = setting["dir"] / "loop.sp"
-    deck.write_text(loop_deck(setting, sigma))
-    run_ngspice(deck, setting["dir"] / "loop.log")
+    deck.write_text(loop_deck(setting, sigma, probed_nodes(devices)))
+    log = run_ngspice(deck, setting["dir"] / "loop.log")
+    cost = usage(log)
     wave = measure.read_raw(setting["dir"] / "loop.raw")
-    figures = measure_loop(setting, wave)
+    figures, lines = measure_loop(setting, wave, devices)
+    notes += lines
+    del wave
     (setting["dir"] / "loop.raw").unlink()
-
+    figures["loop_points"] = cost.get("points", float("nan"))
+    figures["loop_iterations"] = cost.get("iterations", float("nan"))
+    figures["loop_cpu_s"] = CPU_SECONDS["loop"]
     figures["noise_sigma_ua"] = sigma * 1e6
-    if "f_ghz" in figures:
-        f_tank, rp, q_loaded, density = small_signal(
-            setting, figures["code"], figures["f_ghz"] * 1e9, "leeson")
-        pn, factor = measure.leeson_phase_noise(
-            figures["f_ghz"] * 1e9, OFFSET, figures["amp_v"], rp, q_loaded, density,
-            setting["temp"])
-        figures.update({"tank_f_ghz": f_tank * 1e-9, "rp_ohm": rp, "ql": q_loaded,
-                        "noise_factor": factor, "pn1m_dbc": pn})
-    else:
-        print(f"no oscillation at code {figures['code']} ({figures['amp_v']:.3g} V): "
-              "f_ghz and pn1m_dbc not measured", file=sys.stderr)
 
+    # tank, noise and stack current at the calibrated code
+    f_center = figures["f_ghz"] * 1e9 if "f_ghz" in figures else sized["f_tank"]
+    found = small_signal(setting, figures["code"], f_center, "leeson")
+    figures.update({"tail_ma": found["tail"] * 1e3, "bias_ua": found["bias"] * 1e6})
+    if found["bias"] > 0:
+        figures["tail_ratio"] = found["tail"] / found["bias"]
+    else:
+        notes.append(f"core vdd pin draws {found['bias']:.3g} A, so tail_ratio is not printed")
+    if "f_ghz" in figures:
+        pn, factor = measure.leeson_phase_noise(
+            figures["f_ghz"] * 1e9, OFFSET, figures["amp_v"], found["rp"], found["q_loaded"],
+            found["density"], setting["temp"])
+        figures.update({"tank_f_ghz": found["f_tank"] * 1e-9, "rp_ohm": found["rp"],
+                        "ql": found["q_loaded"], "noise_factor": factor, "pn1m_dbc": pn})
+    else:
+        notes.append(f"no oscillation at code {figures['code']} ({figures['amp_v']:.3g} V): "
+                     "f_ghz and pn1m_dbc not measured")
+
+    figures["idd_off_ua"] = idle_current(setting) * 1e6
+
+    for line in notes:
+        print(line, file=sys.stderr, flush=True)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", flush=True)
 
     # current saving, at the typical corner and not in mismatch samples
     if setting["corner"] == "tt" and not setting["seed"]:
-        code_slow = slow_code(setting, sigma)
-        _, idd_slow = trial(setting, None, setting["vdd"], code_slow, sigma, "typical_at_slow_code")
-        _, idd_cal = trial(setting, None, setting["vdd"], figures["code"], sigma, "typical_at_code")
-        figures.update({"slow_code": code_slow, "idd_slow_code_ma": idd_slow * 1e3,
-                        "idd_block_ma": idd_cal * 1e3,
-                        "saving_pct": 100 * (1 - idd_cal / idd_slow)})
-        for name in ("slow_code", "idd_slow_code_ma", "idd_block_ma", "saving_pct"):
-            print(f"{name} = {figures[name]:.6g}", flush=True)
+        before = sum(CPU_SECONDS.values())
+        code_slow, lines = slow_code(setting, sigma)
+        _, idd_slow, _ = trial(setting, None, setting["vdd"], code_slow, sigma,
+                               "typical_at_slow_code", read=False)
+        if code_slow == figures["code"]:
+            idd_cal = idd_slow
+        else:
+            _, idd_cal, _ = trial(setting, None, setting["vdd"], figures["code"], sigma,
+                                  "typical_at_code", read=False)
+        for line in lines:
+            print(line, file=sys.stderr, flush=True)
+        saving = {"slow_code": code_slow, "idd_slow_code_ma": idd_slow * 1e3,
+                  "idd_block_ma": idd_cal * 1e3, "saving_pct": 100 * (1 - idd_cal / idd_slow),
+                  "saving_cpu_s": sum(CPU_SECONDS.values()) - before}
+        for name, value in saving.items():
+            print(f"{name} = {value:.6g}", flush=True)
+    print(f"bench_cpu_s = {sum(CPU_SECONDS.values()):.6g}", flush=True)
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, measure.MeasureError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
+    except (BenchError, measure.MeasureError, OSError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr, flush=True)
         sys.exit(1)

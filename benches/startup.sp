@@ -1,6 +1,9 @@
 sumcolp core start-up from noise with the gate bias settled at code 31
 .param edge=0
 .include spice/sumcolp.spice
+.include spice/colpitts_core.spice
+.include spice/tank_bank.spice
+.include spice/bias_dac.spice
 
 * NOISE SOURCE
 * Seeded Gaussian steps of width ts have a one-sided density of 2 sigma^2 ts,
@@ -30,6 +33,7 @@ XLOAD outp outn vdd_load 0 sumcolp_load
 Inoise outp outn dc 0 trrandom(2 {ts_noise} 0 {sigma_noise} 0)
 
 .control
+set num_threads=1
 save v(outp) v(outn) v(en) v(vdd) i(Vct)
 tran 5p 300n 0 5p
 let vdiff = v(outp) - v(outn)
@@ -49,24 +53,31 @@ while k < nwin
   let k = k + 1
 end
 let amp_v = mean(env)
-let thr = 0.9*amp_v
-let thr_neg = -thr
-meas tran t_pos when vdiff=$&thr rise=1 from=$&t_en
-meas tran t_neg when vdiff=$&thr_neg fall=1 from=$&t_en
-let t_start_ns = (min(t_pos, t_neg) - t_en)*1e9
-* A core that never starts would time its own noise. Report the whole run then.
-if amp_v < 0.05
-  let t_start_ns = (t_end - t_en)*1e9
-end
-let t_per = t_end - 20e-9
-meas tran t_first when vdiff=0 rise=1 from=$&t_per
-meas tran t_last when vdiff=0 rise=31 from=$&t_per
-let f_ghz = 30/(t_last - t_first)/1e9
 meas tran i_core avg i(Vct) from=$&t_fin to=$&t_end
 let idd_ma = i_core*1e3
-echo "t_start_ns = $&t_start_ns"
-echo "amp_v = $&amp_v"
-echo "f_ghz = $&f_ghz"
-echo "idd_ma = $&idd_ma"
+
+* A core that never starts would time and count its own noise, so it prints the
+* whole run as its start-up time and no frequency.
+if amp_v < 0.05
+  let t_start_ns = (t_end - t_en)*1e9
+  echo "t_start_ns = $&t_start_ns"
+  echo "amp_v = $&amp_v"
+  echo "idd_ma = $&idd_ma"
+  echo "no oscillation, so no frequency"
+else
+  let thr = 0.9*amp_v
+  let thr_neg = -thr
+  meas tran t_pos when vdiff=$&thr rise=1 from=$&t_en
+  meas tran t_neg when vdiff=$&thr_neg fall=1 from=$&t_en
+  let t_start_ns = (min(t_pos, t_neg) - t_en)*1e9
+  let t_per = t_end - 20e-9
+  meas tran t_first when vdiff=0 rise=1 from=$&t_per
+  meas tran t_last when vdiff=0 rise=31 from=$&t_per
+  let f_ghz = 30/(t_last - t_first)/1e9
+  echo "t_start_ns = $&t_start_ns"
+  echo "amp_v = $&amp_v"
+  echo "f_ghz = $&f_ghz"
+  echo "idd_ma = $&idd_ma"
+end
 .endc
 .end

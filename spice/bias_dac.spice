@@ -27,39 +27,46 @@ XMS4N leg4 codeb4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 XMS4P leg4 codeb4 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; matched to the nfet on resistance
 
 * R-2R LADDER
-* Unit R is 13.2 kOhm, and every 2R is two units in series.
-XRL0A leg0 mid0 vss sky130_fd_pr__res_high_po w=0.69 l=26.83  ; one unit R of a 2R leg
-XRL0B mid0 node0 vss sky130_fd_pr__res_high_po w=0.69 l=26.83  ; one unit R of a 2R leg
-XRT0A vss midt vss sky130_fd_pr__res_high_po w=0.69 l=26.83  ; 2R termination
-XRT0B midt node0 vss sky130_fd_pr__res_high_po w=0.69 l=26.83  ; one unit R of a 2R leg
-XRS1 node0 node1 vss sky130_fd_pr__res_high_po w=0.69 l=26.83  ; unit R series arm
-XRL1A leg1 mid1 vss sky130_fd_pr__res_high_po w=0.69 l=26.83  ; one unit R of a 2R leg
-XRL1B mid1 node1 vss sky130_fd_pr__res_high_po w=0.69 l=26.83  ; one unit R of a 2R leg
-XRS2 node1 node2 vss sky130_fd_pr__res_high_po w=0.69 l=26.83  ; unit R series arm
-XRL2A leg2 mid2 vss sky130_fd_pr__res_high_po w=0.69 l=26.83  ; one unit R of a 2R leg
-XRL2B mid2 node2 vss sky130_fd_pr__res_high_po w=0.69 l=26.83  ; one unit R of a 2R leg
-XRS3 node2 node3 vss sky130_fd_pr__res_high_po w=0.69 l=26.83  ; unit R series arm
-XRL3A leg3 mid3 vss sky130_fd_pr__res_high_po w=0.69 l=26.83  ; one unit R of a 2R leg
-XRL3B mid3 node3 vss sky130_fd_pr__res_high_po w=0.69 l=26.83  ; one unit R of a 2R leg
-XRS4 node3 vg vss sky130_fd_pr__res_high_po w=0.69 l=26.83  ; unit R series arm
-XRL4A leg4 mid4 vss sky130_fd_pr__res_high_po w=0.69 l=26.83  ; one unit R of a 2R leg
-XRL4B mid4 vg vss sky130_fd_pr__res_high_po w=0.69 l=26.83  ; one unit R of a 2R leg
+* Unit R is 27 kOhm, and every 2R is two units in series.
+XRL0A leg0 mid0 vss sky130_fd_pr__res_high_po w=0.69 l=54.7  ; one unit R of a 2R leg
+XRL0B mid0 node0 vss sky130_fd_pr__res_high_po w=0.69 l=54.7  ; one unit R of a 2R leg
+XRT0A vss midt vss sky130_fd_pr__res_high_po w=0.69 l=54.7  ; 2R termination
+XRT0B midt node0 vss sky130_fd_pr__res_high_po w=0.69 l=54.7  ; one unit R of a 2R leg
+XRS1 node0 node1 vss sky130_fd_pr__res_high_po w=0.69 l=54.7  ; unit R series arm
+XRL1A leg1 mid1 vss sky130_fd_pr__res_high_po w=0.69 l=54.7  ; one unit R of a 2R leg
+XRL1B mid1 node1 vss sky130_fd_pr__res_high_po w=0.69 l=54.7  ; one unit R of a 2R leg
+XRS2 node1 node2 vss sky130_fd_pr__res_high_po w=0.69 l=54.7  ; unit R series arm
+XRL2A leg2 mid2 vss sky130_fd_pr__res_high_po w=0.69 l=54.7  ; one unit R of a 2R leg
+XRL2B mid2 node2 vss sky130_fd_pr__res_high_po w=0.69 l=54.7  ; one unit R of a 2R leg
+XRS3 node2 node3 vss sky130_fd_pr__res_high_po w=0.69 l=54.7  ; unit R series arm
+XRL3A leg3 mid3 vss sky130_fd_pr__res_high_po w=0.69 l=54.7  ; one unit R of a 2R leg
+XRL3B mid3 node3 vss sky130_fd_pr__res_high_po w=0.69 l=54.7  ; one unit R of a 2R leg
+XRS4 node3 vg vss sky130_fd_pr__res_high_po w=0.69 l=54.7  ; unit R series arm
+XRL4A leg4 mid4 vss sky130_fd_pr__res_high_po w=0.69 l=54.7  ; one unit R of a 2R leg
+XRL4B mid4 vg vss sky130_fd_pr__res_high_po w=0.69 l=54.7  ; one unit R of a 2R leg
 
 * PEDESTAL
-* With the ladder's own 13.2 kOhm these set vg = vdd*(0.58 + 0.38*code/32)
-* and leave 5 kOhm at vg. The range sits high because the core's stack and its
-* replica's drop need about 1.4 V at typical.
-XRPU vdd vg vss sky130_fd_pr__res_high_po w=0.69 l=17.19  ; 8.6 kOhm to vdd
-XRPD vg vss vss sky130_fd_pr__res_high_po w=0.69 l=264.3  ; 125 kOhm to vss
+* With the ladder's own 27 kOhm the pedestal resistor sets
+* vg = 0.8 vp + 0.2 vdd code/32 and leaves 5.4 kOhm at vg. vp is two lvt diodes,
+* so the pedestal rises and falls with the replica's Vgs across the corners.
+XRPU vp vg vss sky130_fd_pr__res_high_po w=0.69 l=13.7  ; 6.8 kOhm to the tracking node
+XRF vdd vp vss sky130_fd_pr__res_high_po w=0.69 l=6  ; 3.2 kOhm feed, about 0.2 mA at tt
+XD1 vp vp vm vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=4 ad=29 as=43.5 pd=201.16 ps=301.74  ; weak inversion, so the feed's spread moves vp little
+XD2 vm vm vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=4 ad=29 as=43.5 pd=201.16 ps=301.74  ; matched to XD1
 
 * OUTPUT FILTER
-* The plates give 18 pF, and the core's gates add about 1 pF, for 19 pF on
-* 5 kOhm and a pole near 1.7 MHz. Bottom plates sit on vss, so their parasitic
-* is shorted.
-XCF1 vg vss sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4  ; four 4.5 pF plates
-XCF2 vg vss sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4  ; one of four 4.5 pF plates
-XCF3 vg vss sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4  ; one of four 4.5 pF plates
-XCF4 vg vss sky130_fd_pr__cap_mim_m3_1 w=47.4 l=47.4  ; one of four 4.5 pF plates
+* The plates give 18.2 pF, and the core's gates add about 1.3 pF, for a pole
+* near 1.5 MHz on 5.4 kOhm. Bottom plates sit on vss, so their parasitic is shorted.
+XCF0 vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; one of ten 1.82 pF plates
+XCF1 vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; one of ten 1.82 pF plates
+XCF2 vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; one of ten 1.82 pF plates
+XCF3 vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; one of ten 1.82 pF plates
+XCF4 vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; one of ten 1.82 pF plates
+XCF5 vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; one of ten 1.82 pF plates
+XCF6 vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; one of ten 1.82 pF plates
+XCF7 vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; one of ten 1.82 pF plates
+XCF8 vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; one of ten 1.82 pF plates
+XCF9 vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; one of ten 1.82 pF plates
 
 * WIRE LOADS
 Cw_code0 code0 vss 2f ; wire estimate
@@ -82,4 +89,6 @@ Cw_node1 node1 vss 4f ; wire estimate
 Cw_node2 node2 vss 4f ; wire estimate
 Cw_node3 node3 vss 4f ; wire estimate
 Cw_vg vg vss 30f ; wire estimate, filter plates and the run to the core
+Cw_vp vp vss 5f ; wire estimate
+Cw_vm vm vss 3f ; wire estimate
 .ends bias_dac

@@ -36,6 +36,27 @@ def _window(time, value, start, stop):
     return time[keep], value[keep]
 
 
+def _clipped(time, value, start, stop):
+    """The waveform from start to stop exactly, with both edges interpolated."""
+    start = time[0] if start is None else float(start)
+    stop = time[-1] if stop is None else float(stop)
+    if not (math.isfinite(start) and math.isfinite(stop)):
+        raise MeasureError("window edges must be finite")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} lies outside the record "
+                           f"{time[0]:g} to {time[-1]:g}")
+    if stop <= start:
+        raise MeasureError("the window must end after it starts")
+    inside = (time > start) & (time < stop)
+    edges = np.interp([start, stop], time, value)
+    return (np.concatenate(([start], time[inside], [stop])),
+            np.concatenate(([edges[0]], value[inside], [edges[1]])))
+
+
+def _trapezoid(time, value):
+    return float(np.sum(0.5 * (value[1:] + value[:-1]) * np.diff(time)))
+
+
 # ZERO CROSSINGS
 
 def rising_crossings(time, value, level=0.0):
@@ -57,6 +78,44 @@ def frequency(time, value, start=None, stop=None):
     if edges.size < 3:
         raise MeasureError("fewer than two whole cycles in the window")
     return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def trapezoidal_frequency(time, value, start=None, stop=None):
+    """Frequency of a waveform from a trapezoidal-rule transient, and the frequency read.
+
+    The rule turns each step h of an oscillation at w by 2 atan(w h / 2) in place of w h, so
+    the waveform reads low by about (w h)^2 / 12 (7.6 MHz at 2.85 GHz and 10 ps). time must
+    hold every step of the run. The steps between the first and last rising crossings are
+    taken, and w is found where their summed turn equals the turn that was read."""
+    time, value = _as_arrays(time, value)
+    time, value = _window(time, value, start, stop)
+    edges = rising_crossings(time, value, level=float(np.mean(value)))
+    if edges.size < 3:
+        raise MeasureError("fewer than two whole cycles in the window")
+    read = (edges.size - 1) / (edges[-1] - edges[0])
+    grid = np.concatenate(([edges[0]], time[(time > edges[0]) & (time < edges[-1])], [edges[-1]]))
+    steps = np.diff(grid)
+    steps = steps[steps > 0]
+    turn = 2 * math.pi * read * float(np.sum(steps))
+
+    def turned(omega):
+        return float(np.sum(2 * np.arctan(0.5 * omega * steps)))
+
+    if read * float(np.max(steps)) > 0.25:
+        raise MeasureError("fewer than four steps a cycle")
+    low = 2 * math.pi * read
+    high = low
+    while turned(high) < turn:
+        high *= 1.01
+        if high > 2 * low:
+            raise MeasureError("no frequency matches the turn that was read")
+    for _ in range(100):
+        middle = 0.5 * (low + high)
+        if turned(middle) < turn:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high) / (2 * math.pi), read
 
 
 # AMPLITUDE
@@ -126,8 +185,10 @@ def tank_resonance(freq, impedance):
     magnitude = np.abs(np.asarray(impedance))
     if freq.ndim != 1 or magnitude.shape != freq.shape or freq.size < 5:
         raise MeasureError("need matching frequency and impedance arrays")
-    if not np.all(np.isfinite(magnitude)) or np.any(np.diff(freq) <= 0):
-        raise MeasureError("impedance table is not finite or not in rising frequency")
+    if not (np.all(np.isfinite(magnitude)) and np.all(np.isfinite(freq))):
+        raise MeasureError("impedance table holds a non-finite value")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("impedance table is not in rising frequency")
     top = int(np.argmax(magnitude))
     if top == 0 or top == freq.size - 1:
         raise MeasureError("the impedance peak lies at the edge of the sweep")
@@ -157,7 +218,11 @@ def leeson_phase_noise(f0, offset, amplitude, rp, q_loaded, noise_current, temp_
                          ("rp", rp), ("q_loaded", q_loaded), ("noise_current", noise_current)):
         if not (isinstance(number, (int, float)) and math.isfinite(number) and number > 0):
             raise MeasureError(f"{name} must be a positive finite number")
+    if not (isinstance(temp_c, (int, float)) and math.isfinite(temp_c)):
+        raise MeasureError("temp_c must be a finite number")
     kelvin = temp_c + 273.15
+    if kelvin <= 0:
+        raise MeasureError(f"{temp_c} C lies at or below absolute zero")
     factor = noise_current / (4 * BOLTZMANN * kelvin / rp)
     power = amplitude ** 2 / (2 * rp)
     ratio = (2 * factor * BOLTZMANN * kelvin / power) * (f0 / (2 * q_loaded * offset)) ** 2
@@ -181,9 +246,12 @@ def read_table(path, columns):
             if len(fields) != columns:
                 raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
             try:
-                rows.append([float(field) for field in fields])
+                row = [float(field) for field in fields]
             except ValueError as error:
                 raise MeasureError(f"{path}:{number}: {error}") from None
+            if not all(math.isfinite(field) for field in row):
+                raise MeasureError(f"{path}:{number}: a non-finite value")
+            rows.append(row)
     if not rows:
         raise MeasureError(f"{path}: no data")
     return np.array(rows).T
@@ -232,11 +300,18 @@ def read_raw(path):
         raise MeasureError(f"{path}: header lacks the variable or point count") from None
     if len(names) != count:
         raise MeasureError(f"{path}: {len(names)} names for {count} variables")
+    if count < 1 or points < 1:
+        raise MeasureError(f"{path}: {points} points of {count} variables")
     complex_values = "complex" in fields.get("flags", "").lower()
     width = 2 if complex_values else 1
-    body = np.frombuffer(data, dtype="<f8", offset=marker + len(b"Binary:\n"))
-    if body.size != points * count * width:
-        raise MeasureError(f"{path}: {body.size} numbers for {points} points of {count} variables")
+
+    # Only the first plot is read, so later plots in the same file are left alone.
+    begin = marker + len(b"Binary:\n")
+    size = points * count * width * 8
+    if len(data) - begin < size:
+        raise MeasureError(f"{path}: {len(data) - begin} bytes of data for {points} points "
+                           f"of {count} variables ({size} bytes), so the file is cut short")
+    body = np.frombuffer(data, dtype="<f8", count=points * count * width, offset=begin)
     table = body.reshape(points, count * width)
     if complex_values:
         table = table[:, 0::2] + 1j * table[:, 1::2]
@@ -247,25 +322,65 @@ def read_raw(path):
 
 
 def time_average(time, value, start=None, stop=None):
-    """Time-weighted mean of a waveform on a possibly uneven grid over a window."""
+    """Time-weighted mean of a waveform on a possibly uneven grid, from start to stop exactly."""
     time, value = _as_arrays(time, value, least=2)
-    time, value = _window(time, value, start, stop)
-    if time.size < 2:
-        raise MeasureError("fewer than two points in the window")
-    return float(np.trapezoid(value, time) / (time[-1] - time[0]))
+    time, value = _clipped(time, value, start, stop)
+    return _trapezoid(time, value) / (time[-1] - time[0])
 
 
 def first_crossing(time, value, level, rising=True, after=None):
-    """First time after the given one at which value crosses level in the given sense."""
+    """First time at or after the given one at which value crosses level in the given sense."""
     time, value = _as_arrays(time, value, least=2)
-    if after is not None:
-        time, value = _window(time, value, after, None)
-        if time.size < 2:
-            raise MeasureError("fewer than two points after the given time")
     sign = 1.0 if rising else -1.0
     shifted = sign * (value - level)
     index = np.nonzero((shifted[:-1] < 0) & (shifted[1:] >= 0))[0]
-    if index.size == 0:
+    crossings = time[index] + (time[index + 1] - time[index]) * (
+        -shifted[index] / (shifted[index + 1] - shifted[index]))
+
+    # The step that holds after is kept, so a crossing inside it is still found.
+    if after is not None:
+        if not math.isfinite(after):
+            raise MeasureError("after must be finite")
+        crossings = crossings[crossings >= after]
+    if crossings.size == 0:
         raise MeasureError("no crossing of the level")
-    i = index[0]
-    return float(time[i] + (time[i + 1] - time[i]) * (-shifted[i]) / (shifted[i + 1] - shifted[i]))
+    return float(crossings[0])
+
+
+def largest_differences(time, nodes, devices, pairs, start, stop):
+    """The largest |v(a) - v(b)| of each terminal pair over a window, and where it occurs.
+
+    nodes maps a node name to its waveform, and node '0' is ground. devices is a list of
+    (name, model, {terminal: node}), and pairs maps a figure to two terminals. Returns
+    {figure: (volts, device, first node, second node, time)}."""
+    time = np.asarray(time, dtype=float)
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError("fewer than two points in the window")
+    window = time[keep]
+
+    def wave(node):
+        if node == "0":
+            return np.zeros(window.size)
+        if node not in nodes:
+            raise MeasureError(f"node {node} was not saved")
+        value = np.asarray(nodes[node], dtype=float)
+        if value.shape != time.shape:
+            raise MeasureError(f"node {node} has {value.size} points, time has {time.size}")
+        return value[keep]
+
+    found = {}
+    for figure, (first, second) in pairs.items():
+        best = None
+        for name, _, terminals in devices:
+            difference = np.abs(wave(terminals[first]) - wave(terminals[second]))
+            if not np.all(np.isfinite(difference)):
+                raise MeasureError(f"non-finite voltage on {name}")
+            index = int(np.argmax(difference))
+            if best is None or difference[index] > best[0]:
+                best = (float(difference[index]), name, terminals[first], terminals[second],
+                        float(window[index]))
+        if best is None:
+            raise MeasureError("no device to measure")
+        found[figure] = best
+    return found

@@ -32,6 +32,49 @@ def test_frequency_needs_whole_cycles():
         measure.frequency(time, value)
 
 
+def trapezoidal_oscillation(freq, steps):
+    """An undamped LC oscillation integrated by the trapezoidal rule over the given steps."""
+    omega = 2 * math.pi * freq
+    system = np.array([[0.0, omega], [-omega, 0.0]])
+    state = np.array([1.0, 0.0])
+    time, value = [0.0], [state[0]]
+    for step in steps:
+        state = np.linalg.solve(np.eye(2) - 0.5 * step * system, (np.eye(2) + 0.5 * step * system) @ state)
+        time.append(time[-1] + step)
+        value.append(state[0])
+    return np.array(time), np.array(value)
+
+
+@pytest.mark.parametrize("step", [5e-12, 10e-12, 15e-12])
+def test_trapezoidal_frequency_at_a_fixed_step(step):
+    freq = 2.85e9
+    time, value = trapezoidal_oscillation(freq, np.full(int(60e-9 / step), step))
+    found, read = measure.trapezoidal_frequency(time, value)
+    turn = 2 * math.atan(math.pi * freq * step)
+    assert read == pytest.approx(turn / (2 * math.pi * step), rel=2e-6)
+    # the reading is low by about (w h)^2 / 12, 0.07% at 5 ps
+    assert freq - read > 0.5 * freq * (2 * math.pi * freq * step) ** 2 / 12
+    assert found == pytest.approx(freq, rel=2e-6)
+
+
+def test_trapezoidal_frequency_with_mixed_steps_and_a_window():
+    freq = 2.2e9
+    steps = np.random.default_rng(4).choice([1e-12, 2e-12, 4e-12, 8e-12, 10e-12], 30000)
+    time, value = trapezoidal_oscillation(freq, steps)
+    found, read = measure.trapezoidal_frequency(time, value + 0.9, start=20e-9, stop=100e-9)
+    assert read < freq * (1 - 1e-4)
+    assert found == pytest.approx(freq, rel=2e-6)
+
+
+def test_trapezoidal_frequency_refuses_long_steps_and_few_cycles():
+    time, value = trapezoidal_oscillation(2.85e9, np.full(400, 200e-12))
+    with pytest.raises(measure.MeasureError):
+        measure.trapezoidal_frequency(time, value)
+    time, value = trapezoidal_oscillation(2.85e9, np.full(50, 10e-12))
+    with pytest.raises(measure.MeasureError):
+        measure.trapezoidal_frequency(time, value)
+
+
 # AMPLITUDE
 
 @pytest.mark.parametrize("amplitude", [0.25, 0.5, 1.0])
@@ -97,6 +140,15 @@ def test_tank_resonance_of_a_parallel_rlc(rp, q):
     assert found_q == pytest.approx(q, rel=1e-2)
 
 
+@pytest.mark.parametrize("place", [0, 2000, 4000])
+def test_tank_resonance_refuses_a_nan_frequency(place):
+    freq = np.linspace(2.0e9, 2.9e9, 4001)
+    impedance = parallel_rlc(freq, 220.0, 2.44e9, 7.0)
+    freq[place] = float("nan")
+    with pytest.raises(measure.MeasureError):
+        measure.tank_resonance(freq, impedance)
+
+
 def test_tank_resonance_needs_both_edges():
     freq = np.linspace(2.40e9, 2.48e9, 201)
     with pytest.raises(measure.MeasureError):
@@ -132,6 +184,21 @@ def test_leeson_refuses_bad_input(bad):
         measure.leeson_phase_noise(2.44e9, 1e6, bad, 220.0, 7.0, 1e-22, 27.0)
 
 
+@pytest.mark.parametrize("temp_c", [float("nan"), float("inf"), -273.15, -300.0])
+def test_leeson_refuses_an_impossible_temperature(temp_c):
+    with pytest.raises(measure.MeasureError):
+        measure.leeson_phase_noise(2.44e9, 1e6, 0.5, 220.0, 7.0, 1e-22, temp_c)
+
+
+def test_leeson_temperature_sets_the_noise_factor():
+    rp = 220.0
+    noise = 3 * 4 * measure.BOLTZMANN * 300.15 / rp
+    _, warm = measure.leeson_phase_noise(2.44e9, 1e6, 0.5, rp, 7.0, noise, 27.0)
+    _, hot = measure.leeson_phase_noise(2.44e9, 1e6, 0.5, rp, 7.0, noise, 327.15)
+    assert warm == pytest.approx(3.0)
+    assert hot == pytest.approx(1.5)
+
+
 # TABLES AND WORST CASE
 
 def test_read_table(tmp_path):
@@ -145,6 +212,14 @@ def test_read_table(tmp_path):
 def test_read_table_refuses_a_garbled_line(tmp_path):
     path = tmp_path / "wave.txt"
     path.write_text(" 0.0 1.0\n 1e-9 abc\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path, 2)
+
+
+@pytest.mark.parametrize("word", ["nan", "inf", "-inf", "NaN"])
+def test_read_table_refuses_non_finite_values(tmp_path, word):
+    path = tmp_path / "wave.txt"
+    path.write_text(f" 0.0 1.0\n 1e-9 {word}\n")
     with pytest.raises(measure.MeasureError):
         measure.read_table(path, 2)
 
@@ -194,15 +269,19 @@ def test_worst_refuses_empty_and_unknown():
 
 # RAW FILES
 
-def write_raw(path, names, rows, complex_values=False, points=None):
+def raw_plot(names, rows, complex_values=False, points=None, plotname="Transient Analysis"):
     flags = "complex" if complex_values else "real"
-    lines = ["Title: test", "Plotname: Transient Analysis", f"Flags: {flags}",
+    lines = ["Title: test", f"Plotname: {plotname}", f"Flags: {flags}",
              f"No. Variables: {len(names)}", f"No. Points: {points or len(rows)}", "Variables:"]
     lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
     body = np.asarray(rows, dtype=complex if complex_values else float)
     if complex_values:
         body = np.stack([body.real, body.imag], axis=-1)
-    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + body.astype("<f8").tobytes())
+    return ("\n".join(lines) + "\nBinary:\n").encode() + body.astype("<f8").tobytes()
+
+
+def write_raw(path, names, rows, complex_values=False, points=None):
+    path.write_bytes(raw_plot(names, rows, complex_values, points))
 
 
 def test_read_raw_real(tmp_path):
@@ -233,6 +312,36 @@ def test_read_raw_refuses_truncated_and_text(tmp_path):
         measure.read_raw(text)
 
 
+def test_read_raw_takes_the_first_of_two_plots(tmp_path):
+    path = tmp_path / "two.raw"
+    first = raw_plot(["time", "v(outp)"], [[0.0, 1.8], [1e-9, 1.5], [2e-9, 1.2]])
+    second = raw_plot(["frequency", "v(outp)", "v(outn)"],
+                      [[1e9, 1 + 1j, 2 - 1j], [2e9, 3 + 0j, 4 + 4j]],
+                      complex_values=True, plotname="AC Analysis")
+    path.write_bytes(first + second)
+    wave = measure.read_raw(path)
+    assert list(wave) == ["time", "v(outp)"]
+    assert wave["time"].tolist() == pytest.approx([0.0, 1e-9, 2e-9])
+    assert wave["v(outp)"].tolist() == pytest.approx([1.8, 1.5, 1.2])
+
+
+@pytest.mark.parametrize("cut", [1, 3, 8, 20])
+def test_read_raw_refuses_a_file_cut_short(tmp_path, cut):
+    path = tmp_path / "cut.raw"
+    whole = raw_plot(["time", "v(outp)"], [[0.0, 1.8], [1e-9, 1.5], [2e-9, 1.2]])
+    path.write_bytes(whole[:-cut])
+    with pytest.raises(measure.MeasureError, match="cut short"):
+        measure.read_raw(path)
+
+
+def test_read_raw_refuses_a_missing_count(tmp_path):
+    path = tmp_path / "bad.raw"
+    whole = raw_plot(["time", "v(outp)"], [[0.0, 1.8], [1e-9, 1.5]])
+    path.write_bytes(whole.replace(b"No. Points: 2", b"No. Points: x"))
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(path)
+
+
 # TIME AVERAGE AND CROSSINGS
 
 def test_time_average_on_an_uneven_grid():
@@ -249,3 +358,62 @@ def test_first_crossing_in_each_sense():
     assert measure.first_crossing(time, value, 0.9, rising=False) == pytest.approx(3.0, abs=0.01)
     with pytest.raises(measure.MeasureError):
         measure.first_crossing(time, value, 0.9, rising=True, after=1.5)
+
+
+def test_first_crossing_just_after_the_given_time():
+    # The only crossing lies between the last point before after and the first one past it.
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 0.0, 2.0, 2.0])
+    assert measure.first_crossing(time, value, 1.0, after=1.2) == pytest.approx(1.5)
+    assert measure.first_crossing(time, value, 1.0, after=1.5) == pytest.approx(1.5)
+    with pytest.raises(measure.MeasureError):
+        measure.first_crossing(time, value, 1.0, after=1.6)
+    with pytest.raises(measure.MeasureError):
+        measure.first_crossing(time, value, 1.0, rising=False, after=1.2)
+
+
+def test_first_crossing_skips_crossings_before_the_given_time():
+    time = np.linspace(0.0, 10.0, 11)
+    value = np.array([0, 2, 0, 2, 0, 2, 0, 2, 0, 2, 0], dtype=float)
+    assert measure.first_crossing(time, value, 1.0) == pytest.approx(0.5)
+    assert measure.first_crossing(time, value, 1.0, rising=False) == pytest.approx(1.5)
+    assert measure.first_crossing(time, value, 1.0, after=2.7) == pytest.approx(4.5)
+    assert measure.first_crossing(time, value, 1.0, rising=False, after=2.7) == pytest.approx(3.5)
+
+
+def test_time_average_counts_the_partial_steps_at_both_edges():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 0.0, 4.0, 4.0])
+    # 0 from 0.5 to 1, a ramp worth 2 from 1 to 2, then 4 for 0.25
+    assert measure.time_average(time, value, start=0.5, stop=2.25) == pytest.approx(3.0 / 1.75)
+    assert measure.time_average(time, value, start=1.5, stop=2.5) == pytest.approx(3.5)
+    assert measure.time_average(time, value, start=0.25, stop=0.75) == pytest.approx(0.0)
+    assert measure.time_average(time, value, start=2.2, stop=2.8) == pytest.approx(4.0)
+
+
+def test_time_average_of_a_sine_over_a_part_cycle():
+    time = np.linspace(0.0, 1.0, 100001)
+    value = np.sin(2 * math.pi * time)
+    # mean of sin over 0.1 to 0.35 of a cycle, exact
+    exact = (math.cos(2 * math.pi * 0.1) - math.cos(2 * math.pi * 0.35)) / (2 * math.pi * 0.25)
+    assert measure.time_average(time, value, start=0.1, stop=0.35) == pytest.approx(exact, rel=1e-6)
+
+
+def test_time_average_refuses_a_window_outside_the_record():
+    time = np.array([0.0, 1.0, 2.0])
+    value = np.array([1.0, 2.0, 3.0])
+    with pytest.raises(measure.MeasureError):
+        measure.time_average(time, value, start=-1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.time_average(time, value, stop=2.5)
+    with pytest.raises(measure.MeasureError):
+        measure.time_average(time, value, start=1.5, stop=1.0)
+
+
+def test_time_average_runs_without_numpy_trapezoid(monkeypatch):
+    # requirements.txt allows NumPy 1.26, which has no np.trapezoid
+    monkeypatch.delattr(np, "trapezoid", raising=False)
+    monkeypatch.delattr(np, "trapz", raising=False)
+    time = np.array([0.0, 1.0, 3.0, 4.0])
+    value = np.array([1.0, 1.0, 3.0, 3.0])
+    assert measure.time_average(time, value) == pytest.approx(2.0)

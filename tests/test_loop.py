@@ -1,0 +1,204 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sumcolp import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+TOP = (ROOT / "spice" / "sumcolp.spice").read_text()
+
+spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+loop = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(loop)
+
+
+def by_name(devices):
+    return {name: (model, terminals) for name, model, terminals in devices}
+
+
+# DEVICE PROBES FROM THE NETLIST
+
+def test_schematic_devices_and_their_nodes():
+    found = loop.watched_devices((CASES / "watched_schematic.spice").read_text(), TOP)
+    core = by_name(found["core"])
+    assert sorted(core) == ["xcore.xinv.xn", "xcore.xinv.xp", "xcore.xm1", "xcore.xm2"]
+    assert core["xcore.xm1"] == ("sky130_fd_pr__nfet_01v8_lvt",
+                                 {"drain": "outp", "gate": "xdut.vg", "source": "xdut.xcore.sp"})
+    assert core["xcore.xm2"][1] == {"drain": "outn", "gate": "xdut.vg", "source": "xdut.xcore.sn"}
+    # one level down: port a is the core's en, which is the top netlist's en_buf
+    assert core["xcore.xinv.xn"][1] == {"drain": "xdut.xcore.en_b", "gate": "xdut.en_buf",
+                                        "source": "0"}
+    assert core["xcore.xinv.xp"][1] == {"drain": "xdut.xcore.en_b", "gate": "xdut.en_buf",
+                                        "source": "vdd"}
+    bank = by_name(found["bank"])
+    assert sorted(bank) == ["xbank.xms0", "xbank.xmv"]
+    assert bank["xbank.xms0"][1] == {"drain": "xdut.xbank.a0", "gate": "xdut.xbank.sw0",
+                                     "source": "xdut.xbank.b0"}
+    assert bank["xbank.xmv"][1] == {"drain": "vtune", "gate": "xdut.xbank.gp", "source": "vtune"}
+
+
+def test_extracted_devices_and_their_nodes():
+    found = loop.watched_devices((CASES / "watched_extracted.spice").read_text(), TOP)
+    core = by_name(found["core"])
+    assert sorted(core) == ["xcore.m3", "xcore.x0", "xcore.x1", "xcore.x2"]
+    assert core["xcore.x0"][1] == {"drain": "outp", "gate": "xdut.vg", "source": "xdut.xcore.sp"}
+    assert core["xcore.m3"] == ("sky130_fd_pr__pfet_01v8",
+                                {"drain": "xdut.xcore.xinv_y", "gate": "xdut.en_buf",
+                                 "source": "vdd"})
+    bank = by_name(found["bank"])
+    assert bank["xbank.x2"][1] == {"drain": "xdut.xbank.bus[3]", "gate": "band3", "source": "0"}
+    nodes = loop.probed_nodes(found)
+    assert "0" not in nodes
+    assert {"xdut.xcore.xinv_y", "xdut.xbank.bus[3]", "band3", "vdd"} <= set(nodes)
+    assert loop.probe("xdut.xbank.bus[3]") == '"xdut.xbank.bus[3]"'
+    assert loop.probe("xdut.xcore.sp") == "v(xdut.xcore.sp)"
+    assert loop.raw_key('v("xdut.xbank.bus[3]")') == "xdut.xbank.bus[3]"
+    assert loop.raw_key('"xdut.xbank.bus[3]"') == "xdut.xbank.bus[3]"
+    assert loop.raw_key("v(xdut.xcore.sp)") == "xdut.xcore.sp"
+
+
+def test_project_netlists_give_devices_in_both_blocks():
+    text = "\n".join((ROOT / "spice" / f"{cell}.spice").read_text()
+                     for cell in ("colpitts_core", "tank_bank"))
+    found = loop.watched_devices(text, TOP)
+    assert len(found["core"]) >= 4
+    assert len(found["bank"]) >= 4
+
+
+@pytest.mark.parametrize("name", ["watched_no_ends.spice"])
+def test_garbled_netlist_fails(name):
+    with pytest.raises(loop.BenchError):
+        loop.watched_devices((CASES / name).read_text(), TOP)
+
+
+def test_missing_block_fails():
+    text = (CASES / "watched_schematic.spice").read_text()
+    without_bank = text[:text.index(".subckt tank_bank")]
+    with pytest.raises(loop.BenchError, match="tank_bank"):
+        loop.watched_devices(without_bank, TOP)
+
+
+def test_wrong_port_count_fails():
+    text = (CASES / "watched_schematic.spice").read_text().replace(
+        ".subckt colpitts_core outp outn vg en vdd vss", ".subckt colpitts_core outp outn vg en vdd")
+    with pytest.raises(loop.BenchError, match="ports"):
+        loop.watched_devices(text, TOP)
+
+
+# LARGEST TERMINAL VOLTAGES
+
+def two_devices(first_peak, second_peak):
+    time = np.linspace(0.0, 10e-9, 1001)
+    nodes = {
+        "d1": first_peak * np.sin(2 * math.pi * 1e9 * time),
+        "d2": second_peak * np.sin(2 * math.pi * 1e9 * time + 1.0),
+        "g": np.full(time.size, 0.5),
+    }
+    devices = [("m1", "nfet", {"drain": "d1", "gate": "g", "source": "0"}),
+               ("m2", "nfet", {"drain": "d2", "gate": "g", "source": "0"})]
+    return time, nodes, devices
+
+
+@pytest.mark.parametrize("peaks,device", [((1.2, 0.8), "m1"), ((0.8, 1.2), "m2")])
+def test_largest_differences_pick_the_worst_device_in_both_orders(peaks, device):
+    time, nodes, devices = two_devices(*peaks)
+    found = measure.largest_differences(time, nodes, devices, loop.TERMINAL_PAIRS, 0.0, 10e-9)
+    # gate at 0.5 V, drain swinging around 0 V: |vgd| peaks at 0.5 + peak
+    assert found["vgd"][0] == pytest.approx(0.5 + max(peaks), abs=1e-3)
+    assert found["vgd"][1] == device
+    assert found["vds"][0] == pytest.approx(max(peaks), abs=1e-3)
+    assert found["vds"][1] == device
+    assert found["vgs"][0] == pytest.approx(0.5)
+
+
+def test_largest_differences_keep_to_the_window():
+    time = np.linspace(0.0, 10.0, 1001)
+    nodes = {"d": np.where(time < 5.0, 3.0, 1.0), "g": np.zeros(time.size)}
+    devices = [("m1", "nfet", {"drain": "d", "gate": "g", "source": "0"})]
+    found = measure.largest_differences(time, nodes, devices, loop.TERMINAL_PAIRS, 6.0, 9.0)
+    assert found["vds"][0] == pytest.approx(1.0)
+    assert found["vds"][2:4] == ("d", "0")
+
+
+def test_largest_differences_refuse_a_missing_node():
+    time, nodes, devices = two_devices(1.0, 0.5)
+    del nodes["d2"]
+    with pytest.raises(measure.MeasureError, match="d2"):
+        measure.largest_differences(time, nodes, devices, loop.TERMINAL_PAIRS, 0.0, 10e-9)
+
+
+# NOISE SOURCE
+
+def pwl_value(points, when):
+    # ngspice's B source pwl is linear between points and extrapolates past both ends
+    times = np.array([point[0] for point in points])
+    values = np.array([point[1] for point in points])
+    index = np.clip(np.searchsorted(times, when) - 1, 0, times.size - 2)
+    slope = (values[index + 1] - values[index]) / (times[index + 1] - times[index])
+    return values[index] + slope * (when - times[index])
+
+
+def read_sources(text):
+    sources = []
+    for block in text.split("Bnoise")[1:]:
+        assert block.split()[1:3] == ["outp", "outn"]
+        body = block[block.index("pwl(time,") + len("pwl(time,"):block.rindex(")")]
+        numbers = [float(word) for word in body.replace("+", " ").replace(",", " ").split()]
+        sources.append(list(zip(numbers[0::2], numbers[1::2])))
+    return sources
+
+
+def test_noise_parts_add_up_to_one_interpolation(monkeypatch):
+    monkeypatch.setattr(loop, "NOISE_CHUNK", 50)
+    spacing = 50e-12
+    stop = 12e-9
+    sources = read_sources(loop.noise_sources(1e-6, 7, stop, spacing))
+    assert len(sources) >= 4
+    count = int(math.ceil(stop / spacing)) + 2
+    samples = np.random.default_rng(7).normal(0.0, 1e-6, count)
+    when = np.linspace(0.0, stop, 7919)
+    total = sum(pwl_value(points, when) for points in sources)
+    expected = np.interp(when, np.arange(count) * spacing, samples)
+    assert np.max(np.abs(total - expected)) < 1e-4 * np.max(np.abs(samples))
+
+
+def test_noise_density_at_the_tank():
+    density = 4e-22
+    spacing = 50e-12
+    f_tank = 2.7e9
+    sigma = loop.noise_sigma(density, f_tank, spacing)
+    count = 400000
+    samples = np.random.default_rng(3).normal(0.0, sigma, count)
+    step = spacing / 8
+    when = np.arange(0.0, (count - 1) * spacing, step)
+    wave = np.interp(when, np.arange(count) * spacing, samples)
+    spectrum = np.abs(np.fft.rfft(wave)) ** 2 * 2 * step / wave.size
+    freq = np.fft.rfftfreq(wave.size, step)
+    band = (freq > f_tank - 100e6) & (freq < f_tank + 100e6)
+    assert np.mean(spectrum[band]) == pytest.approx(density, rel=0.06)
+    # without the sinc correction the density would read 11% low
+    x = math.pi * f_tank * spacing
+    assert (math.sin(x) / x) ** 4 < 0.9
+
+
+@pytest.mark.parametrize("density,f_tank", [(0.0, 2.5e9), (float("nan"), 2.5e9), (1e-22, 12e9)])
+def test_noise_sigma_refuses_bad_input(density, f_tank):
+    with pytest.raises(loop.BenchError):
+        loop.noise_sigma(density, f_tank, 50e-12)
+
+
+# LOGS
+
+def test_usage_and_echoed_figures():
+    log = ("Transient timepoints = 1200\nTransient iterations = 3600\n"
+           "small_tail = 1.5e-03\nsmall_bias = 7.5e-05\n")
+    assert loop.usage(log) == {"points": 1200.0, "iterations": 3600.0}
+    assert loop.echoed(log, "small_", ("tail", "bias"), "deck") == {"tail": 1.5e-3, "bias": 7.5e-5}
+    with pytest.raises(loop.BenchError):
+        loop.echoed("small_tail = 1e-3\n", "small_", ("tail", "bias"), "deck")
+    with pytest.raises(loop.BenchError):
+        loop.echoed("small_tail = abc\nsmall_bias = 1\n", "small_", ("tail", "bias"), "deck")

@@ -53,6 +53,22 @@ detector's hold nodes sit at 0.75 V at ss_cold, 0.79 V at tt and 0.82 V at ff_ho
 copies the level of an idle detector's replica node and drives through the follower's own output
 resistance into the 0.5 pF hold capacitor.
 
+**The offset ramp took 95 s a sample.** The first deck ramped the input over 20 us at 62.5 uV a
+strobe, so the 30-sample row cost about 48 CPU minutes. A coarse ramp (1 mV a strobe) followed
+by a fine one (60 uV a strobe) across the coarse flip now takes about 20 s a sample. On three
+samples at tt the offsets agree with the slow ramp within 0.02 mV (2.055, 0.235 and 1.355 mV
+against 2.036, 0.223 and 1.348 mV). The first fine window was centred on the coarse flip and
+missed the offset in every sample, because the coarse flip lies up to one coarse step and the
+hold nodes' lag above it. The fine ramp now starts 1.5 mV below the coarse flip.
+
+**Kickback against a small input.** The comparator bench strobes a 2 mV input (either side of
+the sample's offset) with 3 mV of carrier ripple on the det side through the follower's
+18 kOhm and the 0.5 pF hold capacitor. Both decisions are right, and the latch resolves 1.5 ns
+after the strobe. By then the kick has moved the hold nodes' difference away from zero, in the
+input's direction (by about 4.9 mV), and within 8 ns it moves it towards zero by at most
+0.47 mV (tt, three mismatch samples). An `>` in a `let` line of the control language is read
+as a redirection into a file, so the deck compares with `gt` and `lt`.
+
 ## Loop bench
 
 **A clock edge off the step grid stalled the run.** With a 10 ps maximum step, a clock fall at
@@ -100,19 +116,65 @@ Vgs, and a stack with lower Vgs, are the next steps.
 source-drain voltages at l = 0.35 um, so the core runs about 25% above N I_r. The calibration
 absorbs it, and a longer or cascoded mirror would remove it.
 
+## Tank bank, resized and drawn
+
+**The tank spanned twice what the band rows need.** The first bank ran from 2.166 to 2.837 GHz
+at tt, and because the inductor's series R is fixed, band 0 needed twice the current of band 15.
+The bank now uses 111 fF units (7.38 um MIM) and a fixed trim, and the tt edges sit near 2.20 and
+2.71 GHz.
+
+**The corners spread the edges more than planned.** With the edges first placed at 2.252 and
+2.721 GHz at tt, band 0 reached 2.39 GHz at ff_hot. The spread is +5.4% (band 0, ff_hot) and
+-4.4% (band 15, ss_cold) on the schematic, not +5% and -4%, so the tt edges moved out to 2.206
+and 2.708 GHz.
+
+**A ratiometric varactor bias lost its swing at ss_cold.** A gate bias of 0.6 vdd keeps the
+varactor gate within 1.98 V of its bulk, but it left only 1.14 LSB of swing at ss_cold, since vdd
+and the threshold both move against the swing. The bias is now 0.65 vdd with a larger varactor
+(2.3 LSB at tt, 1.7 at ss_cold).
+
+**Off switches saw more than 1.98 V.** Off switch nodes were pulled to vdd with the gate at 0 V.
+They now sit at 0.30 vdd through a pass device, so the junctions stay reverse biased and no
+terminal pair of an off switch passes 1.98 V up to about 1 V a side at ff_hot.
+
+**The old wire estimates were far off.** The schematic carried 311 fF for the coupling MIM's
+bottom plate and 21 fF a unit, while metal3 has about 12.4 aF/um2 to the substrate. The
+extraction then added about 105 fF differential over the schematic without estimates (top-plate
+straps over bottom plates, the fixed MIMs' wiring, the coupling MIM's surround). The fixed MIMs
+went from 12.35 to 12.0 um to take it back.
+
+**The tank bench timed a decaying kick.** With no oscillation at ss_cold band 0 the deck printed
+a frequency from the starting kick (3 uV). It now prints f_ghz only above 50 mV with less than 3%
+drift over the last 15 ns.
+
+**Magic generator traps.** Multi-finger gates get alternating top and bottom poly contacts that
+are not joined, so the script joins them with metal1 straps and a metal3 line through via
+stacks. Unused gate pads of small devices are below the metal1 minimum area and are grown.
+Contacts painted at minimum area fail the one-direction enclosure rules (via.5a, met2.5), so the
+metal is grown past each contact. Equal-width metal3 L-corners read as width errors and get
+square ends, and a metal2 strap ending 0.06 um short of a via pad failed met2.2.
+
 ## Flip amplitude
 
-`make flip` drives the detector from a differential current into the lumped inductor and 4.2 pF
-a side, and finds the differential tank peak at which det equals ref 60 ns after the reset is
-released, and at which the comparator's output changes. Schematic, nominal devices:
+`make flip` drives the detector from a differential current into the lumped inductor and a
+capacitance that resonates at f0, and finds the differential tank peak at which det equals ref
+60 ns after the reset is released, and at which the comparator's output changes. It runs at the
+two band edges (2.24 and 2.70 GHz), because the flip depends on frequency through the coupling
+and hold capacitors. Schematic, nominal devices, `make flip`:
 
-| corner | flip, det = ref (V) | flip, comparator (V) | hold level (V) | detector current (uA) |
-|---|---|---|---|---|
-| tt | 0.4986 | 0.4988 | 0.786 | 18.9 |
-| ss_cold | 0.5003 | 0.4989 | 0.753 | 14.2 |
-| ff_hot | 0.4942 | 0.4986 | 0.822 | 24.6 |
+| corner | f0 (GHz) | flip, det = ref (V) | flip, comparator (V) | hold level (V) | detector current (uA) |
+|---|---|---|---|---|---|
+| tt | 2.24 | 0.4989 | 0.4910 | 0.786 | 18.9 |
+| tt | 2.70 | 0.4985 | 0.5004 | 0.786 | 18.8 |
+| ss_cold | 2.24 | 0.5005 | 0.4911 | 0.753 | 14.2 |
+| ss_cold | 2.70 | 0.5002 | 0.5007 | 0.753 | 14.2 |
+| ff_hot | 2.24 | 0.4945 | 0.4908 | 0.822 | 24.6 |
+| ff_hot | 2.70 | 0.4940 | 0.5000 | 0.822 | 24.5 |
 
-The comparator column has about 12 mV of resolution (a six-point sweep).
+The comparator column has about 12 mV of resolution (a six-point sweep), so the det = ref
+column is the figure to read. It moves by less than 1 mV between the band edges, so the 8 mV
+that the loop read above `make flip` at band 0 does not come from the detector's frequency
+response.
 
 ## Bench load
 
