@@ -25,9 +25,14 @@ SETTLED_SPAN = 200e-9
 STOP = EN_RISE + (SYNC_CYCLES + SEARCH_CYCLES + DONE_CYCLES) * CLOCK_PERIOD + SETTLED_SPAN + 1e-9
 
 # TRANSIENT SETTINGS
-# A 15 ps step gives 23 points a cycle at 2.9 GHz. The trapezoidal rule then reads the
-# frequency 17 MHz low, which measure.trapezoidal_frequency takes back out.
-STEP = 15e-12
+# A 19.7 ps step gives 17 points a cycle at 2.9 GHz. The trapezoidal rule then reads the
+# frequency about 30 MHz low, which measure.trapezoidal_frequency takes back out.
+# With the logic in the netlist, a step that lands exactly on a breakpoint can stall
+# ngspice ("Timestep too small", seen at 20 ps on the third clock edge), so the step is
+# no round fraction of the clock and bridge times, and a stalled loop is run once more
+# at RETRY_STEP.
+STEP = 19.7e-12
+RETRY_STEP = 17.3e-12
 NOISE_SPACING = 50e-12
 NOISE_CHUNK = 4000
 OPTIONS = "xtrtol=7"
@@ -371,7 +376,7 @@ def raw_key(name):
 
 # LOOP TRANSIENT
 
-def loop_deck(setting, sigma, nodes):
+def loop_deck(setting, sigma, nodes, step):
     vdd = setting["vdd"]
     vvp = ROOT / "build" / "rtl" / "sumcolp_cal.vvp"
     if not vvp.is_file():
@@ -405,7 +410,7 @@ XDUT {' '.join(DUT_PORTS)} sumcolp
 
 * XSPICE devices cut trtol to 1 by default, which multiplies the steps by about 7
 .option {OPTIONS}
-.tran {STEP} {STOP} 0 {STEP}
+.tran {step} {STOP} 0 {step}
 .control
 set num_threads=1
 save {listed}
@@ -431,6 +436,21 @@ quit
 .endc
 .end
 """
+
+
+def run_loop(setting, sigma, nodes, notes):
+    """The loop's log, and the step that it ran at."""
+    deck = setting["dir"] / "loop.sp"
+    deck.write_text(loop_deck(setting, sigma, nodes, STEP))
+    try:
+        return run_ngspice(deck, setting["dir"] / "loop.log"), STEP
+    except BenchError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        notes.append(f"loop transient stalled at a {STEP * 1e12:g} ps step ({error}), "
+                     f"run again at {RETRY_STEP * 1e12:g} ps")
+    deck.write_text(loop_deck(setting, sigma, nodes, RETRY_STEP))
+    return run_ngspice(deck, setting["dir"] / "loop.log"), RETRY_STEP
 
 
 def digital(wave, name, vdd, at):
@@ -717,15 +737,14 @@ def main():
     netlist = Path(setting["netlist"])
     devices = watched_devices(netlist.read_text(), (ROOT / "spice" / "sumcolp.spice").read_text(),
                               netlist.parent)
-    deck = setting["dir"] / "loop.sp"
-    deck.write_text(loop_deck(setting, sigma, probed_nodes(devices)))
-    log = run_ngspice(deck, setting["dir"] / "loop.log")
+    log, step = run_loop(setting, sigma, probed_nodes(devices), notes)
     cost = usage(log)
     wave = measure.read_raw(setting["dir"] / "loop.raw")
     figures, lines = measure_loop(setting, wave, devices)
     notes += lines
     del wave
     (setting["dir"] / "loop.raw").unlink()
+    figures["loop_step_ps"] = step * 1e12
     figures["loop_points"] = cost.get("points", float("nan"))
     figures["loop_iterations"] = cost.get("iterations", float("nan"))
     figures["loop_cpu_s"] = CPU_SECONDS["loop"]

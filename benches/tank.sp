@@ -47,10 +47,16 @@ echo "amp_v = $&amp_v"
 * FREQUENCY
 * Taken only from a swing above 50 mV that moved by less than 3% over the last
 * 15 ns, so a core that does not start prints no frequency.
+* The trapezoidal rule turns each step of h by 2 atan(w h/2), which reads about
+* 1 MHz low at 5 ps, so the reading is undone with the mean step of its window.
 if (amp_v > 0.05) & (drift < 0.03)
   meas tran t_first when vdiff=0 rise=1 from=65n
   meas tran t_last when vdiff=0 rise=31 from=65n
-  let f_ghz = 30/(t_last - t_first)/1e9
+  let inside = (time ge t_first) & (time le t_last)
+  let mean_step = (t_last - t_first)/(mean(inside)*length(inside) - 1)
+  let f_read_ghz = 30/(t_last - t_first)/1e9
+  let f_ghz = tan(pi*f_read_ghz*1e9*mean_step)/(pi*mean_step)/1e9
+  echo "f_read_ghz = $&f_read_ghz"
   echo "f_ghz = $&f_ghz"
 end
 .endc

@@ -4,8 +4,11 @@ Design review
 The plan was reviewed against the specification before any circuit existed, by reviewers who
 had no part in it. They worked cases by hand from the kit's model cards and ran no simulation.
 A second reading of the plan later added case S1. Case D1 is a change of the architecture that
-simulation forced after the review. It was worked through by hand and by simulation against the
-same cases, and no separate review has been held on it yet. Each row gives the failing case, how serious it
+simulation forced after the review. A review of that replica-biased core and a trial-by-trial
+reading of the first loop's waveforms gave cases C1 to C5 and W1 to W5. The bias change that
+answers them was written up before it was built and read by one reviewer with no part in it,
+who had only the specification, the plan and the proposal, and worked its cases by hand with
+four single-device runs. Its findings are cases N1 to N4. Each row gives the failing case, how serious it
 was, the fix now in the design, and the bench or run that covers it. Where that bench is not
 built yet, the row says so and the item stands in ``signoff/pending``.
 
@@ -118,3 +121,105 @@ built yet, the row says so and the item stands in ``signoff/pending``.
        vg = vdd (0.58 + 0.38 code/32). The corner spread of the two stacked Vgs is not yet
        covered by the code range (open in ``signoff/pending``).
      - ``startup``, loop bench rows at every corner
+   * - C1
+     - At ss_cold band 0 the DC stack (Colpitts Vgs with body effect, cross-coupled Vgs, tail)
+       needs about 1.64 V for 3.1 mA against a 1.62 V supply, so the search fails at code 31.
+     - serious
+     - The cross-coupled gates are AC-coupled (0.52 pF from the opposite tank node) with their
+       own DC bias vbx from a replica at the pair's density, so the pair needs only a Vds.
+     - ``cal_pass``, ``amplitude`` and ``startup`` at ss_cold, band 0
+   * - C2
+     - The code window follows vdd while the need follows the stack's Vgs, so ff_hot band 15
+       calibrates at code 0 with 1.28 V and ss_cold fails.
+     - serious
+     - One Vgs in the law: I_tail = 40 (vg - Vgs(XM1R) - 0.14 vdd)/3.0 kOhm, with an n-diffusion
+       divider (2% corner spread against 11% for res_high_po) whose vdd term cancels most of the
+       DAC span's vdd dependence. The DAC's pedestal returns to two stacked lvt diodes, so vg
+       = 0.8 vp + 0.2 vdd code/32 tracks the stack.
+     - ``loop`` code at ss_cold band 0 (at most 28) and ff_hot band 15 (at least 3)
+   * - C3
+     - The replica's pfet mirror at l = 0.35 um runs 1.5 to 2.8 times its nominal ratio, spread
+       2:1 across corners in the same direction as the stack's Vgs.
+     - serious
+     - A 160/2 um pfet mirror, about 5% ratio error across the corners.
+     - ``loop`` prints tail_ma, bias_ua and tail_ratio at every corner
+   * - C4
+     - The tank spans 2.166 to 2.837 GHz at tt, twice what the band rows need, so band 0 needs
+       twice band 15's current and spends 9 to 12 codes of the window.
+     - serious
+     - The bank was resized to about 2.20 to 2.71 GHz at tt (schematic), with the corner spread
+       measured at +5.4% and -4.4%.
+     - ``band_low`` and ``band_high`` in the loop and the tank bench (extracted bank)
+   * - C5
+     - Off bank switches sit at vdd with their gate at 0 V and reach 2.19 V gate-drain at ff_hot.
+       The tail mirror's gate floats while en is low, so the tail device sinks up to 134 mA at
+       the en edge.
+     - serious
+     - Off switch nodes sit at 0.30 vdd, and the switch gates swing to a rail 0.1 V under vdd, so
+       an on switch keeps its gate-source within 1.98 V. nb stays biased while en is low and a
+       footer under the tail, driven from en through a divider, turns the tail on at its set
+       current.
+     - ``loop`` prints the largest gate-drain, gate-source and drain-source of every core and
+       bank device during the search; ``startup``
+   * - W1
+     - The last trial at tt decides on +2.6 mV under 3 mV of ripple, and the strobe kicks
+       det - ref by about -10 mV within 3 ns.
+     - minor
+     - No change. The comparator bench shows the latch deciding right on 2 mV either side of the
+       offset with 3 mV of ripple, resolving 1.5 ns after the strobe while its kick pushes the
+       hold nodes' difference the input's way.
+     - ``comparator`` (small_up_ok, small_down_ok, resolve_ns, kick_at_resolve_mv, kick_max_mv)
+   * - W2
+     - The two shortest trials strobe while vg is still 0.11 to 0.16 LSB short, and a slower bias
+       path would add to it.
+     - minor
+     - The new bias chain adds no slow pole (6 to 15 ns at the mirror node, 3 ns at the tail
+       gate), so vg's 90 to 130 ns filter pole stays the settling limit within 0.4 LSB.
+     - ``loop`` (cal_time and codes at every corner)
+   * - W3
+     - Near its threshold the core starts slowly, so a code at the threshold can read as failing.
+     - minor
+     - The calibrated codes sit well above the onset (band 0 needs about 2.9 mA for 0.5 V against
+       an onset near 1.7 mA).
+     - ``loop`` at every corner
+   * - W4
+     - The loop's flip is 8 mV above ``make flip``, which ran at 2.44 GHz only.
+     - minor
+     - ``make flip`` runs at both band edges. The flip moves by less than 1 mV between 2.24 and
+       2.70 GHz, so the difference is not the detector's frequency response.
+     - ``make flip`` (doc/notes.md)
+   * - W5
+     - The idle current was read while vg was still charging, 34 uA high, and the detector in
+       reset loads the tank after done.
+     - minor
+     - The idle current comes from a block-level transient with en low and vg settled at code 15.
+       The detector stays in reset after done: its hold nodes then sit at a fixed level, so a new
+       search starts from the same state, and the 4 mV it takes from the swing is inside the
+       amplitude that the loop measures after done.
+     - ``loop`` (idd_off_ua)
+   * - N1
+     - With the pair's gates AC-coupled from the opposite source, the sources fall 0.5 to 0.65 V
+       at the en edge and kick the gates below their bias, which recovers through the bias RC in
+       96 ns (tt) and 167 ns (ss_cold), so start-up misses 100 ns.
+     - serious
+     - The gates are fed from the opposite tank node, which stays at vdd at the en edge.
+     - ``startup`` from en low at every corner
+   * - N2
+     - The amplitude rises as the square root of the current above onset, so a tangent understates
+       the step at ff_hot band 15, which reaches 58 to 68 mV across the flip.
+     - serious
+     - The law's vdd term and the tracking pedestal narrow the spread between the corners, and the
+       tail has a floor so XM5 stays saturated at ff_hot band 15. Steps are quoted across the flip.
+     - ``loop`` at ff_hot band 15; block amplitude-against-code runs (doc/notes.md)
+   * - N3
+     - The bias-chain run held XM5's drain at 0.25 V instead of its real tail voltage, which moves
+       ss_cold band 0 by about half a code.
+     - minor
+     - The chain is simulated with the pair and its gate bias in place.
+     - ``loop`` at ss_cold band 0
+   * - N4
+     - The bias branches draw 0.42 mA at tt band 0, not 0.35 mA, and the current-saving stretch
+       comes out near 13 to 17%.
+     - minor
+     - Every branch is counted in the supply current. The saving is a stretch row.
+     - ``supply_current`` and ``current_saving`` at tt

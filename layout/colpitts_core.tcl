@@ -93,7 +93,8 @@ proc gates {x1 x2 yc ends {sides {1 -1}}} {
 
 # SIZES
 # Every size must equal spice/colpitts_core.spice. Each pair device is drawn as
-# two equal cells, and XRX1 as five equal segments in series.
+# two equal cells, XRX1B as five equal segments and XRENB as five equal
+# segments in series.
 set pair_w 25.0
 set pair_nf 8
 set cross_w 25.0
@@ -117,15 +118,17 @@ set rb [device rb sky130_fd_pr__res_high_po_0p35 l $bias_l]
 set diode [device diode sky130_fd_pr__nfet_01v8 w 30 l 0.5 nf 1]
 set replica [device replica sky130_fd_pr__nfet_01v8_lvt w 20 l 0.15 nf 1]
 set replica3 [device replica3 sky130_fd_pr__nfet_01v8_lvt w 1.25 l 0.15 nf 1]
-set clamp [device clamp sky130_fd_pr__nfet_01v8 w 4 l 0.15 nf 1]
-set inv_n [device inv_n sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1]
-set inv_p [device inv_p sky130_fd_pr__pfet_01v8 w 2 l 0.15 nf 1 viagb 100]
+set footer [device footer sky130_fd_pr__nfet_01v8 w 10 l 0.15 nf 20 viagb 100]
+set footer6 [device footer6 sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 1]
 set mirror [device mirror sky130_fd_pr__pfet_01v8_lvt w 20 l 2 nf 4 viagb 100]
 set mirror4 [device mirror4 sky130_fd_pr__pfet_01v8_lvt w 20 l 2 nf 1 viagb 100]
-set divider [device divider sky130_fd_pr__res_generic_nd w 1 l 36.32]
+set divider [device divider sky130_fd_pr__res_generic_nd w 1 l 35.3]
+set divider_top [device divider_top sky130_fd_pr__res_generic_nd w 1 l 5.1]
 set divider2 [device divider2 sky130_fd_pr__res_generic_nd w 1 l 29.6]
 set floor_res [device floor_res sky130_fd_pr__res_high_po_0p35 l 32]
 set tail_res [device tail_res sky130_fd_pr__res_high_po_0p35 l 2.6]
+set enable_res [device enable_res sky130_fd_pr__res_high_po_0p35 l 2]
+set enable_load [device enable_load sky130_fd_pr__res_high_po_0p35 l 30]
 
 # FLOORPLAN
 # The tank's axis is x = 0, outp and its devices on the left. Cells of the two
@@ -144,11 +147,12 @@ set yb -17.3
 set yg3 -18.3
 set yg4 -18.95
 set mim_edge 16.0
-set vss_y -115.0
-set vdd_y -165.0
-set bias_y -126.0
-set vbx_y -118.5
-set pfet_y -150.0
+set foot_y -120.3
+set vss_y -129.0
+set vdd_y -179.0
+set bias_y -140.0
+set vbx_y -132.5
+set pfet_y -164.0
 
 # COLPITTS PAIR
 # Outer strips are sources (sp, sn), inner strips drains (outp, outn).
@@ -265,14 +269,25 @@ straps 0 $tail_y $tail_nf 0.79 30.0 1
 row via2 -6.0 6.0 [expr {$tail_y + 29.325}] 1.0
 rect metal3 -12.4 [expr {$tail_y + 28.9}] 12.4 [expr {$cross_y - 11.4}]
 
-# XM5 SOURCE AND GATE
-# The sources meet the ring's bottom side on metal2, which drops to the vss rail.
-row via1 -7.9 7.9 [expr {$tail_y - 30.785}] 0.79
-rect metal2 -8.1 [expr {$tail_y - 28.8}] 8.1 [expr {$tail_y - 31.0}]
-row stack24 -6.0 6.0 [expr {$tail_y - 29.9}] 1.0
-rect metal3 -6.3 [expr {$tail_y - 30.2}] 6.3 [expr {$tail_y - 29.6}]
-rect metal4 -6.5 [expr {$tail_y - 29.5}] 6.5 $vss_y
 gates -9.6 9.6 $tail_y 30.0 {-1}
+
+# FOOTER
+# XMF sits under XM5, its drains on top. One metal2 plate as wide as XM5 takes
+# the foot node from XM5's sources to XMF's drains, and XMF's sources meet its
+# ring's bottom side, which drops to the vss rail. XM5's ring is tied to XMF's by li.
+place $footer 0 $foot_y
+straps 0 $foot_y 20 0.48 5.0 1
+rect metal2 -8.1 [expr {$tail_y - 28.8}] 8.1 [expr {$foot_y + 3.8}]
+rect locali -3.0 [expr {$foot_y + 5.7}] 3.0 [expr {$tail_y - 30.7}]
+row via1 -4.8 4.8 [expr {$foot_y - 5.785}] 0.96
+rect metal2 -5.0 [expr {$foot_y - 3.8}] 5.0 [expr {$foot_y - 6.0}]
+row stack24 -4.0 4.0 [expr {$foot_y - 4.9}] 1.0
+rect metal3 -4.3 [expr {$foot_y - 5.2}] 4.3 [expr {$foot_y - 4.6}]
+rect metal4 -4.5 [expr {$foot_y - 4.5}] 4.5 $vss_y
+gates -5.35 5.35 $foot_y 5.0
+foreach side {-1 1} {
+    rect metal1 [expr {$side*5.06}] [expr {$foot_y - 5.39}] [expr {$side*5.35}] [expr {$foot_y + 5.39}]
+}
 
 # CAPACITORS
 # One column a side, mirrored: C1 twice, the coupling capacitor, C2, then half
@@ -346,8 +361,21 @@ rect metal1 [expr {$xd-0.23}] [expr {$tail_y - 30.39}] [expr {$xd+0.23}] -110.3
 via1 [expr {$xd+0.395}] -109.6
 via1 11.9 [expr {$tail_y - 30.275}]
 rect metal2 11.055 [expr {$tail_y - 30.465}] 12.09 -109.41
+
+# XMF6 under XMN6: f6 from XMN6's source, g6 from the divider, source to vss.
+set x6 [expr {$xd - 0.15}]
+set y6 -118.5
+place $footer6 $x6 $y6
 via1 [expr {$xd-0.395}] -109.6
-rect metal2 8.0 -110.0 [expr {$xd-0.205}] -109.41
+rect metal2 [expr {$xd-0.585}] -109.41 [expr {$x6-0.03}] [expr {$y6+1.19}]
+via1 [expr {$x6-0.22}] [expr {$y6+1.0}]
+rect metal1 [expr {$x6+0.105}] [expr {$y6-0.2}] [expr {$x6+1.8}] [expr {$y6+0.2}]
+via1 [expr {$x6+1.6}] $y6
+drop [expr {$x6+1.6}] $y6 $vss_y
+rect metal1 [expr {$x6-0.145}] [expr {$y6+2.66}] [expr {$x6+0.145}] [expr {$y6+2.98}]
+rect metal1 [expr {$x6-0.145}] [expr {$y6-3.6}] [expr {$x6+0.145}] [expr {$y6-2.66}]
+via1 $x6 [expr {$y6-3.3}]
+via2 $x6 [expr {$y6-3.3}]
 
 # REPLICA
 # XM1R on the axis under XM5, source (sr) up, drain (pg) down to the mirror.
@@ -377,7 +405,8 @@ rect metal3 -14.9 [expr {$vbx_y-0.3}] 14.9 [expr {$vbx_y+0.3}]
 hwire metal2 [expr {$x3-1.1}] -22.7 $bias_y 0.4
 
 # RESISTORS
-# Five segments in series make XRX1, so their ends alternate top and bottom.
+# Five segments in series make XRX1B, so their ends alternate top and bottom.
+# XRX1A hangs under the first segment, and g6 is taken from the joint.
 set top -98.5
 set xt -24.0
 set xc [expr {$xt - 1.95}]
@@ -387,10 +416,12 @@ set x2 [expr {[lindex $seg 4] - 2.52}]
 proc top_at {def x h} { place $def $x [expr {$::top - $h}] }
 top_at $tail_res $xt 4.155
 top_at $floor_res $xc 17.855
-foreach x $seg { top_at $divider $x 19.41 }
+foreach x $seg { top_at $divider $x 18.9 }
+top_at $divider_top [lindex $seg 0] 41.9
 top_at $divider2 $x2 16.05
 set upper [expr {$top - 1.02}]
-set lower [expr {$top - 37.84}]
+set lower [expr {$top - 36.82}]
+set supply [expr {$top - 44.72}]
 foreach {a b y} [list 0 1 $upper 2 3 $upper 1 2 $lower 3 4 $lower] {
     rect metal1 [expr {[lindex $seg $b]-0.5}] [expr {$y-0.215}] [expr {[lindex $seg $a]+0.5}] [expr {$y+0.215}]
 }
@@ -407,12 +438,23 @@ via1 $xs $upper
 via2 $xs $upper
 rect metal3 [expr {$xs-0.3}] [expr {$upper+0.3}] [expr {$xs+0.3}] [expr {$bias_y + 9.325}]
 
-# vdd: XRC bottom and the first segment
-rect metal1 [expr {$xc-0.125}] [expr {$lower-0.215}] [expr {$xc+0.125}] [expr {$top - 35.7 + 1.055}]
-rect metal1 [expr {[lindex $seg 0]-0.5}] [expr {$lower-0.215}] [expr {$xc+0.125}] [expr {$lower+0.215}]
-set xv [expr {[lindex $seg 0] + 0.9}]
-via1 $xv $lower
-drop $xv $lower $vdd_y
+# g6: the first segment and XRX1A, over to XMF6's gate
+set xg [lindex $seg 0]
+set yg [expr {$top - 37.95}]
+rect metal1 [expr {$xg-0.5}] [expr {$lower+0.215}] [expr {$xg+0.5}] [expr {$top - 39.08 - 0.215}]
+via1 $xg $yg
+stack24 $xg $yg
+hwire metal4 $xg 16.5 $yg 0.8
+via3 16.5 $yg
+vwire metal3 16.5 $yg [expr {$y6-3.3}] 0.6
+hwire metal3 $x6 16.5 [expr {$y6-3.3}] 0.6
+
+# vdd: XRC bottom and XRX1A
+rect metal1 [expr {$xc-0.125}] [expr {$supply-0.215}] [expr {$xc+0.125}] [expr {$top - 35.7 + 1.055}]
+rect metal1 [expr {$xg-0.5}] [expr {$supply-0.215}] [expr {$xc+0.125}] [expr {$supply+0.215}]
+set xv [expr {$xg + 0.9}]
+via1 $xv $supply
+drop $xv $supply $vdd_y
 
 # vss: XRT and XRX2 bottoms
 foreach {x y} [list $xt [expr {$top - 7.255}] $x2 [expr {$top - 31.14}]] {
@@ -444,7 +486,7 @@ via1 0 [expr {$pfet_y + 10.32}]
 rect metal4 -22.0 [expr {$pfet_y - 9.5}] 22.0 [expr {$vdd_y + 1.5}]
 rect metal1 -22.3 [expr {$pfet_y - 10.945}] 22.3 [expr {$pfet_y - 10.715}]
 
-# vbx from XMP4, nb from XMP2 to XMN6 and the clamp
+# vbx from XMP4, nb from XMP2 to XMN6
 via2 1.0 [expr {$pfet_y + 9.325}]
 rect metal3 0.75 [expr {$pfet_y + 9.1}] 2.25 $vbx_y
 foreach x {-6.865 6.865} { stack24 $x [expr {$pfet_y + 9.325}] }
@@ -452,39 +494,34 @@ rect metal4 -7.3 [expr {$pfet_y + 8.9}] 7.3 [expr {$pfet_y + 9.75}]
 vwire metal2 11.45 [expr {$pfet_y + 8.8}] -111.0 0.4
 
 # ENABLE
-# Inverter (XMEN1 over XMEP1) and the clamp XMOFF, which holds nb at vss.
-place $clamp 18.0 $bias_y h
-place $inv_n 26.0 $bias_y
-place $inv_p 26.0 $pfet_y
-rect metal1 16.6 [expr {$bias_y-0.2}] 17.78 [expr {$bias_y+0.2}]
-via1 16.8 $bias_y
-hwire metal2 11.45 16.8 $bias_y 0.4
-rect metal1 18.22 [expr {$bias_y-0.2}] 19.4 [expr {$bias_y+0.2}]
-rect metal1 17.855 [expr {$bias_y + 2.16}] 18.145 [expr {$bias_y + 3.0}]
-via1 18.0 [expr {$bias_y + 2.8}]
-rect metal1 17.855 [expr {$bias_y - 2.6}] 18.145 [expr {$bias_y - 2.16}]
-hwire metal2 18.0 27.2 [expr {$bias_y + 2.8}] 0.4
-foreach y [list $bias_y $pfet_y] {
-    rect metal1 24.6 [expr {$y-0.2}] 25.78 [expr {$y+0.2}]
-    rect metal1 26.22 [expr {$y-0.2}] 27.4 [expr {$y+0.2}]
-    via1 27.2 $y
+# en reaches the footer gate (eng) through XREN. XRENB is five segments from
+# eng to vss beside the mirror.
+set xe 27.0
+set ye -151.0
+set load {}
+for {set k 0} {$k < 5} {incr k} { lappend load [expr {$xe + 2.2*$k}] }
+foreach x $load { place $enable_load $x $ye }
+set xr [expr {$xe - 2.2}]
+place $enable_res $xr [expr {$ye + 14.0}]
+set high [expr {$ye + 16.8}]
+set low [expr {$ye - 16.8}]
+set ends [list $xr {*}$load]
+foreach k {0 1 2 3 4} y [list $high $low $high $low $high] {
+    rect metal1 [expr {[lindex $ends $k]-0.125}] [expr {$y-0.2}] [expr {[lindex $ends $k+1]+0.125}] [expr {$y+0.2}]
 }
-vwire metal2 27.2 $pfet_y [expr {$bias_y + 2.8}] 0.4
-rect metal1 25.855 [expr {$bias_y + 0.66}] 26.145 [expr {$bias_y + 1.3}]
-rect metal1 25.855 [expr {$bias_y - 1.6}] 26.145 [expr {$bias_y - 0.66}]
-via1 26.0 [expr {$bias_y - 1.4}]
-rect metal1 25.855 [expr {$pfet_y + 1.205}] 26.145 [expr {$pfet_y + 2.0}]
-via1 26.0 [expr {$pfet_y + 1.8}]
-vwire metal2 26.0 [expr {$pfet_y + 1.8}] [expr {$bias_y - 1.4}] 0.4
-rect metal1 25.6 [expr {$pfet_y - 1.435}] 26.4 [expr {$pfet_y - 1.205}]
-via1 26.0 [expr {$pfet_y - 1.83}]
-rect metal2 24.61 [expr {$pfet_y - 2.02}] 26.19 [expr {$pfet_y + 0.19}]
+set xs4 [lindex $load 4]
+via1 $xs4 [expr {$ye - 16.3}]
+drop $xs4 [expr {$ye - 16.3}] $vss_y
 
-# supply drops from the clamp, the inverter and the inverter pfet
-foreach {x y rail} [list 19.2 $bias_y $vss_y 24.8 $bias_y $vss_y 24.8 $pfet_y $vdd_y] {
-    via1 $x $y
-    drop $x $y $rail
-}
+# eng from the footer gate strap
+rect metal1 5.06 [expr {$foot_y - 5.39}] [expr {$xr + 1.3}] [expr {$foot_y - 5.16}]
+via1 [expr {$xr + 1.1}] [expr {$foot_y - 5.275}]
+via1 [expr {$xr + 1.1}] $high
+vwire metal2 [expr {$xr + 1.1}] [expr {$foot_y - 5.275}] $high 0.4
+
+# en at XREN's lower end
+via1 $xr [expr {$ye + 12.2}]
+rect metal2 [expr {$xr-0.2}] [expr {$ye + 10.8}] [expr {$xr+0.2}] [expr {$ye + 12.39}]
 
 # PORTS
 rect metal4 -47.5 [expr {$vss_y - 1.5}] 47.5 [expr {$vss_y + 1.5}]
@@ -492,7 +529,7 @@ label_at vss metal4 0 $vss_y
 rect metal4 -47.5 [expr {$vdd_y - 1.5}] 47.5 [expr {$vdd_y + 1.5}]
 label_at vdd metal4 0 $vdd_y
 label_at vg metal2 -13.2 -100.0
-label_at en metal2 26.0 -140.0
+label_at en metal2 $xr [expr {$ye + 11.2}]
 foreach side {-1 1} name {outp outn} {
     rect metal4 [expr {$side*1.0}] [expr {$c1a_y + $c1_w/2.0 + 1.5}] [expr {$side*46.8}] [expr {$c1a_y + $c1_w/2.0 + 3.5}]
     label_at $name metal4 [expr {$side*30.0}] [expr {$c1a_y + $c1_w/2.0 + 2.5}]

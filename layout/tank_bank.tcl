@@ -60,7 +60,7 @@ proc vwire {layer x y1 y2 w} {
 # SIZES
 # The unit and fixed capacitor sizes must equal spice/tank_bank.spice.
 set unit_w 7.38
-set fixed_w 12.0
+set fixed_w 12.6
 set switch_w {13.5 9.0 10.8 12.0}
 set switch_nf {1 3 5 9}
 set switch_y {-19.5 -4.0 11.0 27.5}
@@ -81,6 +81,9 @@ set bias_res [device bias_res sky130_fd_pr__res_high_po_0p35 l 19]
 set gate_res [device gate_res sky130_fd_pr__res_high_po_0p35 l 50]
 set div_long [device div_long sky130_fd_pr__res_high_po_0p35 l 38.5]
 set div_short [device div_short sky130_fd_pr__res_high_po_0p35 l 33]
+set div_voff [device div_voff sky130_fd_pr__res_high_po_0p35 l 26.7]
+set div_top [device div_top sky130_fd_pr__res_high_po_0p35 l 4.5]
+set div_bottom [device div_bottom sky130_fd_pr__res_high_po_0p35 l 5.3]
 
 # UNIT ARRAY
 # Four rows of four units a side, mirrored about x = 0. Row 0 holds bit 0,
@@ -175,9 +178,10 @@ foreach side {-1 1} {
 }
 
 # SWITCH DRIVERS
-# One slice a bit: inverter (pfet, nfet), pull-down and voff pass device.
+# One slice a bit: inverter (pfet, nfet) between vhi and von, pull-down and
+# voff pass device.
 set row_y -38.0
-set rail_y {vss -43.0 vdd -44.5 voff -46.0 bias0 -47.5 bias1 -49.0 bias2 -50.5 bias3 -52.0}
+set rail_y {vss -43.0 vhi -44.5 voff -46.0 bias0 -47.5 bias1 -49.0 bias2 -50.5 bias3 -52.0 vdd -53.5 von -55.0}
 foreach {net y} $rail_y { hwire metal4 -70.0 60.0 $y 0.8 }
 proc rail {net} { return [dict get $::rail_y $net] }
 proc drop {x y net} {
@@ -209,18 +213,21 @@ for {set k 0} {$k < 4} {incr k} {
     via2 [expr {$xs+1.5}] [expr {$y+0.3}]
     drop [expr {$xs+1.5}] [expr {$y+0.3}] bias$k
 
-    # vss: inverter and pull-down sources, tied to the inverter nfet's ring
+    # von: inverter nfet source, apart from its ring
     via1 [expr {$xs-2.78}] [expr {$y-0.3}]
-    via1 [expr {$xs-0.22}] [expr {$y-0.3}]
-    hwire metal2 [expr {$xs-2.97}] [expr {$xs-0.03}] [expr {$y-0.3}] 0.38
-    via2 [expr {$xs-1.5}] [expr {$y-0.3}]
-    drop [expr {$xs-1.5}] [expr {$y-0.3}] vss
-    rect locali [expr {$xs-3+0.305}] [expr {$y-0.2}] [expr {$xs-3+0.705}] [expr {$y+0.2}]
+    via2 [expr {$xs-2.78}] [expr {$y-0.3}]
+    drop [expr {$xs-2.78}] [expr {$y-0.3}] von
 
-    # vdd: pfet source, tied to its well ring
+    # vss: pull-down source, tied to its ring
+    via1 [expr {$xs-0.22}] [expr {$y-0.3}]
+    via2 [expr {$xs-0.22}] [expr {$y-0.3}]
+    drop [expr {$xs-0.22}] [expr {$y-0.3}] vss
+    rect locali [expr {$xs-0.705}] [expr {$y-0.2}] [expr {$xs-0.305}] [expr {$y+0.2}]
+
+    # vhi: pfet source, tied to its well ring
     via1 [expr {$xs-6.22}] [expr {$y-0.6}]
     via2 [expr {$xs-6.22}] [expr {$y-0.6}]
-    drop [expr {$xs-6.22}] [expr {$y-0.6}] vdd
+    drop [expr {$xs-6.22}] [expr {$y-0.6}] vhi
     rect locali [expr {$xs-6-0.705}] [expr {$y-0.2}] [expr {$xs-6-0.305}] [expr {$y+0.2}]
 
     # voff: pass drain
@@ -267,9 +274,11 @@ foreach side {-1 1} {
 }
 
 # BIAS STRING
-place $div_short -61.5 -20.0
+# Three columns hold vhi-vvar, vvar-voff and voff-von. The short end resistors
+# (vdd-vhi, von-vss) sit under the rails at the lower right.
+place $div_voff -61.5 -16.85
 place $div_long -64.1 -20.0
-place $div_long -66.7 -20.0
+place $div_short -66.7 -22.75
 via1 -61.5 -2.5
 via1 -64.1 0.25
 vwire metal2 -61.5 -2.5 0.25 0.5
@@ -277,16 +286,29 @@ hwire metal2 -64.1 -61.5 0.25 0.5
 hwire metal2 -62.8 -61.5 -2.5 0.5
 via2 -62.8 -2.5
 drop -62.8 -2.5 voff
-via1 -61.5 -37.5
-via2 -61.5 -37.5
-drop -61.5 -37.5 vss
+via1 -61.5 -31.2
+via2 -61.5 -31.2
+drop -61.5 -31.2 von
 via1 -64.1 -40.25
 via1 -66.7 -40.25
 hwire metal2 -69.0 -64.1 -40.25 0.5
 via2 -69.0 -40.25
-via1 -66.7 0.25
-via2 -66.7 0.25
-drop -66.7 0.25 vdd
+via1 -66.7 -5.25
+via2 -66.7 -5.25
+drop -66.7 -5.25 vhi
+
+place $div_top 41.0 -58.5 90
+foreach {x net} {37.75 vdd 44.25 vhi} {
+    via1 $x -58.5
+    via2 $x -58.5
+    drop $x -58.5 $net
+}
+place $div_bottom 42.5 -62.0 90
+foreach {x net} {38.85 von 46.15 vss} {
+    via1 $x -62.0
+    via2 $x -62.0
+    drop $x -62.0 $net
+}
 
 # decoupling
 place $decap_var -46.0 -62.0
@@ -308,6 +330,17 @@ foreach dx {-4.29 0 4.29} { via1 [expr {-28.0+$dx}] -60.5 }
 hwire metal2 -32.5 -23.5 -60.5 0.5
 via2 -30.0 -60.5
 drop -30.0 -60.5 vss
+
+# vhi decoupling
+place $decap_off 29.0 -60.5
+rect metal1 24.875 -57.84 33.125 -57.5
+via1 31.145 -57.67
+via2 31.145 -57.67
+drop 31.145 -57.67 vhi
+foreach dx {-4.29 0 4.29} { via1 [expr {29.0+$dx}] -60.5 }
+hwire metal2 24.5 33.5 -60.5 0.5
+via2 27.0 -60.5
+drop 27.0 -60.5 vss
 
 # FIXED CAPACITORS
 # Stacked on the axis, each with its top plate on one side and its bottom plate

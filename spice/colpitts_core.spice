@@ -1,9 +1,5 @@
 .subckt colpitts_core outp outn vg en vdd vss
 
-* ENABLE INVERTER
-XMEN1 en_b en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; drives only the mirror clamp gate
-XMEP1 en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; twice the nfet for balanced edges
-
 * COLPITTS PAIR
 XM1 outp vg sp vss sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=16 ad=58 as=65.25 pd=404.64 ps=455.22  ; moderate inversion at 1.7 mA, so the stack fits under vg at ss_cold
 XM2 outn vg sn vss sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=16 ad=58 as=65.25 pd=404.64 ps=455.22  ; matched to XM1
@@ -29,10 +25,17 @@ XRB4 g4 vbx vss sky130_fd_pr__res_high_po w=0.35 l=30  ; matched to XRB3
 XCT0 tail vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3  ; one of two 1.6 pF units that hold the tail at the second harmonic
 XCT1 tail vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3  ; one of two 1.6 pF units
 
-* TAIL SOURCE
-XM5 tail nb vss vss sky130_fd_pr__nfet_01v8 w=1200 l=0.5 nf=20 ad=174 as=191.4 pd=1205.8 ps=1326.38  ; 40 times XMN6, within 5% of its current above 0.18 V
-XMN6 nb nb vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  ; one finger of XM5 at half its width
-XMOFF nb en_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; holds nb near vss against XMP2 while en is low
+* TAIL SOURCE AND FOOTER
+* en drives the footer through a divider and no inverter. An inverter's output
+* overshoots vdd at the enable edge (2.04 V at ff_hot), and the divider keeps the
+* footer gate 2% under en, clear of the buffer's overshoot and the tail ripple.
+* nb stays biased while en is low, so the tail comes on at its set current.
+XREN en eng vss sky130_fd_pr__res_high_po w=0.35 l=2  ; about 2.5 kOhm, 0.8 ns with the footer gate
+XRENB eng vss vss sky130_fd_pr__res_high_po w=0.35 l=150  ; about 150 kOhm, 12 uA from en while it is high
+XM5 tail nb foot vss sky130_fd_pr__nfet_01v8 w=1200 l=0.5 nf=20 ad=174 as=191.4 pd=1205.8 ps=1326.38  ; 40 times XMN6, within 5% of its current above 0.18 V
+XMF foot eng vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38  ; about 4 Ohm on, off while en is low
+XMN6 nb nb f6 vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  ; one finger of XM5 at half its width
+XMF6 f6 g6 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; always on, XMF at XMN6's current, so both sources sit equally high
 
 * REPLICA
 * I_tail = 40 I_r with I_r = (vg - Vgs(XM1R) - 0.14 vdd) / 3 kOhm. The divider's
@@ -40,8 +43,9 @@ XMOFF nb en_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd
 * nearly equal from ss_cold to ff_hot.
 XMP1 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9  ; long for a ratio error under 5%, wide to keep pg above vg - Vth at ss_cold
 XM1R pg vg sr vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; XM1 at I_tail/40, the Colpitts device's density
-XRX1 vdd sr vss sky130_fd_pr__res_generic_nd w=1 l=181.6  ; 21.4 kOhm, divider top; n diffusion moves 2% across the corners
-XRX2 sr vss vss sky130_fd_pr__res_generic_nd w=1 l=29.6  ; 3.5 kOhm, divider bottom, 3.0 kOhm Thevenin with XRX1
+XRX1A vdd g6 vss sky130_fd_pr__res_generic_nd w=1 l=5.1  ; 0.6 kOhm, holds XMF6's gate about 40 mV under vdd
+XRX1B g6 sr vss sky130_fd_pr__res_generic_nd w=1 l=176.5  ; 20.8 kOhm, divider top with XRX1A; n diffusion moves 2% across the corners
+XRX2 sr vss vss sky130_fd_pr__res_generic_nd w=1 l=29.6  ; 3.5 kOhm, divider bottom, 3.0 kOhm Thevenin with the top
 
 * TAIL MIRROR
 XMP2 nb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9  ; matched to XMP1, I_r into XMN6
@@ -66,6 +70,9 @@ Cw_vg vg vss 20f  ; wire estimate
 Cw_nb nb vss 10f  ; wire estimate
 Cw_pg pg vss 5f  ; wire estimate
 Cw_vbx vbx vss 5f  ; wire estimate
-Cw_en_b en_b vss 2f  ; wire estimate
+Cw_foot foot vss 5f  ; wire estimate
+Cw_eng eng vss 2f  ; wire estimate
+Cw_f6 f6 vss 2f  ; wire estimate
+Cw_g6 g6 vss 2f  ; wire estimate
 
 .ends colpitts_core

@@ -60,7 +60,7 @@ XBUFFAIL fail_int vss vss vdd vdd fail sky130_fd_sc_hd__buf_2  ; kit cell, drive
 * XSPICE defaults are 1 ns edges and delays; the logic sees 100 ps edges here.
 * The input bridge has one threshold and no unknown band, because a 0-X-1 edge is
 * two posedges to the logic and doubled its clock.
-* Its delay must differ from the loop's maximum step (15 ps). An event exactly one
+* Its delay must differ from the loop's maximum step (19.7 ps). An event exactly one
 * step after the crossing lands within rounding of the next time point, and ngspice
 * then cuts the step to 1e-23 s and stops with "Timestep too small".
 .model sumcolp_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=7.3p fall_delay=7.3p)

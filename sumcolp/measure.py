@@ -350,6 +350,7 @@ def first_crossing(time, value, level, rising=True, after=None):
 def largest_differences(time, nodes, devices, pairs, start, stop):
     """The largest |v(a) - v(b)| of each terminal pair over a window, and where it occurs.
 
+    Each device's sampled maximum gets the same parabolic refinement as an amplitude peak.
     nodes maps a node name to its waveform, and node '0' is ground. devices is a list of
     (name, model, {terminal: node}), and pairs maps a figure to two terminals. Returns
     {figure: (volts, device, first node, second node, time)}."""
@@ -377,9 +378,9 @@ def largest_differences(time, nodes, devices, pairs, start, stop):
             if not np.all(np.isfinite(difference)):
                 raise MeasureError(f"non-finite voltage on {name}")
             index = int(np.argmax(difference))
-            if best is None or difference[index] > best[0]:
-                best = (float(difference[index]), name, terminals[first], terminals[second],
-                        float(window[index]))
+            peak = float(_peak(window, difference, index))
+            if best is None or peak > best[0]:
+                best = (peak, name, terminals[first], terminals[second], float(window[index]))
         if best is None:
             raise MeasureError("no device to measure")
         found[figure] = best

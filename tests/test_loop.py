@@ -115,6 +115,18 @@ def test_largest_differences_pick_the_worst_device_in_both_orders(peaks, device)
     assert found["vgs"][0] == pytest.approx(0.5)
 
 
+def test_largest_differences_refine_a_coarse_peak():
+    # 14 samples a cycle, with the top midway between two of them, read 2.5% low
+    time = np.arange(0.0, 10e-9, 1 / (2.9e9 * 14))
+    phase = 0.5 * math.pi - math.pi / 14
+    nodes = {"d": np.sin(2 * math.pi * 2.9e9 * time + phase), "g": np.zeros(time.size)}
+    devices = [("m1", "nfet", {"drain": "d", "gate": "g", "source": "0"})]
+    sampled = np.max(np.abs(nodes["d"]))
+    found = measure.largest_differences(time, nodes, devices, loop.TERMINAL_PAIRS, 0.0, 10e-9)
+    assert sampled < 0.976
+    assert found["vds"][0] == pytest.approx(1.0, abs=2e-3)
+
+
 def test_largest_differences_keep_to_the_window():
     time = np.linspace(0.0, 10.0, 1001)
     nodes = {"d": np.where(time < 5.0, 3.0, 1.0), "g": np.zeros(time.size)}
@@ -202,3 +214,34 @@ def test_usage_and_echoed_figures():
         loop.echoed("small_tail = 1e-3\n", "small_", ("tail", "bias"), "deck")
     with pytest.raises(loop.BenchError):
         loop.echoed("small_tail = abc\nsmall_bias = 1\n", "small_", ("tail", "bias"), "deck")
+
+
+# STALLED TRANSIENT
+
+def test_a_stalled_loop_runs_once_more_at_another_step(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "ROOT", tmp_path)
+    (tmp_path / "build" / "rtl").mkdir(parents=True)
+    (tmp_path / "build" / "rtl" / "sumcolp_cal.vvp").write_text("")
+    setting = {"header": "h.spice", "netlist": "n.spice", "dir": tmp_path, "vdd": 1.8,
+               "corner": "tt", "edge": 1, "seed": ""}
+    decks = []
+
+    def stalls_once(deck, log):
+        decks.append(deck.read_text())
+        if len(decks) == 1:
+            raise loop.BenchError("loop.sp: doAnalyses: TRAN:  Timestep too small; time = 9.375e-08")
+        return "log"
+
+    monkeypatch.setattr(loop, "run_ngspice", stalls_once)
+    notes = []
+    log, step = loop.run_loop(setting, 1e-6, ["xdut.vg"], notes)
+    assert (log, step) == ("log", loop.RETRY_STEP)
+    assert f".tran {loop.STEP} " in decks[0] and f".tran {loop.RETRY_STEP} " in decks[1]
+    assert len(notes) == 1
+
+    def always_fails(deck, log):
+        raise loop.BenchError("loop.sp: Error on line 3")
+
+    monkeypatch.setattr(loop, "run_ngspice", always_fails)
+    with pytest.raises(loop.BenchError, match="line 3"):
+        loop.run_loop(setting, 1e-6, ["xdut.vg"], [])
