@@ -24,6 +24,7 @@ layout: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	test -s $@
 

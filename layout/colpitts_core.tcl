@@ -122,9 +122,11 @@ set footer [device footer sky130_fd_pr__nfet_01v8 w 10 l 0.15 nf 20 viagb 100]
 set footer6 [device footer6 sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 1]
 set mirror [device mirror sky130_fd_pr__pfet_01v8_lvt w 20 l 2 nf 4 viagb 100]
 set mirror4 [device mirror4 sky130_fd_pr__pfet_01v8_lvt w 20 l 2 nf 1 viagb 100]
-set divider [device divider sky130_fd_pr__res_generic_nd w 1 l 35.3]
+set seg_l 36.64
+set divider [device divider sky130_fd_pr__res_generic_nd w 1 l $seg_l]
 set divider_top [device divider_top sky130_fd_pr__res_generic_nd w 1 l 5.1]
-set divider2 [device divider2 sky130_fd_pr__res_generic_nd w 1 l 29.6]
+set bottom_l 29.4
+set divider2 [device divider2 sky130_fd_pr__res_generic_nd w 1 l $bottom_l]
 set floor_res [device floor_res sky130_fd_pr__res_high_po_0p35 l 32]
 set tail_res [device tail_res sky130_fd_pr__res_high_po_0p35 l 2.6]
 set enable_res [device enable_res sky130_fd_pr__res_high_po_0p35 l 2]
@@ -272,9 +274,9 @@ rect metal3 -12.4 [expr {$tail_y + 28.9}] 12.4 [expr {$cross_y - 11.4}]
 gates -9.6 9.6 $tail_y 30.0 {-1}
 
 # FOOTER
-# XMF sits under XM5, its drains on top. One metal2 plate as wide as XM5 takes
-# the foot node from XM5's sources to XMF's drains, and XMF's sources meet its
-# ring's bottom side, which drops to the vss rail. XM5's ring is tied to XMF's by li.
+# XMF sits under XM5 with its drains on top, so foot is one short metal2 plate
+# as wide as XM5 (it carries the whole tail current). XM5's ring no longer has
+# its own vss vias, which would short foot, and is tied to XMF's ring by li.
 place $footer 0 $foot_y
 straps 0 $foot_y 20 0.48 5.0 1
 rect metal2 -8.1 [expr {$tail_y - 28.8}] 8.1 [expr {$foot_y + 3.8}]
@@ -284,9 +286,9 @@ rect metal2 -5.0 [expr {$foot_y - 3.8}] 5.0 [expr {$foot_y - 6.0}]
 row stack24 -4.0 4.0 [expr {$foot_y - 4.9}] 1.0
 rect metal3 -4.3 [expr {$foot_y - 5.2}] 4.3 [expr {$foot_y - 4.6}]
 rect metal4 -4.5 [expr {$foot_y - 4.5}] 4.5 $vss_y
-gates -5.35 5.35 $foot_y 5.0
+gates -5.38 5.38 $foot_y 5.0
 foreach side {-1 1} {
-    rect metal1 [expr {$side*5.06}] [expr {$foot_y - 5.39}] [expr {$side*5.35}] [expr {$foot_y + 5.39}]
+    rect metal1 [expr {$side*5.08}] [expr {$foot_y - 5.39}] [expr {$side*5.38}] [expr {$foot_y + 5.39}]
 }
 
 # CAPACITORS
@@ -362,7 +364,7 @@ via1 [expr {$xd+0.395}] -109.6
 via1 11.9 [expr {$tail_y - 30.275}]
 rect metal2 11.055 [expr {$tail_y - 30.465}] 12.09 -109.41
 
-# XMF6 under XMN6: f6 from XMN6's source, g6 from the divider, source to vss.
+# XMF6 under XMN6
 set x6 [expr {$xd - 0.15}]
 set y6 -118.5
 place $footer6 $x6 $y6
@@ -416,12 +418,12 @@ set x2 [expr {[lindex $seg 4] - 2.52}]
 proc top_at {def x h} { place $def $x [expr {$::top - $h}] }
 top_at $tail_res $xt 4.155
 top_at $floor_res $xc 17.855
-foreach x $seg { top_at $divider $x 18.9 }
-top_at $divider_top [lindex $seg 0] 41.9
-top_at $divider2 $x2 16.05
+foreach x $seg { top_at $divider $x [expr {$seg_l/2.0 + 1.25}] }
+top_at $divider_top [lindex $seg 0] [expr {$seg_l + 6.6}]
+top_at $divider2 $x2 [expr {$bottom_l/2.0 + 1.25}]
 set upper [expr {$top - 1.02}]
-set lower [expr {$top - 36.82}]
-set supply [expr {$top - 44.72}]
+set lower [expr {$top - $seg_l - 1.52}]
+set supply [expr {$top - $seg_l - 9.42}]
 foreach {a b y} [list 0 1 $upper 2 3 $upper 1 2 $lower 3 4 $lower] {
     rect metal1 [expr {[lindex $seg $b]-0.5}] [expr {$y-0.215}] [expr {[lindex $seg $a]+0.5}] [expr {$y+0.215}]
 }
@@ -440,8 +442,8 @@ rect metal3 [expr {$xs-0.3}] [expr {$upper+0.3}] [expr {$xs+0.3}] [expr {$bias_y
 
 # g6: the first segment and XRX1A, over to XMF6's gate
 set xg [lindex $seg 0]
-set yg [expr {$top - 37.95}]
-rect metal1 [expr {$xg-0.5}] [expr {$lower+0.215}] [expr {$xg+0.5}] [expr {$top - 39.08 - 0.215}]
+set yg [expr {$top - $seg_l - 2.65}]
+rect metal1 [expr {$xg-0.5}] [expr {$lower+0.215}] [expr {$xg+0.5}] [expr {$top - $seg_l - 3.78 - 0.215}]
 via1 $xg $yg
 stack24 $xg $yg
 hwire metal4 $xg 16.5 $yg 0.8
@@ -457,7 +459,7 @@ via1 $xv $supply
 drop $xv $supply $vdd_y
 
 # vss: XRT and XRX2 bottoms
-foreach {x y} [list $xt [expr {$top - 7.255}] $x2 [expr {$top - 31.14}]] {
+foreach {x y} [list $xt [expr {$top - 7.255}] $x2 [expr {$top - $bottom_l - 1.54}]] {
     via1 $x $y
     drop $x $y $vss_y
 }
@@ -514,7 +516,7 @@ via1 $xs4 [expr {$ye - 16.3}]
 drop $xs4 [expr {$ye - 16.3}] $vss_y
 
 # eng from the footer gate strap
-rect metal1 5.06 [expr {$foot_y - 5.39}] [expr {$xr + 1.3}] [expr {$foot_y - 5.16}]
+rect metal1 5.08 [expr {$foot_y - 5.39}] [expr {$xr + 1.3}] [expr {$foot_y - 5.16}]
 via1 [expr {$xr + 1.1}] [expr {$foot_y - 5.275}]
 via1 [expr {$xr + 1.1}] $high
 vwire metal2 [expr {$xr + 1.1}] [expr {$foot_y - 5.275}] $high 0.4

@@ -38,14 +38,14 @@ XMN6 nb nb f6 vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=1 ad=8.7 as=8.7 pd=60.58
 XMF6 f6 g6 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; always on, XMF at XMN6's current, so both sources sit equally high
 
 * REPLICA
-* I_tail = 40 I_r with I_r = (vg - Vgs(XM1R) - 0.14 vdd) / 3 kOhm. The divider's
+* I_tail = 40 I_r with I_r = (vg - Vgs(XM1R) - 0.135 vdd) / 3 kOhm. The divider's
 * vdd term offsets the DAC's vdd-ratiometric span, so the current per code stays
 * nearly equal from ss_cold to ff_hot.
 XMP1 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9  ; long for a ratio error under 5%, wide to keep pg above vg - Vth at ss_cold
 XM1R pg vg sr vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; XM1 at I_tail/40, the Colpitts device's density
 XRX1A vdd g6 vss sky130_fd_pr__res_generic_nd w=1 l=5.1  ; 0.6 kOhm, holds XMF6's gate about 40 mV under vdd
-XRX1B g6 sr vss sky130_fd_pr__res_generic_nd w=1 l=176.5  ; 20.8 kOhm, divider top with XRX1A; n diffusion moves 2% across the corners
-XRX2 sr vss vss sky130_fd_pr__res_generic_nd w=1 l=29.6  ; 3.5 kOhm, divider bottom, 3.0 kOhm Thevenin with the top
+XRX1B g6 sr vss sky130_fd_pr__res_generic_nd w=1 l=183.2  ; 21.6 kOhm, divider top with XRX1A; n diffusion moves 2% across the corners
+XRX2 sr vss vss sky130_fd_pr__res_generic_nd w=1 l=29.4  ; 3.5 kOhm, divider bottom, 3.0 kOhm Thevenin with the top
 
 * TAIL MIRROR
 XMP2 nb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9  ; matched to XMP1, I_r into XMN6
@@ -57,22 +57,5 @@ XMP4 vbx pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=4
 XM3R vbx vbx rt vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08  ; XM3 at the pair's density
 XRT rt vss vss sky130_fd_pr__res_high_po w=0.35 l=2.6  ; 3.3 kOhm
 XRC vdd rt vss sky130_fd_pr__res_high_po w=0.35 l=32  ; 33 kOhm, a floor current that does not scale with the code
-
-* WIRE ESTIMATES
-Cw_outp outp vss 15f  ; wire estimate
-Cw_outn outn vss 15f  ; wire estimate
-Cw_sp sp vss 50f  ; wire estimate, C1 bottom plates and the run to the pair
-Cw_sn sn vss 50f  ; wire estimate, C1 bottom plates and the run to the pair
-Cw_g3 g3 vss 5f  ; wire estimate
-Cw_g4 g4 vss 5f  ; wire estimate
-Cw_tail tail vss 10f  ; wire estimate
-Cw_vg vg vss 20f  ; wire estimate
-Cw_nb nb vss 10f  ; wire estimate
-Cw_pg pg vss 5f  ; wire estimate
-Cw_vbx vbx vss 5f  ; wire estimate
-Cw_foot foot vss 5f  ; wire estimate
-Cw_eng eng vss 2f  ; wire estimate
-Cw_f6 f6 vss 2f  ; wire estimate
-Cw_g6 g6 vss 2f  ; wire estimate
 
 .ends colpitts_core

@@ -71,18 +71,52 @@ as a redirection into a file, so the deck compares with `gt` and `lt`.
 
 ## Loop bench
 
-**A clock edge off the step grid stalled the run.** With a 10 ps maximum step, a clock fall at
-15.625 ns into each period made ngspice shrink the step to 1e-23 s and abort ("Timestep too
-small") one and a half periods in. The bench clock's edges now sit on the 10 ps grid.
-
 **XSPICE devices cut trtol to 1.** With the bridges and d_cosim in the netlist ngspice reduces
-trtol from 7 to 1 and takes several times more steps. The loop deck sets `xtrtol=7`. A 10 ps
-hold on the seeded noise source also forced a breakpoint every step, so the noise is held for
-50 ps, which keeps it flat well past 2.8 GHz. The first loop runs stopped past 11 CPU minutes
-with less than a third of the record done. In the full run recorded in the README, one loop
-transient takes about 7 CPU minutes, over the 6-minute budget, and the two tt runs add about 6
-more each for the current-saving search. The whole `signoff run` took 17 minutes on 8 cores
-(130 CPU minutes), so a 2-core machine needs about an hour.
+trtol from 7 to 1 and takes several times more steps. The loop deck sets `xtrtol=7`.
+
+**Noise breakpoints doubled the loop's time points.** The seeded trrandom source set a
+breakpoint every 50 ps, and after each one ngspice restarts at first order with a tenth of the
+step, so of 496,069 points only 186,000 were at the 10 ps cap (tt band 15, schematic). The noise
+is now a B source on pwl(time) through Gaussian samples 50 ps apart, which sets no breakpoints,
+sized from .noise with the sinc^4 of the linear interpolation divided out. The transient stops
+201 ns after done in place of 3.1 us. On one frozen netlist (tt band 15) points fell to 166,548
+and Newton iterations from 1,459,540 to 541,733 at 15 ps, with the same code, t_done and
+current, the amplitude 3 mV higher (the old run's backward-Euler step after each breakpoint
+damped the tank) and the corrected frequency 0.1 MHz away.
+
+**The loop is still slower than its budget.** With the extracted bank and the new core the
+netlist has 1,076 equations against 879, and under the load of a full run a Newton iteration
+costs about 1.2 ms. One loop transient then takes 10 to 14 CPU minutes (about 170,000 points
+and 520,000 iterations), against a budget of 6, and a tt run adds about 5 for the block-level
+search of the current saving. The bench's time-out is 60 minutes, three times the longest wall
+time seen (about 17 minutes for a tt run while ten ngspice jobs shared the 8 cores).
+
+**Transient frequencies read low.** The trapezoidal rule turns an oscillation by 2 atan(w h/2)
+in each step h in place of w h, so a transient reads f low by about (w h)^2/12: 7.6 MHz at
+2.85 GHz with 10 ps steps, 5.6 MHz in the old loop's mixed steps. A block-level run at 20 to
+2.5 ps followed this law to 0.3%. loop.f_ghz is now corrected from the run's own steps, and
+loop.f_read_ghz is the reading. The tank bench applies the same correction.
+
+**An input-bridge delay equal to the maximum step stalled the loop.** With the noise
+breakpoints gone, the loop stopped at 626.2 ns ("Timestep too small", step 1.25e-23 s), at the
+first detector release. The input bridge's 10 ps delay put its event exactly one 10 ps step
+after the crossing. The delay is now 7.3 ps. A 20 ps step still stalled at 93.75 ns, where a step
+lands exactly on the clock's breakpoint, and ngspice's XSPICE path has no minimum-step floor
+there. The loop runs at 14.7 ps and reruns once at 13.9 ps if it stalls. The earlier stall
+blamed on a clock edge off the step grid was the same fault. The bench also fails on "Timestep
+too small" in any log, because the control script went on after the error once and measured a
+0.83 us record as done = 0.
+
+**stop and resume.** The loop stops ngspice one settled span after done (`stop when`, then
+`resume`). Each pause prints "simulation interrupted", which the bench first read as a failure,
+and a `resume` after a run that had already reached its end ran the whole transient again. Only
+"interrupted due to error" counts now, and the deck resumes only when the run stopped early.
+
+**The idle current was read while vg charged.** It now comes from a 30 ns block-level transient
+with en low and code 15 applied from the operating point (125.8 uA at tt band 15 on the first
+core, against 160 uA in the old 20 to 45 ns window). The comparator draws 68 uA at the operating
+point and about 1 uA a few ns later, as its latch leaves the metastable point, which is why the
+figure comes from a transient.
 
 ## Logic
 
@@ -136,6 +170,22 @@ and the threshold both move against the swing. The bias is now 0.65 vdd with a l
 **Off switches saw more than 1.98 V.** Off switch nodes were pulled to vdd with the gate at 0 V.
 They now sit at 0.30 vdd through a pass device, so the junctions stay reverse biased and no
 terminal pair of an off switch passes 1.98 V up to about 1 V a side at ff_hot.
+
+**On switches saw more than 1.98 V.** An on switch had its gate at vdd over nodes at vss, up to
+2.022 V at ff_hot with the node ripple. Its gate line also picks up about 87% of that ripple
+through the switch's own gate capacitance, so a gate driven from a rail ripples past the rail,
+and holding the on nodes at a small positive voltage alone did not clear the small driver
+devices. The drivers now run between two taps of the bias string, vhi = 0.951 vdd and
+von = 0.055 vdd, and the worst bank device reads 1.925 V at ff_hot (extracted bank, fixed
+codes up to a 0.87 V swing). Moving the pull-down sources to von as well doubled the
+on-resistance loss for no voltage gain, so they stay on vss. The on resistance rose 4.4% at tt
+and 7.2% at ss_cold.
+
+**The code-31 tank bench is optimistic for band_high.** The frequency rises with the swing, and
+at code 31 the swing is two to four times the calibrated 0.5 V, so the bench reads ss_cold
+band 15 about 30 MHz high. The detector's loading lowers both edges by a further 17 to 25 MHz in
+the loop. The trim (12.6 um fixed MIMs) balances the worse reading of each edge: band_low from
+the tank bench at ff_hot and band_high from the loop at ss_cold.
 
 **The old wire estimates were far off.** The schematic carried 311 fF for the coupling MIM's
 bottom plate and 21 fF a unit, while metal3 has about 12.4 aF/um2 to the substrate. The
