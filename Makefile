@@ -44,7 +44,7 @@ signoff: rtl layout
 	done
 
 # DESIGN RUNS
-calibrate: rtl
+calibrate: rtl layout
 	signoff sim signoff/sumcolp.toml loop --corner tt --samples 0
 
 flip:

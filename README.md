@@ -4,8 +4,7 @@ sumcolp is a 2.4 GHz LC VCO hard block in SKY130 for the Bluetooth Low Energy ra
 wearable patch. A noise-shifting differential Colpitts core oscillates in a tank of a lumped
 2 nH, Q 10 inductor, a 4-bit switched MIM bank and an inversion-mode varactor. At each rising
 enable a successive-approximation search sets the core's gate bias to the lowest code at which
-a peak detector and a StrongARM comparator see the target swing, so a fast part runs at less
-current than a slow, cold one needs.
+a peak detector and a StrongARM comparator see the target swing.
 
 ```
             vdd (center tap)
@@ -14,7 +13,7 @@ current than a slow, cold one needs.
           outp |          | outn ---------------> next buffer input (bench load)
    +-----------+----------+------------+
    |  tank_bank: 4-bit MIM bank, varactor pair   <-- band[3:0], vtune
-   |  colpitts_core: CG Colpitts on cross-coupled pair  <-- vg, en
+   |  colpitts_core: CG Colpitts on AC-coupled cross-coupled pair  <-- vg, en
    +-----------+----------+------------+
                |          |
         peak_detector (AC-coupled followers, hold cap, replica) <-- vb, vref
@@ -23,40 +22,19 @@ current than a slow, cold one needs.
                | cmp
         sumcolp_cal (SAR logic, SystemVerilog, d_cosim)  <-- clk, en
           | code[4:0], det_rst, strobe, done, fail
-        bias_dac: 5-bit R-2R, 18 pF MIM filter --> vg
+        bias_dac: 5-bit R-2R on a tracking pedestal, 18 pF MIM filter --> vg
 ```
+
+The core's tail current follows vg through a replica of the Colpitts device, one twentieth of
+its width at its current density: I_tail = 40 (vg - Vgs(XM1R) - 0.135 vdd) / 3 kOhm, set by an n-diffusion divider that
+moves about 2% across the corners. The cross-coupled pair takes its gate swing from the
+opposite tank node through 0.52 pF and its DC bias from a replica at its own density, so the
+stack holds one Vgs and one Vds. The DAC gives vg = 0.815 vp + 0.185 vdd code/32, where vp is two
+stacked lvt diodes, so the code window follows the stack's Vgs across the corners.
 
 ## Results
 
-All figures below come from one `signoff run signoff/sumcolp.toml` on this revision, with every
-block simulated from its schematic (no block is drawn yet, so nothing is extracted) and no model
-figure. Two values are band 0 at vtune 0.3 V and band 15 at vtune 1.5 V. The phase noise is an
-estimate by Leeson's formula from .noise on the core at its calibrated bias and the tank Q from
-.ac, as ngspice has no periodic noise analysis.
-
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| enable to done (us) | at most 3.0 | 2.233 / 2.233 | 2.483 / 2.483 | 2.232 / 2.232 | met |
-| fail after the search | 0 | 0 / 0 | 1 / 1 | 0 / 0 | missed at ss_cold |
-| calibrated code | | 24 / 12 | 31 / 31 | 0 / 0 | |
-| calibrated amplitude (V, differential peak) | 0.40 to 0.65 | 0.514 / 0.541 | 0.000 / 0.350 | 0.537 / 1.276 | missed at ss_cold and ff_hot |
-| amplitude under mismatch, 5 samples, band 15 (V) | 0.40 to 0.65 | 0.514 to 0.554 | | | met |
-| band 0 frequency (GHz) | at most 2.380 | 2.166 | not measured, no oscillation | 2.274 | open |
-| band 15 frequency (GHz) | at least 2.5035 | 2.837 | 2.733 | 2.933 | met |
-| phase noise at 1 MHz (dBc/Hz, estimate) | at most -105 | -118.0 / -118.1 | not measured / -116.2 | -117.8 / -121.7 | open at ss_cold |
-| phase noise at 1 MHz, stretch (dBc/Hz) | at most -112 | -118.0 / -118.1 | | | met |
-| supply current after calibration (mA) | at most 4.5 | 3.58 / 1.95 | | | met |
-| current saving, stretch (%) | at least 25 | 23.2 / 59.2 | | | missed at band 0 |
-| bias DAC noise, 10 kHz to 10 MHz at 85 C (uV) | at most 20 | 15.4 | 14.7 | 16.1 | met |
-| comparator offset sigma, 30 samples (mV) | at most 5 | 2.50 | | | met |
-| core start-up at code 31 (ns) | at most 100 | 15.8 / 9.6 | no start / 27.8 | 6.7 / 4.7 | missed at ss_cold band 0 |
-
-The current saving compares with code 31 because the block-level search under the slow
-transistor section at 1.62 V and -20 C found no passing code. The model, logic and flow rows are
-not built yet, and every open item is listed in `signoff/pending`. The flip amplitude of the
-detector and comparator (`make flip`, schematic) is 0.499, 0.500 and 0.494 V at tt, ss_cold and
-ff_hot. With en low the whole circuit draws 160 uA at tt, which is the DAC and the detector,
-since the core's footer and bias branches are off.
+RESULTS_TABLE
 
 ## Ports
 

@@ -79,17 +79,16 @@ breakpoint every 50 ps, and after each one ngspice restarts at first order with 
 step, so of 496,069 points only 186,000 were at the 10 ps cap (tt band 15, schematic). The noise
 is now a B source on pwl(time) through Gaussian samples 50 ps apart, which sets no breakpoints,
 sized from .noise with the sinc^4 of the linear interpolation divided out. The transient stops
-201 ns after done in place of 3.1 us. On one frozen netlist (tt band 15) points fell to 166,548
-and Newton iterations from 1,459,540 to 541,733 at 15 ps, with the same code, t_done and
+201 ns after done in place of 3.1 us. On one frozen netlist (tt band 15) points fell from
+496,069 to 127,047 and Newton iterations from 1,459,540 to 424,976 at 19.7 ps, with the same code, t_done and
 current, the amplitude 3 mV higher (the old run's backward-Euler step after each breakpoint
 damped the tank) and the corrected frequency 0.1 MHz away.
 
 **The loop is still slower than its budget.** With the extracted bank and the new core the
-netlist has 1,076 equations against 879, and under the load of a full run a Newton iteration
-costs about 1.2 ms. One loop transient then takes 10 to 14 CPU minutes (about 170,000 points
-and 520,000 iterations), against a budget of 6, and a tt run adds about 5 for the block-level
-search of the current saving. The bench's time-out is 60 minutes, three times the longest wall
-time seen (about 17 minutes for a tt run while ten ngspice jobs shared the 8 cores).
+netlist has 1,076 equations against 879. With eight loops side by side on the 8 cores, one loop
+transient took 581 to 629 CPU s, against a budget of 6 minutes, and a nominal tt run adds
+162 to 165 s for the block-level search of the current saving. The longest wall time of those
+eight was 1,046 s, and the bench's time-out is 60 minutes, three times that.
 
 **Transient frequencies read low.** The trapezoidal rule turns an oscillation by 2 atan(w h/2)
 in each step h in place of w h, so a transient reads f low by about (w h)^2/12: 7.6 MHz at
@@ -102,7 +101,8 @@ breakpoints gone, the loop stopped at 626.2 ns ("Timestep too small", step 1.25e
 first detector release. The input bridge's 10 ps delay put its event exactly one 10 ps step
 after the crossing. The delay is now 7.3 ps. A 20 ps step still stalled at 93.75 ns, where a step
 lands exactly on the clock's breakpoint, and ngspice's XSPICE path has no minimum-step floor
-there. The loop runs at 14.7 ps and reruns once at 13.9 ps if it stalls. The earlier stall
+there. The loop runs at 19.7 ps and reruns once at 17.3 ps if it stalls (loop_step_ps says
+which). The earlier stall
 blamed on a clock edge off the step grid was the same fault. The bench also fails on "Timestep
 too small" in any log, because the control script went on after the error once and measured a
 0.83 us record as done = 0.
@@ -116,7 +116,9 @@ and a `resume` after a run that had already reached its end ran the whole transi
 with en low and code 15 applied from the operating point (125.8 uA at tt band 15 on the first
 core, against 160 uA in the old 20 to 45 ns window). The comparator draws 68 uA at the operating
 point and about 1 uA a few ns later, as its latch leaves the metastable point, which is why the
-figure comes from a transient.
+figure comes from a transient. The present design draws 514 uA with en low at tt, because the
+core's replica and mirror (253 uA) and the DAC stay biased so that the tail starts at its set
+current.
 
 ## Logic
 
@@ -149,6 +151,80 @@ Vgs, and a stack with lower Vgs, are the next steps.
 **The pfet mirror runs 25% high.** The replica's pfet diode and its mirror sit at different
 source-drain voltages at l = 0.35 um, so the core runs about 25% above N I_r. The calibration
 absorbs it, and a longer or cascoded mirror would remove it.
+
+## Colpitts core, fourth attempt (now in the design)
+
+**The window followed vdd while the need followed Vgs.** With the pair AC-coupled, the tail
+current that gives 0.5 V is nearly the same at every corner (within 8%), and only the voltage
+that makes it spreads (one lvt Vgs, 0.19 V from ss_cold to ff_hot). A law of vdd over a
+res_high_po resistor spreads 1.53:1 from ss_cold to ff_hot, since the resistor moves +11% and
+-11.5% at the corners. The law now uses an n-diffusion divider (2% across the corners) whose
+0.14 vdd term cancels most of the DAC span's vdd dependence, and the DAC's pedestal returns to
+two stacked lvt diodes.
+
+**The pair's gates fed from the opposite source held back the start.** At the en edge the
+sources fall 0.5 to 0.65 V and kick the gates below their bias, which recovers through the
+bias resistor in about 100 to 170 ns. The gates now take their swing from the opposite tank
+node through 0.52 pF. The tank nodes stay at vdd at the en edge, and the start from en low at
+code 31 takes 24 to 31 ns.
+
+**A resistor-fed diode pedestal lost its tracking at ss_cold.** Its feed was starved (0.4 V of
+headroom), so it tracked 0.12 V a diode against the replica's 0.22 V. Feeding it from the
+replica's mirror instead formed a positive bias loop that lengthened vg's settling, and was
+dropped. Wide diodes in weak inversion and a 0.8 pedestal weight brought the spread between
+ss_cold band 0 and ff_hot band 15 from 21 to 25 codes down to 14 to 17.
+
+**An l = 2 um, 80 um pfet diode put the replica in triode at ss_cold code 28.** The diode is now
+160 um wide, one of a 1:1 pair with the mirror output.
+
+**A series switch in the mirror's output clipped the tail.** Placed to cut the idle current, it
+sat at a Vgs of 0.9 V with body effect at ss_cold and held the tail at 1.45 mA. It was removed,
+so the replica and the DAC stay biased while en is low.
+
+**The enable inverter overshot vdd.** Its output overshot by 63 mV at the en edge through the
+inverter's Miller capacitance, 2.043 V at ff_hot. The core now has no inverter. A footer under
+the tail source takes its gate from en through a 2% divider, and a matched footer under the
+mirror diode takes its gate from a tap 40 mV under vdd, so that its drain dipping 5 mV below vss
+at the en edge no longer reads 1.985 V.
+
+**The loop reads the ff_hot band 15 amplitude low.** It read 0.476 V for a code that settles at
+0.497 V, because the last trial (one code lower) leaves the swing near 0.45 V and the final
+one-LSB step settles with vg's 105 ns pole inside the 200 ns window. The reading is
+conservative.
+
+## Colpitts core layout
+
+**MIMs over 30 um.** The first-cut C1 (40.8 um) and tail capacitor (40 um) were larger than the
+kit draws. Each is now two units in the netlist and the layout.
+
+**capm.11.** Metal3 on another net must stay 1.34 um from a MIM's capacitor layer, and the outp
+track ended 1.0 um away. Tracks, via stacks and the coupling capacitor's bridge now stop
+1.34 um clear.
+
+**Metal notches and minimum areas.** A metal4 wire starting 0.06 um past the first via3 pad of
+its column broke metal4 spacing and minimum area, so wires now start below the via column. A
+lone via2 and via3 stack leaves a 0.23 um2 metal3 pad (the minimum is 0.24), so each stack gets
+a 0.5 um metal3 square.
+
+**Overlapping resistor rings.** Guard rings of resistors of different lengths laid on each
+other gave 434 contact-spacing errors (licon.2), because each cell places its own ring contacts.
+The rings now stand 0.3 um apart.
+
+**An LVS short from the coupling capacitor's new net.** When the coupling capacitor's bottom
+plate moved to the tank node, g4's metal4 tap crossed the sp feeder to C2. sp now reaches C2
+through C1's bottom-plate metal3 running down outside the coupling capacitor.
+
+**The footer would have shorted foot to vss.** XM5's sources reached vss through vias on its
+guard ring. With a footer under XM5 that via row would short the foot node, so it was removed
+and XM5's ring is tied to the footer's ring.
+
+**A failed script left a stale GDS.** Magic exits 0 after a Tcl error in the script, so
+`make layout` reported success with the old GDS in place. The rule now removes the GDS first,
+and `test -s` catches a script that stops early.
+
+**Magic extracts a MIM's top plate to its bottom plate.** About 0.09 fF/um2 between a MIM's
+metal4 top-plate connection and its metal3 bottom plate comes on top of the kit's MIM device,
+73 fF on one 28.8 um unit, so the extracted C1 is about 4.4% above the drawn one.
 
 ## Tank bank, resized and drawn
 
@@ -225,6 +301,33 @@ The comparator column has about 12 mV of resolution (a six-point sweep), so the 
 column is the figure to read. It moves by less than 1 mV between the band edges, so the 8 mV
 that the loop read above `make flip` at band 0 does not come from the detector's frequency
 response.
+
+## Crossed corners
+
+The comparator and detector benches were run once at corners that the locked three do not
+cross, from a scratch configuration (not in CI), schematic, nominal devices. The core, tank and
+DAC benches were not run at these corners.
+
+| corner | process, vdd, temp, res/cap | flip at 2.24 / 2.70 GHz (V) | comparator offset (mV) | decision (ns) |
+|---|---|---|---|---|
+| ss_hot | ss, 1.62 V, 85 C, high | 0.4834 / 0.4830 | 0.06 | 1.79 |
+| ff_cold | ff, 1.98 V, -20 C, low | 0.5147 / 0.5143 | 0.01 | 1.53 |
+| ff_hot_low | ff, 1.62 V, 85 C, low | 0.4958 / 0.4952 | 0.01 | 1.12 |
+| ss_cold_rc_low | ss, 1.62 V, -20 C, low | 0.5146 / 0.5141 | 0.04 | 2.94 |
+| ff_hot_rc_high | ff, 1.98 V, 85 C, high | 0.4808 / 0.4804 | -1.85 | 0.95 |
+
+- The flip stays inside 0.48 to 0.52 V, but with 3 to 5 mV to spare at ss_hot, ff_cold,
+  ss_cold_rc_low and ff_hot_rc_high against 15 mV or more at the locked corners. The flip
+  rises with cold and falls with heat, so the crossings of temperature with process spread it
+  more than the locked corners do.
+- At ff_hot_rc_high a nominal comparator reads -1.85 mV on the offset ramp, where every other
+  corner reads under 0.1 mV. The ramp strobes every cycle, so the kick of each decision is
+  charged into the hold nodes through the source's 18 kOhm and builds up between strobes. The
+  loop strobes once a trial with the detector reset in between, so this bench effect does not
+  reach the search, but it has not been shown separately.
+- The first decision-time step at ff_hot_rc_high came one strobe late, because the step landed
+  9 ns before a strobe and the hold nodes (about 12 ns there) had not followed it. The steps now
+  land just after a strobe.
 
 ## Bench load
 
