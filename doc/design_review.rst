@@ -118,8 +118,8 @@ built yet, the row says so and the item stands in ``signoff/pending``.
      - serious
      - A saturated tail source under the pair, mirrored from a one-twentieth replica of the stack
        whose gate is also on vg and whose drop sits across a resistor. The DAC range moves up to
-       vg = vdd (0.58 + 0.38 code/32). The corner spread of the two stacked Vgs is not yet
-       covered by the code range (open in ``signoff/pending``).
+       vg = vdd (0.58 + 0.38 code/32). The corner spread of the two stacked Vgs was not
+       covered by that code range, which cases C1 and C2 answer.
      - ``startup``, loop bench rows at every corner
    * - C1
      - At ss_cold band 0 the DC stack (Colpitts Vgs with body effect, cross-coupled Vgs, tail)

@@ -34,7 +34,46 @@ stacked lvt diodes, so the code window follows the stack's Vgs across the corner
 
 ## Results
 
-RESULTS_TABLE
+The loop figures below come from the `signoff run signoff/sumcolp.toml` inside `.ci/run` on a
+clean clone of commit 27a820f, whose circuits, layouts and benches are those of this revision.
+In it colpitts_core and tank_bank are simulated from their extracted layouts, and the DAC,
+detector and comparator from their schematics with wire-load estimates. That run had not
+finished when this README was written: its six corner loops are given from their logs, and its
+mismatch samples, comparator, DAC-noise and start-up benches, planted fault and the tank_bank
+configuration had not finished, so their figures come from the earlier runs named in the next
+table. Two values are band 0 at vtune 0.3 V (edge 0) and band 15 at vtune 1.5 V (edge 1). The
+phase noise is an estimate by Leeson's formula from .noise on the core at its calibrated bias
+and the tank Q from .ac, as ngspice has no periodic noise analysis.
+
+LOOP_TABLE
+
+| row | limit | figure | view and run |
+|---|---|---|---|
+| core start-up at code 31 (ns) | at most 100 | 22.8 / 17.1 (tt), 20.3 / 15.5 (ss_cold), 25.3 / 17.7 (ff_hot) | extracted core; `signoff run signoff/colpitts_core.toml` in the same `.ci/run`, SIGNOFF PASS |
+| tank bench, band 0 / band 15 (GHz) | at most 2.380 / at least 2.5035 | 2.2115 / 2.7317 (tt), 2.1074 / 2.6070 (ss_cold), 2.3295 / 2.8671 (ff_hot) | extracted bank, schematic core at code 31; `signoff run signoff/tank_bank.toml` on this revision's bank, SIGNOFF PASS |
+| bias DAC noise, 10 kHz to 10 MHz at 85 C (uV) | at most 20 | 15.6 (tt), 14.9 (ss_cold), 16.3 (ff_hot), worst of codes 0, 15 and 31 | schematic; `signoff sim signoff/sumcolp.toml dac_noise` at each corner on this revision's DAC |
+| comparator offset sigma (mV) | at most 5 | 2.50 (tt, 30 samples) | schematic; the previous revision's full run with the slower offset ramp, same comparator; the present deck gives the same offsets within 0.02 mV on three samples |
+| flip amplitude, det = ref (V) | 0.48 to 0.52 (plan) | 0.4989 / 0.4985 (tt), 0.5005 / 0.5002 (ss_cold), 0.4945 / 0.4940 (ff_hot), at 2.24 / 2.70 GHz | schematic; `make flip` |
+
+The current saving of the stretch row is negative. With the bias law now tracking the stack,
+the block-level search under the slow transistor section finds a code at or below the typical
+one, so a typical part draws no less than it would at the slow corner's code. The calibration
+now absorbs the tank's loss across bands and corners rather than the transistors' speed.
+
+Each drawn block has its own configuration of kind analog:
+
+| block | area (um2) | extracted wiring (fF) | DRC (KLayout, Magic) | LVS |
+|---|---|---|---|---|
+| colpitts_core | 21,556 | 1,676 | 0 errors | match |
+| tank_bank | 21,891 | 941 | 0 errors | match |
+
+The wiring figure is signoff's CELL.wiring_fF over all nets. In the core 219 fF of it sits
+between each tank node and its source node, most of it Magic's top-plate to bottom-plate
+capacitance on C1, and the outp and outn sides agree within 1%. Every open item is listed in
+`signoff/pending`: the model, the logic's bench, reset test and flow, their faults and the
+datasheet. The issue-level budgets that are not met are written in doc/notes.md: a loop run
+takes 10 to 16 CPU minutes with eight side by side against a budget of 6, and the start-up
+bench on the extracted core takes about 1.5 CPU minutes a run.
 
 ## Ports
 
@@ -54,10 +93,11 @@ RESULTS_TABLE
 
 The calibrated code is only valid for the band at which it was found. The tank's loss changes
 with frequency, because the inductor's series resistance is fixed and the bank's switches load
-the low bands. The loaded tank's Rp is 208 Ohm at band 0 and 407 Ohm at band 15 (tt loop runs,
-schematic), and those runs calibrate at codes 24 and 12, so a code found at one band gives a
-swing far outside 0.40 to 0.65 V at another. The band must therefore be stable before en rises, and every later band change
-needs an en low pulse and a new search before the output is used.
+the low bands. The loaded tank's Rp is RP0 Ohm at band 0 and RP15 Ohm at band 15 (tt loop runs
+of the run below, extracted core and bank), and those runs calibrate at codes CODE0 and CODE15,
+so a code found at one band gives a swing far outside 0.40 to 0.65 V at another. The band must
+therefore be stable before en rises, and every later band change needs an en low pulse and a
+new search before the output is used.
 
 ## Calibration
 
@@ -71,27 +111,30 @@ search takes 80 cycles from the first clock edge after en rises.
 
 ## Use
 
-The tools come with the machine image: ngspice 45 with d_cosim, Icarus Verilog 13, Yosys and
+The tools come with the machine image: ngspice 45 with d_cosim, Icarus Verilog 13, Magic, Netgen,
+KLayout, Yosys and
 `signoff`, the project's sign-off command, which the project needs. Only a `signoff run` whose
 last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the
 list of open items in `signoff/pending`.
 
 ```
+make layout        # the drawn core and bank, GDS into build/layout/
 make calibrate     # the whole circuit calibrating at typical (both band edges), with its figures
 make test          # pytest, the logic test and signoff run on every configuration
 ```
 
 `.ci/run` installs what is missing and runs `make test`. `make flip` prints the differential
-amplitude at which the detector and comparator flip at each corner.
+amplitude at which the detector and comparator flip at each corner and at both band edges.
 
 ## Files
 
 | path | content |
 |---|---|
 | spice/ | one block a file, and the top netlist `sumcolp.spice` with the inductor, the bench load, the receivers and the bridges to the logic |
+| layout/ | Magic scripts that draw colpitts_core and tank_bank from the kit's generators |
 | rtl/sumcolp_cal.sv | calibration logic |
 | benches/ | ngspice decks and the loop bench (`loop.py`) |
 | sumcolp/measure.py | frequency, amplitude, tank and phase-noise measurements |
 | signoff/ | sign-off configuration, the locked limits and the open items |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes and layout pictures |
 | tests/ | pytest tests of the measurements, the logic test and planted faults |
