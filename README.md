@@ -91,7 +91,8 @@ between each tank node and its source node, most of it Magic's top-plate to bott
 capacitance on C1, and the outp and outn sides agree within 1%. Every open item is listed in
 `signoff/pending`: the model, the logic's bench, reset test and flow, their faults and the
 datasheet. The issue-level budgets that are not met are written in doc/notes.md: a loop run
-takes 10 to 16 CPU minutes with eight side by side against a budget of 6, and the start-up
+takes 10 to 17 CPU minutes with eight side by side (about 1,000 s in the clean-clone run)
+against a budget of 6, and the start-up
 bench on the extracted core takes about 1.5 CPU minutes a run.
 
 ## Ports
@@ -113,7 +114,7 @@ bench on the extracted core takes about 1.5 CPU minutes a run.
 The calibrated code is only valid for the band at which it was found. The tank's loss changes
 with frequency, because the inductor's series resistance is fixed and the bank's switches load
 the low bands. The loaded tank's Rp is 215 Ohm at band 0 and 357 Ohm at band 15 (tt loop runs
-of the run below, extracted core and bank), and those runs calibrate at codes 22 and 8,
+of the run in Results, extracted core and bank), and those runs calibrate at codes 22 and 8,
 so a code found at one band gives a swing far outside 0.40 to 0.65 V at another. The band must
 therefore be stable before en rises, and every later band change needs an en low pulse and a
 new search before the output is used.
