@@ -26,11 +26,12 @@ a peak detector and a StrongARM comparator see the target swing.
 ```
 
 The core's tail current follows vg through a replica of the Colpitts device, one twentieth of
-its width at its current density: I_tail = 40 (vg - Vgs(XM1R) - 0.135 vdd) / 3 kOhm, set by an n-diffusion divider that
-moves about 2% across the corners. The cross-coupled pair takes its gate swing from the
-opposite tank node through 0.52 pF and its DC bias from a replica at its own density, so the
-stack holds one Vgs and one Vds. The DAC gives vg = 0.815 vp + 0.185 vdd code/32, where vp is two
-stacked lvt diodes, so the code window follows the stack's Vgs across the corners.
+its width at its current density: I_tail = 40 (vg - Vgs(XM1R) - 0.135 vdd) / 3 kOhm, set by an
+n-diffusion divider that moves about 2% across the corners. The cross-coupled pair takes its
+gate swing from the opposite tank node through 0.52 pF and its DC bias from a replica at its
+own density, so the stack holds one Vgs and one Vds. The DAC gives
+vg = 0.815 vp + 0.185 vdd code/32, where vp is two stacked lvt diodes, so the code window
+follows the stack's Vgs across the corners.
 
 ## Results
 
@@ -90,10 +91,9 @@ The wiring figure is signoff's CELL.wiring_fF over all nets. In the core 219 fF 
 between each tank node and its source node, most of it Magic's top-plate to bottom-plate
 capacitance on C1, and the outp and outn sides agree within 1%. Every open item is listed in
 `signoff/pending`: the model, the logic's bench, reset test and flow, their faults and the
-datasheet. The issue-level budgets that are not met are written in doc/notes.md: a loop run
-takes 10 to 17 CPU minutes with eight side by side (about 1,000 s in the clean-clone run)
-against a budget of 6, and the start-up
-bench on the extracted core takes about 1.5 CPU minutes a run.
+datasheet. The run-time budget is not met, as doc/notes.md records: a loop run takes 10 to 17
+CPU minutes with eight side by side (about 1,000 s in the clean-clone run) against a budget of
+6, and the start-up bench on the extracted core takes about 1.5 CPU minutes a run.
 
 ## Ports
 
