@@ -27,7 +27,7 @@ XMS4N leg4 codeb4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 XMS4P leg4 codeb4 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; matched to the nfet on resistance
 
 * R-2R LADDER
-* Unit R is 29 kOhm, and every 2R is two units in series.
+* Unit R is 28 kOhm, and every 2R is two units in series.
 XRL0A leg0 mid0 vss sky130_fd_pr__res_high_po w=0.69 l=59.1  ; one unit R of a 2R leg
 XRL0B mid0 node0 vss sky130_fd_pr__res_high_po w=0.69 l=59.1  ; one unit R of a 2R leg
 XRT0A vss midt vss sky130_fd_pr__res_high_po w=0.69 l=59.1  ; 2R termination
@@ -46,17 +46,17 @@ XRL4A leg4 mid4 vss sky130_fd_pr__res_high_po w=0.69 l=59.1  ; one unit R of a 2
 XRL4B mid4 vg vss sky130_fd_pr__res_high_po w=0.69 l=59.1  ; one unit R of a 2R leg
 
 * PEDESTAL
-* With the ladder's own 29 kOhm the pedestal resistor sets
-* vg = 0.815 vp + 0.185 vdd code/32 and leaves 5.4 kOhm at vg. vp is two lvt diodes,
+* With the ladder's own 28 kOhm the pedestal resistor sets
+* vg = 0.81 vp + 0.19 vdd code/32 and leaves 5.5 kOhm at vg. vp is two lvt diodes,
 * so the pedestal rises and falls with the replica's Vgs across the corners.
-XRPU vp vg vss sky130_fd_pr__res_high_po w=0.69 l=13.4  ; 6.6 kOhm to the tracking node
-XRF vdd vp vss sky130_fd_pr__res_high_po w=0.69 l=6  ; 3.2 kOhm feed, about 0.2 mA at tt
+XRPU vp vg vss sky130_fd_pr__res_high_po w=0.69 l=13.4  ; 6.8 kOhm to the tracking node
+XRF vdd vp vss sky130_fd_pr__res_high_po w=0.69 l=6  ; 3.4 kOhm feed, about 0.2 mA at tt
 XD1 vp vp vm vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=4 ad=29 as=43.5 pd=201.16 ps=301.74  ; weak inversion, so the feed's spread moves vp little
 XD2 vm vm vss vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=4 ad=29 as=43.5 pd=201.16 ps=301.74  ; matched to XD1
 
 * OUTPUT FILTER
 * The plates give 18.2 pF, and the core's gates add about 1.3 pF, for a pole
-* near 1.5 MHz on 5.4 kOhm. Bottom plates sit on vss, so their parasitic is shorted.
+* near 1.5 MHz on 5.5 kOhm. Bottom plates sit on vss, so their parasitic is shorted.
 XCF0 vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; one of ten 1.82 pF plates
 XCF1 vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; one of ten 1.82 pF plates
 XCF2 vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; one of ten 1.82 pF plates

@@ -30,7 +30,7 @@ XCT1 tail vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3  ; one of two 1.6 pF unit
 * overshoots vdd at the enable edge (2.04 V at ff_hot), and the divider keeps the
 * footer gate 2% under en, clear of the buffer's overshoot and the tail ripple.
 * nb stays biased while en is low, so the tail comes on at its set current.
-XREN en eng vss sky130_fd_pr__res_high_po w=0.35 l=2  ; about 2.5 kOhm, 0.8 ns with the footer gate
+XREN en eng vss sky130_fd_pr__res_high_po w=0.35 l=2  ; about 3 kOhm, 1 ns with the footer gate
 XRENB eng vss vss sky130_fd_pr__res_high_po w=0.35 l=150  ; about 150 kOhm, 12 uA from en while it is high
 XM5 tail nb foot vss sky130_fd_pr__nfet_01v8 w=1200 l=0.5 nf=20 ad=174 as=191.4 pd=1205.8 ps=1326.38  ; 40 times XMN6, within 5% of its current above 0.18 V
 XMF foot eng vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38  ; about 4 Ohm on, off while en is low
@@ -55,7 +55,7 @@ XMP2 nb pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=8 ad=23.2 as=29 pd=1
 * XM5 stays saturated and the pair keeps its Vds at ss_cold band 0.
 XMP4 vbx pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  ; one finger of XMP1, I_r/8
 XM3R vbx vbx rt vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08  ; XM3 at the pair's density
-XRT rt vss vss sky130_fd_pr__res_high_po w=0.35 l=2.6  ; 3.3 kOhm
+XRT rt vss vss sky130_fd_pr__res_high_po w=0.35 l=2.6  ; 3.5 kOhm
 XRC vdd rt vss sky130_fd_pr__res_high_po w=0.35 l=32  ; 33 kOhm, a floor current that does not scale with the code
 
 .ends colpitts_core

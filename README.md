@@ -61,7 +61,7 @@ tightest is band 15 at ss_cold, 9.6 MHz above its limit with both cells extracte
 | band 15 frequency (GHz, edge 1) | at least 2.5035 | 2.6262 | 2.5131 | 2.7494 |
 | phase noise at 1 MHz (dBc/Hz, Leeson estimate) | at most -105 | -119.6 / -118.3 | -120.4 / -119.1 | -118.2 / -117.1 |
 | supply current after calibration (mA) | at most 4.5 at tt | 3.87 / 2.38 | 3.95 / 2.32 | 3.84 / 2.52 |
-| current saving, stretch (%) | at least 25 at tt | not finished / not finished (slow code not finished / not finished) |  |  |
+| current saving, stretch (%) | at least 25 at tt | -9.9 / -9.0 (slow-section code 19 / 6) | | |
 | largest core Vgd ; Vgs ; Vds in the search (V) | 1.98 (plan) | 1.765 / 1.763 ; 1.765 / 1.765 ; 1.375 / 1.401 | 1.590 / 1.588 ; 1.588 / 1.588 ; 1.225 / 1.247 | 1.941 / 1.939 ; 1.943 / 1.943 ; 1.570 / 1.590 |
 | largest bank Vgd ; Vgs ; Vds in the search (V) | 1.98 (plan) | 1.749 / 1.713 ; 1.750 / 1.713 ; 1.649 / 1.626 | 1.585 / 1.543 ; 1.585 / 1.543 ; 1.494 / 1.464 | 1.920 / 1.884 ; 1.920 / 1.884 ; 1.809 / 1.787 |
 | tail current / bias branches (mA / uA), ratio |  | 3.25 / 293, 11.1 ; 1.86 / 219, 8.5 | 3.49 / 292, 11.9 ; 1.95 / 211, 9.3 | 3.10 / 296, 10.5 ; 1.88 / 233, 8.0 |
