@@ -44,7 +44,9 @@ mismatch samples, comparator, DAC-noise and start-up benches, planted fault and 
 configuration had not finished, so their figures come from the earlier runs named in the next
 table. The first two mismatch samples at tt band 15 calibrated at code 8 with 0.513 and
 0.493 V; the other three had not finished. The loop does not print the amplitude step per code,
-which the corner bar holds at 60 mV, so no committed run shows it.
+which the corner bar holds at 60 mV. Scratch block runs outside the project's benches
+(schematic, detector in reset) gave at most 22 / 35 mV at tt, 18 / 30 mV at ss_cold and
+28 / 42 mV at ff_hot across the flip, so no committed run shows it yet.
 
 Two values are band 0 at vtune 0.3 V (edge 0) and band 15 at vtune 1.5 V (edge 1). The phase
 noise is an estimate by Leeson's formula from .noise on the core at its calibrated bias and the
