@@ -82,6 +82,11 @@ the block-level search under the slow transistor section finds a code at or belo
 one, so a typical part draws no less than it would at the slow corner's code. The calibration
 now absorbs the tank's loss across bands and corners rather than the transistors' speed.
 
+With en low the circuit draws 390 to 690 uA (the run in Results), because the core's replica and
+mirror and the DAC stay biased so that the tail starts at its set current. The DAC alone draws
+about 0.2 mA at tt and up to 0.38 mA at ff_hot (scratch schematic runs), above the plan's
+0.2 mA.
+
 Each drawn block has its own configuration of kind analog:
 
 | block | area (um2) | extracted wiring (fF) | DRC (KLayout, Magic) | LVS |
