@@ -39,11 +39,11 @@ The loop figures below come from the `signoff run signoff/sumcolp.toml` inside `
 clean clone of commit 27a820f, whose circuits, layouts and benches are those of this revision.
 In it colpitts_core and tank_bank are simulated from their extracted layouts, and the DAC,
 detector and comparator from their schematics with wire-load estimates. That run had not
-finished when this README was written: its six corner loops are given from their logs, and its
-mismatch samples, comparator, DAC-noise and start-up benches, planted fault and the tank_bank
-configuration had not finished, so their figures come from the earlier runs named in the next
-table. The first two mismatch samples at tt band 15 calibrated at code 8 with 0.513 and
-0.493 V; the other three had not finished. The loop does not print the amplitude step per code,
+finished when this README was written: its six corner loops and five mismatch samples are given
+from their logs, and its comparator, DAC-noise and start-up benches, planted fault and the
+tank_bank configuration had not finished, so their figures come from the earlier runs named in
+the next table. The five mismatch samples at tt band 15 all calibrated at code 8, with 0.493 to
+0.517 V (limit 0.40 to 0.65 V). The loop does not print the amplitude step per code,
 which the corner bar holds at 60 mV. Scratch block runs outside the project's benches
 (schematic, detector in reset) gave at most 22 / 35 mV at tt, 18 / 30 mV at ss_cold and
 28 / 42 mV at ff_hot across the flip, so no committed run shows it yet.
