@@ -38,11 +38,9 @@ follows the stack's Vgs across the corners.
 The loop figures below come from the `signoff run signoff/sumcolp.toml` inside `.ci/run` on a
 clean clone of commit 27a820f, whose circuits, layouts and benches are those of this revision.
 In it colpitts_core and tank_bank are simulated from their extracted layouts, and the DAC,
-detector and comparator from their schematics with wire-load estimates. That run had not
-finished when this README was written: its six corner loops and five mismatch samples are given
-from their logs, and its comparator, DAC-noise and start-up benches, planted fault and the
-tank_bank configuration had not finished, so their figures come from the earlier runs named in
-the next table. The five mismatch samples at tt band 15 all calibrated at code 8, with 0.493 to
+detector and comparator from their schematics with wire-load estimates. That run ended SIGNOFF OPEN, with only the model and logic rows open, and
+the core's and bank's own configurations ended SIGNOFF PASS in the same `.ci/run`, which exited
+0. The planted DAC and layout faults were both caught. The five mismatch samples at tt band 15 all calibrated at code 8, with 0.493 to
 0.517 V (limit 0.40 to 0.65 V). The loop does not print the amplitude step per code,
 which the corner bar holds at 60 mV. Scratch block runs outside the project's benches
 (schematic, detector in reset) gave at most 22 / 35 mV at tt, 18 / 30 mV at ss_cold and
@@ -72,9 +70,9 @@ tightest is band 15 at ss_cold, 9.6 MHz above its limit with both cells extracte
 | row | limit | figure | view and run |
 |---|---|---|---|
 | core start-up at code 31 (ns) | at most 100 | 22.8 / 17.1 (tt), 20.3 / 15.5 (ss_cold), 25.3 / 17.7 (ff_hot) | extracted core; `signoff run signoff/colpitts_core.toml` in the same `.ci/run`, SIGNOFF PASS |
-| tank bench, band 0 / band 15 (GHz) | at most 2.380 / at least 2.5035 | 2.2115 / 2.7317 (tt), 2.1074 / 2.6070 (ss_cold), 2.3295 / 2.8671 (ff_hot) | extracted bank, schematic core at code 31; `signoff run signoff/tank_bank.toml` on this revision's bank, SIGNOFF PASS |
-| bias DAC noise, 10 kHz to 10 MHz at 85 C (uV) | at most 20 | 15.6 (tt), 14.9 (ss_cold), 16.3 (ff_hot), worst of codes 0, 15 and 31 | schematic; `signoff sim signoff/sumcolp.toml dac_noise` at each corner on this revision's DAC |
-| comparator offset sigma (mV) | at most 5 | 2.50 (tt, 30 samples) | schematic; the previous revision's full run with the slower offset ramp, same comparator; the present deck gives the same offsets within 0.02 mV on three samples |
+| tank bench, band 0 / band 15 (GHz) | at most 2.380 / at least 2.5035 | 2.2115 / 2.7317 (tt), 2.1074 / 2.6070 (ss_cold), 2.3295 / 2.8671 (ff_hot) | extracted bank, schematic core at code 31; `signoff run signoff/tank_bank.toml` in the same `.ci/run`, SIGNOFF PASS |
+| bias DAC noise, 10 kHz to 10 MHz at 85 C (uV) | at most 20 | 15.6 (tt), 14.9 (ss_cold), 16.3 (ff_hot), worst of codes 0, 15 and 31 | schematic; the same `.ci/run` |
+| comparator offset sigma (mV) | at most 5 | 2.50 (tt, 30 samples) | schematic; the same `.ci/run` |
 | flip amplitude, det = ref (V) | 0.48 to 0.52 (plan) | 0.4989 / 0.4985 (tt), 0.5005 / 0.5002 (ss_cold), 0.4945 / 0.4940 (ff_hot), at 2.24 / 2.70 GHz | schematic; `make flip` |
 
 The current saving of the stretch row is negative. With the bias law now tracking the stack,
