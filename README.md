@@ -49,7 +49,8 @@ which the corner bar holds at 60 mV. Scratch block runs outside the project's be
 Two values are band 0 at vtune 0.3 V (edge 0) and band 15 at vtune 1.5 V (edge 1). The phase
 noise is an estimate by Leeson's formula from .noise on the core at its calibrated bias and the
 tank Q from .ac, as ngspice has no periodic noise analysis. Every row of the table is met. The
-tightest is band 15 at ss_cold, 9.6 MHz above its limit with both cells extracted.
+tightest is band 15 at ss_cold, 9.6 MHz above its limit with both cells extracted in the loop,
+while the tank bench at code 31 reads it 117 MHz higher.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -70,7 +71,7 @@ tightest is band 15 at ss_cold, 9.6 MHz above its limit with both cells extracte
 | row | limit | figure | view and run |
 |---|---|---|---|
 | core start-up at code 31 (ns) | at most 100 | 22.8 / 17.1 (tt), 20.3 / 15.5 (ss_cold), 25.3 / 17.7 (ff_hot) | extracted core; `signoff run signoff/colpitts_core.toml` in the same `.ci/run`, SIGNOFF PASS |
-| tank bench, band 0 / band 15 (GHz) | at most 2.380 / at least 2.5035 | 2.2115 / 2.7317 (tt), 2.1074 / 2.6070 (ss_cold), 2.3295 / 2.8671 (ff_hot) | extracted bank, schematic core at code 31; `signoff run signoff/tank_bank.toml` in the same `.ci/run`, SIGNOFF PASS |
+| tank bench, band 0 / band 15 (GHz) | at most 2.380 / at least 2.5035 | 2.2198 / 2.7465 (tt), 2.1151 / 2.6204 (ss_cold), 2.3385 / 2.8835 (ff_hot) | extracted bank, schematic core at code 31; `signoff run signoff/tank_bank.toml` in the same `.ci/run`, SIGNOFF PASS |
 | bias DAC noise, 10 kHz to 10 MHz at 85 C (uV) | at most 20 | 15.6 (tt), 14.9 (ss_cold), 16.3 (ff_hot), worst of codes 0, 15 and 31 | schematic; the same `.ci/run` |
 | comparator offset sigma (mV) | at most 5 | 2.50 (tt, 30 samples) | schematic; the same `.ci/run` |
 | flip amplitude, det = ref (V) | 0.48 to 0.52 (plan) | 0.4989 / 0.4985 (tt), 0.5005 / 0.5002 (ss_cold), 0.4945 / 0.4940 (ff_hot), at 2.24 / 2.70 GHz | schematic; `make flip` |
