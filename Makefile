@@ -4,12 +4,12 @@ CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 VVP := build/rtl/sumcolp_cal.vvp
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all rtl layout test pytest logic signoff calibrate flip clean
+.PHONY: all rtl model layout test pytest logic flow signoff calibrate flip freq_map amp_map plots clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-all: rtl layout
+all: rtl model layout
 
 # LOGIC FOR D_COSIM
 rtl: $(VVP)
@@ -17,6 +17,15 @@ rtl: $(VVP)
 $(VVP): rtl/sumcolp_cal.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# BEHAVIOURAL MODEL
+OSDI := build/model/sumcolp_vco.osdi
+
+model: $(OSDI)
+
+$(OSDI): model/sumcolp_vco.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # LAYOUT
 # Each script draws one cell from the kit's generators and writes build/layout/CELL.gds.
@@ -37,11 +46,22 @@ pytest:
 logic: rtl
 	tests/logic/run.sh build/logic
 
-signoff: rtl layout
+flow:
+	flow/run.sh
+
+# The configurations run side by side, so that the small ones fill the cores that the long
+# model_cal runs leave idle at the end of sumcolp's. Each log is printed when all have ended.
+signoff: rtl model layout
+	@mkdir -p build/logs && rm -f build/logs/*.status
 	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  name=$$(basename $$config .toml); \
+	  { signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; } & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config"; cat build/logs/$$name.log; \
+	  test "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 || { echo "$$config failed"; status=1; }; \
+	done; exit $$status
 
 # DESIGN RUNS
 calibrate: rtl layout
@@ -51,6 +71,18 @@ flip:
 	@for corner in $(CORNERS); do \
 	  signoff sim benches/design.toml flip --corner $$corner --at f0=2.24e9,2.7e9 || exit 1; \
 	done
+
+# The whole frequency map at every corner, written to doc/freq_map.md
+freq_map: model layout
+	python3 benches/freq_map.py
+
+# Amplitude against every bias code at every corner, written to doc/amp_map.md
+amp_map: model layout rtl
+	python3 benches/amp_map.py
+
+# Datasheet plots from doc/freq_map.md, doc/amp_map.md and the last signoff run
+plots:
+	python3 benches/plots.py
 
 clean:
 	rm -rf build

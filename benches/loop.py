@@ -25,14 +25,16 @@ SETTLED_SPAN = 200e-9
 STOP = EN_RISE + (SYNC_CYCLES + SEARCH_CYCLES + DONE_CYCLES) * CLOCK_PERIOD + SETTLED_SPAN + 1e-9
 
 # TRANSIENT SETTINGS
-# A 19.7 ps step gives 17 points a cycle at 2.9 GHz. The trapezoidal rule then reads the
-# frequency about 30 MHz low, which measure.trapezoidal_frequency takes back out.
+# A 24.7 ps step gives 14 points a cycle at 2.9 GHz. The trapezoidal rule then reads the
+# frequency about 49 MHz low, which measure.trapezoidal_frequency takes back out. Against
+# 19.7 ps it moved the tt amplitudes by 1.5 and 0.2 mV and the frequencies by 0.3 MHz, and
+# took 20% off the CPU time.
 # With the logic in the netlist, a step that lands exactly on a breakpoint can stall
 # ngspice ("Timestep too small", seen at 20 ps on the third clock edge), so the step is
 # no round fraction of the clock and bridge times, and a stalled loop is run once more
 # at RETRY_STEP.
-STEP = 19.7e-12
-RETRY_STEP = 17.3e-12
+STEP = 24.7e-12
+RETRY_STEP = 21.9e-12
 NOISE_SPACING = 50e-12
 NOISE_CHUNK = 4000
 OPTIONS = "xtrtol=7"
@@ -143,12 +145,76 @@ def echoed(log, prefix, names, deck_name):
     return values
 
 
-def includes(setting, header=None):
+def includes(setting, header=None, merged=False):
     return "\n".join([
         f".include {header or setting['header']}",
-        f".include {setting['netlist']}",
+        f".include {setting['merged'] if merged else setting['netlist']}",
         f".include {ROOT / 'spice' / 'sumcolp.spice'}",
     ])
+
+
+# PARALLEL FINGERS
+# The extraction writes every finger of a drawn device as its own instance, 255 MOS in the
+# loop against 136 once parallel fingers are joined. The transient decks include a copy in
+# which identical parallel instances are one instance with m (current) and mult (the kit's
+# mismatch sigma scales as 1/sqrt(l w mult)). At tt this took 40 to 60% off the loop's CPU
+# time and gave the same figures to six digits. The .noise decks keep the netlist as extracted.
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd", "nrd": "nrs", "nrs": "nrd"}
+
+
+def merge_parallel(text):
+    """(merged text, MOS instances before, after): identical parallel MOS instances joined."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    out, groups = [], {}
+    counts = [0, 0]
+
+    def flush():
+        for key, members in groups.items():
+            index, lines = members[0], members[1]
+            counts[1] += 1
+            if len(lines) == 1:
+                out[index] = lines[0]
+                continue
+            nodes, model, params = key
+            words = [lines[0].split()[0], *nodes, model, *(f"{name}={value}" for name, value in params)]
+            out[index] = " ".join(words + [f"m={len(lines)}", f"mult={len(lines)}"])
+        groups.clear()
+
+    for line in joined:
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head in (".subckt", ".ends"):
+            flush()
+        plain = [word for word in words[1:] if "=" not in word]
+        if not head.startswith("x") or not plain or not MOS_MODEL.match(plain[-1]):
+            out.append(line)
+            continue
+        counts[0] += 1
+        if len(plain) != 5:
+            raise BenchError(f"MOS line with {len(plain) - 1} nodes: {line!r}")
+        drain, gate, source, bulk, model = plain
+        params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        if "m" in params or "mult" in params:
+            out.append(line)
+            counts[1] += 1
+            continue
+        if drain > source:
+            drain, source = source, drain
+            params = {SWAPPED.get(name, name): value for name, value in params.items()}
+        key = ((drain, gate, source, bulk), model, tuple(sorted(params.items())))
+        if key not in groups:
+            out.append(None)
+            groups[key] = (len(out) - 1, [])
+        groups[key][1].append(line)
+    flush()
+    if any(line is None for line in out):
+        raise BenchError("a MOS group outside any subcircuit was not written")
+    return "\n".join(out) + "\n", counts[0], counts[1]
 
 
 def tank_sources(setting):
@@ -382,13 +448,13 @@ def loop_deck(setting, sigma, nodes, step):
     if not vvp.is_file():
         raise BenchError(f"{vvp} is missing; run make rtl first")
     vectors = ["v(outp)", "v(outn)", "v(en_in)", "v(done)", "v(fail)"]
-    vectors += [f"v(code{bit})" for bit in range(5)] + ["i(vdd)"]
+    vectors += [f"v(code{bit})" for bit in range(5)] + ["i(vdd)", "v(xdut.vg)"]
     vectors += [probe(node) for node in nodes if node not in ("outp", "outn")]
     listed = " ".join(dict.fromkeys(vectors))
     done_level = 0.5 * vdd
     high = CLOCK_PERIOD / 2 - 0.225e-9
     return f"""* sumcolp loop, {setting['corner']}, edge {setting['edge']}
-{includes(setting)}
+{includes(setting, merged=True)}
 .model sumcolp_cal_logic d_cosim simulation="ivlng" sim_args=["{vvp}"]
 
 * supplies and bench inputs
@@ -509,6 +575,22 @@ def measure_loop(setting, wave, devices):
     return figures, lines
 
 
+TRACE_STEP = 1e-9
+
+
+def write_trace(path, wave, vdd):
+    """The search on a 1 ns grid: cycle amplitude, gate bias and code, for plots."""
+    time = wave["time"]
+    centres, amplitudes = measure.cycle_amplitudes(time, wave["v(outp)"] - wave["v(outn)"])
+    grid = np.arange(0.0, time[-1], TRACE_STEP)
+    code = sum((np.interp(grid, time, wave[f"v(code{bit})"]) > 0.5 * vdd).astype(int) << bit
+               for bit in range(5))
+    table = np.column_stack([grid * 1e9, np.interp(grid, centres, amplitudes),
+                             np.interp(grid, time, wave["v(xdut.vg)"]), code])
+    np.savetxt(path, table, fmt=["%.1f", "%.5f", "%.5f", "%d"], delimiter=",",
+               header="time_ns,amp_v,vg_v,code", comments="")
+
+
 # SMALL-SIGNAL RUNS AT A FIXED CODE
 
 def code_sources(code, vdd):
@@ -581,7 +663,7 @@ IDLE_SPAN = 10e-9
 def idle_deck(setting):
     vdd = setting["vdd"]
     return f"""* sumcolp idle current, en low at the reset code 15
-{includes(setting)}
+{includes(setting, merged=True)}
 Vdd vdd 0 {vdd}
 {tank_sources(setting)}
 {code_sources(15, vdd)}
@@ -667,7 +749,7 @@ def trial_deck(setting, header, vdd, code, sigma, read):
         measures += [f"meas tran cmp_read find v(cmp) at={TRIAL_READ}", "echo trial_cmp = $&cmp_read"]
     measured = "\n".join(measures)
     return f"""* sumcolp block-level trial at code {code}
-{includes(setting, header)}
+{includes(setting, header, merged=True)}
 Vdd vdd 0 {vdd}
 {tank_sources(setting)}
 {code_sources(code, vdd)}
@@ -724,8 +806,8 @@ def slow_code(setting, sigma):
 
 # MAIN
 
-def main():
-    setting = environment()
+def search(setting):
+    """The whole circuit's search on transistors: (figures, notes, sizing run, noise sigma)."""
     setting["dir"].mkdir(parents=True, exist_ok=True)
     f_guess = 2.75e9 if setting["edge"] else 2.2e9
     notes = []
@@ -735,6 +817,11 @@ def main():
     sigma = noise_sigma(sized["density"], sized["f_tank"])
 
     netlist = Path(setting["netlist"])
+    merged, before, after = merge_parallel(netlist.read_text())
+    setting["merged"] = setting["dir"] / "merged.spice"
+    setting["merged"].write_text(merged)
+    notes.append(f"transient decks include {setting['merged'].name}: {before} MOS instances "
+                 f"as {after}, parallel fingers joined")
     devices = watched_devices(netlist.read_text(), (ROOT / "spice" / "sumcolp.spice").read_text(),
                               netlist.parent)
     log, step = run_loop(setting, sigma, probed_nodes(devices), notes)
@@ -742,6 +829,7 @@ def main():
     wave = measure.read_raw(setting["dir"] / "loop.raw")
     figures, lines = measure_loop(setting, wave, devices)
     notes += lines
+    write_trace(setting["dir"] / "trace.csv", wave, setting["vdd"])
     del wave
     (setting["dir"] / "loop.raw").unlink()
     figures["loop_step_ps"] = step * 1e12
@@ -749,6 +837,12 @@ def main():
     figures["loop_iterations"] = cost.get("iterations", float("nan"))
     figures["loop_cpu_s"] = CPU_SECONDS["loop"]
     figures["noise_sigma_ua"] = sigma * 1e6
+    return figures, notes, sized, sigma
+
+
+def main():
+    setting = environment()
+    figures, notes, sized, sigma = search(setting)
 
     # tank, noise and stack current at the calibrated code
     f_center = figures["f_ghz"] * 1e9 if "f_ghz" in figures else sized["f_tank"]

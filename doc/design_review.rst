@@ -28,7 +28,8 @@ built yet, the row says so and the item stands in ``signoff/pending``.
      - serious
      - Varactor swing of at least 1.7 bank LSBs at tt (about 1.5 at cap high). Overlap is judged
        at the lowest band and at the MSB transition.
-     - ``band_overlap`` (model, not built yet); tank frequency map in the startup deck
+     - ``band_overlap`` at every corner (model_freq, all 15 pairs of band codes); ``make
+       freq_map`` for the whole map
    * - R2
      - Each follower conducts only near its peaks, so a replica at the same bleed runs at the
        average density and the flip sits at 0.54 to 0.62 V. One more code step puts the
@@ -36,7 +37,8 @@ built yet, the row says so and the item stands in ``signoff/pending``.
      - serious
      - Replica at the followers' peak current density, followers in weak inversion, flip target
        0.48 to 0.52 V, flip amplitude reported at every corner.
-     - ``amplitude``, ``amplitude_mismatch``; ``make flip`` until ``model_cal`` prints it
+     - ``amplitude``, ``amplitude_mismatch``; ``model_cal`` prints the flip at every corner
+       and both edges; ``make flip``
    * - R3
      - With vb = 1.00 V the hold nodes sit near 0.5 V at ss_cold, below the NMOS StrongARM's
        threshold. The latch keeps the previous answer and the search returns a wrong code.
@@ -64,7 +66,8 @@ built yet, the row says so and the item stands in ``signoff/pending``.
      - serious
      - A low en clears the logic asynchronously, and only the release passes through the
        synchroniser.
-     - ``make logic`` (sub-cycle low pulses at three clock phases); ``logic_bench`` not built yet
+     - ``logic_bench`` (low pulses of 4 and 24 ns at eight clock phases, after done and within
+       a search)
    * - R7
      - After a short low on en, trial 1 can step the DAC by 16 LSBs, which needs 16 cycles of
        settling at 130 ns; trial 1 was one cycle short.
@@ -106,7 +109,7 @@ built yet, the row says so and the item stands in ``signoff/pending``.
      - Operating rule in the ports table and the datasheet: band must be stable before en rises,
        and every later band change needs an en low pulse and a new search before the output is
        used.
-     - README.md (Ports) and the datasheet's pending row. The tt loop runs show the case: band 0
+     - README.md (Ports) and doc/datasheet.md (Operation). The tt loop runs show the case: band 0
        calibrates at code 24 and band 15 at code 12, so a code kept across the band change is
        12 codes off. No bench changes the band after done, because the rule forbids it.
    * - D1

@@ -222,8 +222,8 @@ def test_a_stalled_loop_runs_once_more_at_another_step(tmp_path, monkeypatch):
     monkeypatch.setattr(loop, "ROOT", tmp_path)
     (tmp_path / "build" / "rtl").mkdir(parents=True)
     (tmp_path / "build" / "rtl" / "sumcolp_cal.vvp").write_text("")
-    setting = {"header": "h.spice", "netlist": "n.spice", "dir": tmp_path, "vdd": 1.8,
-               "corner": "tt", "edge": 1, "seed": ""}
+    setting = {"header": "h.spice", "netlist": "n.spice", "merged": "m.spice", "dir": tmp_path,
+               "vdd": 1.8, "corner": "tt", "edge": 1, "seed": ""}
     decks = []
 
     def stalls_once(deck, log):
@@ -237,6 +237,7 @@ def test_a_stalled_loop_runs_once_more_at_another_step(tmp_path, monkeypatch):
     log, step = loop.run_loop(setting, 1e-6, ["xdut.vg"], notes)
     assert (log, step) == ("log", loop.RETRY_STEP)
     assert f".tran {loop.STEP} " in decks[0] and f".tran {loop.RETRY_STEP} " in decks[1]
+    assert ".include m.spice" in decks[0] and ".include n.spice" not in decks[0]
     assert len(notes) == 1
 
     def always_fails(deck, log):
@@ -245,3 +246,88 @@ def test_a_stalled_loop_runs_once_more_at_another_step(tmp_path, monkeypatch):
     monkeypatch.setattr(loop, "run_ngspice", always_fails)
     with pytest.raises(loop.BenchError, match="line 3"):
         loop.run_loop(setting, 1e-6, ["xdut.vg"], [])
+
+
+# PARALLEL FINGERS
+
+FINGERS = """.subckt pair outp sp vg vss
+X1 sp vg outp vss sky130_fd_pr__nfet_01v8_lvt ad=4.125 pd=25.33 as=4.125 ps=25.33 w=25 l=0.15
+X2 outp vg sp vss sky130_fd_pr__nfet_01v8_lvt ad=4.125 pd=25.33 as=4.125 ps=25.33 w=25 l=0.15
+X3 sp vg outp vss sky130_fd_pr__nfet_01v8_lvt ad=7.75 pd=50.62 as=4.125 ps=25.33 w=25 l=0.15
+X4 outp vg sp vss sky130_fd_pr__nfet_01v8_lvt ad=4.125 pd=25.33 as=7.75 ps=50.62 w=25 l=0.15
+X5 outp vg sp vss sky130_fd_pr__nfet_01v8_lvt ad=7.75 pd=50.62 as=4.125 ps=25.33 w=25 l=0.15
+X6 sp vg outp vss sky130_fd_pr__nfet_01v8_lvt ad=4.125 pd=25.33 as=4.125 ps=25.33 w=20 l=0.15
+C1 outp sp 1.5f
+X7 sp vg outp vss sky130_fd_pr__nfet_01v8_lvt ad=4.125 pd=25.33 as=4.125 ps=25.33 w=25 l=0.15
+.ends
+"""
+
+
+def merged_devices(text):
+    devices = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("X"):
+            params = dict(word.split("=") for word in words if "=" in word)
+            devices[words[0]] = (words[1:5], params)
+    return devices
+
+
+def test_parallel_fingers_join_with_their_count():
+    text, before, after = loop.merge_parallel(FINGERS)
+    assert (before, after) == (7, 4)
+    devices = merged_devices(text)
+    # X1, X2 and X7 are one device either way round
+    assert devices["X1"][1]["m"] == "3" and devices["X1"][1]["mult"] == "3"
+    # X3 and X4 have the larger drain on sp, X5 on outp
+    assert devices["X3"][1]["m"] == "2"
+    assert "m" not in devices["X5"][1] and "m" not in devices["X6"][1]
+    assert sorted(devices) == ["X1", "X3", "X5", "X6"]
+    assert "C1 outp sp 1.5f" in text
+
+
+def test_joined_device_keeps_its_drain_area_on_its_net():
+    devices = merged_devices(loop.merge_parallel(FINGERS)[0])
+    nodes, params = devices["X3"]
+    drain_area = params["ad"] if nodes[0] == "sp" else params["as"]
+    assert drain_area == "7.75"
+    nodes, params = devices["X5"]
+    assert (params["ad"] if nodes[0] == "outp" else params["as"]) == "7.75"
+
+
+def test_multiplied_devices_are_left_alone():
+    text = ".subckt c a b\nX1 a b a b sky130_fd_pr__pfet_01v8 w=1 l=1 m=2\n" \
+           "X2 a b a b sky130_fd_pr__pfet_01v8 w=1 l=1 m=2\n.ends\n"
+    assert loop.merge_parallel(text)[1:] == (2, 2)
+
+
+def test_mos_line_with_missing_node_fails():
+    with pytest.raises(loop.BenchError):
+        loop.merge_parallel(".subckt c a b\nX1 a b a sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n")
+
+
+# SEARCH TRACE
+
+def test_trace_follows_amplitude_bias_and_code(tmp_path):
+    time = np.arange(0.0, 40e-9, 5e-12)
+    envelope = np.where(time < 20e-9, 0.2, 0.5)
+    wave = {"time": time, "v(outp)": 0.5 * envelope * np.sin(2 * np.pi * 2.5e9 * time),
+            "v(outn)": -0.5 * envelope * np.sin(2 * np.pi * 2.5e9 * time),
+            "v(xdut.vg)": 0.6 + 0.01 * time / 1e-9}
+    for bit in range(5):
+        # code 22 (10110) before 20 ns, code 9 (01001) after
+        wave[f"v(code{bit})"] = np.where(time < 20e-9, 1.8 * (22 >> bit & 1), 1.8 * (9 >> bit & 1))
+    loop.write_trace(tmp_path / "trace.csv", wave, 1.8)
+    table = np.loadtxt(tmp_path / "trace.csv", delimiter=",", skiprows=1)
+    at = {round(row[0]): row for row in table}
+    assert at[10][1] == pytest.approx(0.2, rel=0.01) and at[30][1] == pytest.approx(0.5, rel=0.01)
+    assert at[10][2] == pytest.approx(0.7, abs=1e-4)
+    assert (at[10][3], at[30][3]) == (22, 9)
+
+
+def test_trace_needs_the_gate_bias(tmp_path):
+    time = np.arange(0.0, 10e-9, 5e-12)
+    wave = {"time": time, "v(outp)": np.sin(2 * np.pi * 2.5e9 * time), "v(outn)": 0 * time}
+    wave.update({f"v(code{bit})": 0 * time for bit in range(5)})
+    with pytest.raises(KeyError):
+        loop.write_trace(tmp_path / "trace.csv", wave, 1.8)

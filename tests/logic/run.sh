@@ -5,8 +5,8 @@ set -euo pipefail
 out=${1:-build/logic}
 mkdir -p "$out"
 
-iverilog -g2012 -Wall -o "$out/tb_sumcolp_cal.vvp" rtl/sumcolp_cal.sv tests/logic/tb_sumcolp_cal.sv
-vvp -n "$out/tb_sumcolp_cal.vvp" | tee "$out/tb_sumcolp_cal.log"
+benches/logic.sh tb_sumcolp_cal failures "$out" | tee "$out/figures.txt"
+benches/logic.sh tb_sumcolp_cal_reset unknown_outputs "$out" | tee -a "$out/figures.txt"
 
-# The closing line is checked besides the exit code, so a bench that stops early also fails.
-grep -Eq '^[0-9]+ passed, 0 failed$' "$out/tb_sumcolp_cal.log"
+grep -q '^failures = 0$' "$out/figures.txt"
+grep -q '^unknown_outputs = 0$' "$out/figures.txt"

@@ -1,0 +1,192 @@
+import importlib.util
+import math
+import struct
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sumcolp import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+
+spec = importlib.util.spec_from_file_location("model_freq_bench", ROOT / "benches" / "model_freq.py")
+model_freq = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(model_freq)
+
+
+def trapezoidal_sine(f0, amplitude, step, stop, start=0.0):
+    """A sine as a trapezoidal-rule transient gives it: each step turns 2 atan(w h / 2)."""
+    count = int(round((stop - start) / step)) + 1
+    time = start + step * np.arange(count)
+    turn = 2 * np.arctan(0.5 * 2 * math.pi * f0 * step)
+    return time, amplitude * np.sin(turn * np.arange(count))
+
+
+def grid(values):
+    """A model table with one row per vtune grid point, as read_raw gives it."""
+    table = {"v-sweep": np.array(model_freq.VTUNE)}
+    for band in range(model_freq.BANDS):
+        table[f"v(freq{band})"] = np.array([values.get((band, k), 0.0)
+                                            for k in range(len(model_freq.VTUNE))])
+    return table
+
+
+# POINT FREQUENCY
+
+def test_point_frequency_known_answer():
+    time, value = trapezoidal_sine(2.4e9, 0.5, 19.7e-12, 20e-9)
+    found, amplitude = model_freq.point_frequency(time, value, 12e-9)
+    assert found == pytest.approx(2.4e9, abs=0.1e6)
+    assert amplitude == pytest.approx(0.5, rel=0.01)
+
+
+def test_point_frequency_refuses_a_growing_swing():
+    time, value = trapezoidal_sine(2.4e9, 0.5, 19.7e-12, 20e-9)
+    with pytest.raises(measure.MeasureError, match="swing"):
+        model_freq.point_frequency(time, value * (1 + 0.05e9 * time), 12e-9)
+
+
+def test_point_frequency_refuses_a_dead_core():
+    time, value = trapezoidal_sine(2.4e9, 0.01, 19.7e-12, 20e-9)
+    with pytest.raises(measure.MeasureError, match="no oscillation"):
+        model_freq.point_frequency(time, value, 12e-9)
+
+
+def test_point_frequency_refuses_a_window_past_the_record():
+    time, value = trapezoidal_sine(2.4e9, 0.5, 19.7e-12, 10e-9)
+    with pytest.raises(measure.MeasureError):
+        model_freq.point_frequency(time, value, 12e-9)
+
+
+# OVERLAP
+
+def test_overlap_known_answer():
+    model = {(0, 6): 2.2100, (1, 0): 2.1800, (1, 6): 2.2300, (2, 0): 2.2250}
+    found = model_freq.overlaps(model, [(0, 1), (1, 2)])
+    assert found[(0, 1)] == pytest.approx(30.0, abs=1e-6)
+    assert found[(1, 2)] == pytest.approx(5.0, abs=1e-6)
+
+
+def test_gap_is_negative():
+    found = model_freq.overlaps({(7, 6): 2.400, (8, 0): 2.407}, [(7, 8)])
+    assert found[(7, 8)] == pytest.approx(-7.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(3.0, 8.0), (8.0, 3.0)])
+def test_least_overlap_in_both_orders(first, second):
+    pair, least = model_freq.least_overlap({(0, 1): first, (7, 8): second})
+    assert least == 3.0
+    assert pair == ((0, 1) if first < second else (7, 8))
+
+
+def test_overlap_needs_its_entries():
+    with pytest.raises(measure.MeasureError, match="missing"):
+        model_freq.overlaps({(0, 6): 2.21}, [(0, 1)])
+
+
+def test_overlap_refuses_an_unset_entry():
+    with pytest.raises(measure.MeasureError):
+        model_freq.overlaps({(0, 6): 2.21, (1, 0): 0.0}, [(0, 1)])
+
+
+def test_least_overlap_refuses_nothing_and_nan():
+    with pytest.raises(measure.MeasureError):
+        model_freq.least_overlap({})
+    with pytest.raises(measure.MeasureError):
+        model_freq.least_overlap({(0, 1): float("nan"), (1, 2): 4.0})
+
+
+# MAP ENTRIES AND MODEL TABLE
+
+def test_needed_entries_are_the_pair_ends():
+    assert model_freq.needed_entries([(0, 1), (7, 8)]) == [(0, 6), (1, 0), (7, 6), (8, 0)]
+    every = model_freq.needed_entries(model_freq.PAIRS)
+    assert len(every) == 30
+    assert (0, 0) not in every and (15, 6) not in every
+    with pytest.raises(model_freq.BenchError):
+        model_freq.needed_entries([(3, 5)])
+
+
+def test_codes_start_every_band():
+    assert model_freq.code_for_band(0) == 25
+    assert model_freq.code_for_band(15) == 10
+    with pytest.raises(model_freq.BenchError):
+        model_freq.code_for_band(16)
+
+
+def test_model_output_reads_the_grid():
+    output = model_freq.model_output(grid({(0, 6): 2.21, (1, 0): 2.18}))
+    assert output[(0, 6)] == pytest.approx(2.21)
+    assert output[(1, 0)] == pytest.approx(2.18)
+
+
+def test_model_output_refuses_another_sweep():
+    table = grid({})
+    table["v-sweep"] = np.linspace(0.3, 1.5, 13)
+    with pytest.raises(measure.MeasureError, match="grid"):
+        model_freq.model_output(table)
+
+
+def test_model_output_refuses_a_missing_band():
+    table = grid({})
+    del table["v(freq9)"]
+    with pytest.raises(measure.MeasureError, match="freq9"):
+        model_freq.model_output(table)
+
+
+def test_model_parameters_hold_only_the_given_entries():
+    text = model_freq.model_parameters({(0, 6): 2.2115, (1, 0): 2.1823})
+    assert "f0_6=2.2115" in text and "f1_0=2.1823" in text
+    assert "f0_0" not in text
+
+
+def test_garbled_raw_file_fails(tmp_path):
+    path = tmp_path / "model.raw"
+    header = ("Title: x\nPlotname: DC\nFlags: real\nNo. Variables: 2\nNo. Points: 7\n"
+              "Variables:\n\t0\tv-sweep\tvoltage\n\t1\tv(freq0)\tvoltage\nBinary:\n")
+    path.write_bytes(header.encode() + struct.pack("<5d", *range(5)))
+    with pytest.raises(measure.MeasureError, match="cut short"):
+        measure.read_raw(path)
+
+
+# FULL MAP
+
+def test_full_map_switch(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_FULL", "1.0")
+    assert model_freq.full_map()
+    monkeypatch.setenv("SIGNOFF_FULL", "0.0")
+    assert not model_freq.full_map()
+    monkeypatch.delenv("SIGNOFF_FULL")
+    assert not model_freq.full_map()
+    monkeypatch.setenv("SIGNOFF_FULL", "yes")
+    with pytest.raises(model_freq.BenchError):
+        model_freq.full_map()
+
+
+def test_map_table_keeps_its_misses(tmp_path):
+    spec = importlib.util.spec_from_file_location("freq_map_script", ROOT / "benches" / "freq_map.py")
+    freq_map = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(freq_map)
+
+    path = tmp_path / "map.csv"
+    model_freq.write_map(path, "ss_cold", {(0, 0): (2.0841, 0.52)},
+                         {(0, 6): "no oscillation (0.02 V), at last"})
+    entries = freq_map.read_map(path)
+    assert entries[(0, 0)] == (pytest.approx(2.0841), pytest.approx(0.52), "")
+    assert entries[(0, 6)][0] is None and "no oscillation" in entries[(0, 6)][2]
+    lines = "\n".join(freq_map.corner_table("ss_cold", entries, {}))
+    assert "| 0 | 25 | 2.0841 |" in lines and "miss" in lines
+
+    path.write_text("corner,band,code,vtune_v,f_ghz,amp_v,miss\nss_cold,0,25,0.3,2.x,0.5,\n")
+    with pytest.raises(freq_map.MapError):
+        freq_map.read_map(path)
+    path.write_text("corner,band,code,vtune_v,f_ghz,amp_v,miss\nss_cold,0,25,0.3,,,\n")
+    with pytest.raises(freq_map.MapError, match="neither"):
+        freq_map.read_map(path)
+
+
+def test_missing_model_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_freq, "OSDI", tmp_path / "sumcolp_vco.osdi")
+    with pytest.raises(model_freq.BenchError, match="make model"):
+        model_freq.run_model({"dir": tmp_path, "vdd": 1.8, "corner": "tt"}, {(0, 6): 2.2})

@@ -137,20 +137,25 @@ search takes 80 cycles from the first clock edge after en rises.
 
 ## Use
 
-The tools come with the machine image: ngspice 45 with d_cosim, Icarus Verilog 13, Magic, Netgen,
-KLayout, Yosys and
-`signoff`, the project's sign-off command, which the project needs. Only a `signoff run` whose
-last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the
-list of open items in `signoff/pending`.
+The tools come with the machine image: ngspice 45 with d_cosim, Icarus Verilog 13, OpenVAF,
+Magic, Netgen, KLayout, Yosys, OpenROAD with its flow scripts, and `signoff`, the project's
+sign-off command, which the project needs. Only a `signoff run` whose last line is SIGNOFF PASS
+is signed off; SIGNOFF OPEN means that every failing item is on the list of open items in
+`signoff/pending`.
 
 ```
 make layout        # the drawn core and bank, GDS into build/layout/
+make model         # the Verilog-A model, compiled by OpenVAF into build/model/
 make calibrate     # the whole circuit calibrating at typical (both band edges), with its figures
-make test          # pytest, the logic test and signoff run on every configuration
+make test          # pytest, the logic tests and signoff run on every configuration
+make flow          # the calibration logic through the OpenROAD flow on sky130_fd_sc_hd
+make freq_map      # the model's whole frequency map at every corner, into doc/freq_map.md
+make amp_map       # amplitude against every bias code at every corner, into doc/amp_map.md
+make plots         # the datasheet's plots, from the maps and the last signoff run
+make flip          # the flip amplitude of detector and comparator at each corner and band edge
 ```
 
-`.ci/run` installs what is missing and runs `make test`. `make flip` prints the differential
-amplitude at which the detector and comparator flip at each corner and at both band edges.
+`.ci/run` installs what is missing and runs `make test`.
 
 ## Files
 
@@ -158,9 +163,11 @@ amplitude at which the detector and comparator flip at each corner and at both b
 |---|---|
 | spice/ | one block a file, and the top netlist `sumcolp.spice` with the inductor, the bench load, the receivers and the bridges to the logic |
 | layout/ | Magic scripts that draw colpitts_core and tank_bank from the kit's generators |
+| model/ | the Verilog-A model (`sumcolp_vco.va`) and the comparator wrapper of the model loop |
 | rtl/sumcolp_cal.sv | calibration logic |
-| benches/ | ngspice decks and the loop bench (`loop.py`) |
+| flow/ | the OpenROAD flow script of the logic, its configuration, SDC and timing script |
+| benches/ | ngspice decks, the loop bench (`loop.py`), the model benches, the logic bench and the plot script |
 | sumcolp/measure.py | frequency, amplitude, tank and phase-noise measurements |
 | signoff/ | sign-off configuration, the locked limits and the open items |
-| doc/ | design review table, design notes and layout pictures |
-| tests/ | pytest tests of the measurements, the logic test and planted faults |
+| doc/ | datasheet, design review table, design notes, maps and plots |
+| tests/ | pytest tests, the logic testbenches, test cases and planted faults |

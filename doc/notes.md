@@ -334,3 +334,124 @@ DAC benches were not run at these corners.
 **The load's drain resistors were 350 Ohm.** They were sized from the body's sheet resistance
 alone, and the res_high_po head adds about 59 Ohm at 5.73 um wide. An operating-point check gave
 350 Ohm for l = 4.9 um and 299 Ohm for l = 4.0 um, which the load now uses.
+
+## Logic bench, reset test and flow
+
+The logic bench (benches/logic.sh on tests/logic/tb_sumcolp_cal.sv) runs the RTL in Icarus
+against a behavioural model of the detector and comparator: the swing rises 12 mV a code, and
+the latch takes a decision on the strobe only when the detector was released at least 1.5
+cycles before it and its code settled 125 ns before the release, else its output goes unknown
+and counts as a failure. The reset test (tb_sumcolp_cal_reset.sv) starts from unknown state and
+counts output bits that are ever x or z after three clock edges with en low. flow/run.sh runs
+the stock OpenROAD flow on sky130hd with the slow and fast libraries and times the routed
+netlist in OpenSTA, one corner loaded at a time, with the 5% derate in the SDC.
+
+**The first slack read 0.000.** `sta::worst_slack_cmd` printed 0.000 for both slacks. The
+script now parses `report_worst_slack -max` and `-min`, and fails on INF or a missing value.
+
+**The flow repairs hold only up to its margin.** With HOLD_SLACK_MARGIN 0.1 the fast corner's
+hold slack came out at 0.097 ns. With 0.2 it is 0.19 to 0.20 ns.
+
+**The reset test first watched from the falling en.** A synchronous-reset variant then counted
+nine unknown bits before its first clock edge, which is the variant's fault and not the test's
+point. Watching now starts after three clock edges with en low.
+
+**Reset values through buffers.** A gate-level run of the routed netlist with the kit's cell
+models and unit delays failed the reset-value check 0.1 ns after en falls, because the reset
+passes through buffers. The check now samples 1 ns after the edge, and the gate-level run then
+passes both testbenches. That run is not one of the benches.
+
+**Icarus 12 is also on the machine.** /usr/bin/iverilog is Icarus 12, which cannot compile the
+testbench (whole-array assignment). Icarus 13 in /usr/local/bin comes first in PATH.
+
+Fourteen RTL variants with a planted slip each (a weight off by one, the release a cycle early
+or late, trials too short, a synchronous reset, no sixth trial, an inverted fail, the wrong idle
+code, an inverted accumulator update and others) were run against the logic bench outside the
+project, and it failed on every one. The reset test failed on the one that drops done's reset.
+The planted fault in the project is tests/faults/cal_not_frozen.patch (9 failures).
+
+## Frequency map and band overlap
+
+The model_freq bench fills the model's frequency map from block transients of the extracted
+core and bank with the inductor, DAC, detector and load, and judges every pair of adjacent band
+codes on the model's own output. Each band runs at a fixed code, 25 at band 0 and one less a
+band, about the codes that ss_cold calibrates to, so that every band oscillates at every corner.
+The CI run fills the 30 entries that the overlaps read (each band at 0.3 and 1.5 V); the other
+entries stay zero and no judged figure reads them.
+
+**A vtune step does not settle inside a short window.** The varactor gate returns to its bias
+through 51 kOhm and the 1.8 pF coupling capacitor in about 100 ns, so each point is its own
+transient from the operating point (20 ns, frequency from 12 to 20 ns, refused when the two
+halves of that window differ by more than 3% in swing or 1 MHz).
+
+**Netlist setup cost more than a point.** One ngspice start spent about 4.3 s loading and
+expanding the extracted netlists. All points now run in one session with alter, about 3.5 s
+each.
+
+**The bias code moves the map more than the overlap.** At tt, raising the swing from 0.53 to
+0.73 V moved band 0 by 11 MHz and its overlap with band 1 by 0.8 MHz.
+
+**The varactor hardly tunes above 0.9 V.** At tt band 0 moves 0.4 MHz from 1.1 to 1.5 V, and at
+ff_hot the tuning goes on to about 1.1 V (doc/freq_map.md). No row judges the tuning gain, but
+the PLL will see almost none in the top third of vtune.
+
+Figures from model_freq runs on the extracted core and bank, all 15 pairs (tt through `signoff
+sim`; ss_cold and ff_hot by the bench on signoff's header and netlist, ff_hot on an earlier
+revision of the bench with the same method):
+
+| corner | least overlap (MHz) | pair | 0 to 1 (MHz) | 7 to 8 (MHz) | swing (V) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 27.2 | 1 to 2 | 29.2 | 30.3 | 0.54 to 0.63 | 127 |
+| ss_cold | 14.3 | 3 to 4 | 16.5 | 15.0 | 0.52 to 0.54 | 120 |
+| ff_hot | 36.9 | 1 to 2 | 38.9 | 41.4 | 0.60 to 0.72 | 94 |
+
+With bit 1 drawn with three units (tests/faults/bank_bit1_three_units.patch) the least overlap at
+ss_cold is -16.0 MHz (13 to 14), and LVS of the bank also refuses that layout. The full map at
+every corner (`make freq_map`) is in doc/freq_map.md.
+
+## Model calibration bench
+
+model_cal runs once per corner and covers both band edges side by side. At each edge it builds
+the amplitude map and the detector threshold from block runs, runs the logic's search on the
+Verilog-A model in d_cosim, and runs the transistor loop. The map, threshold and model loop take
+50 to 80 CPU s an edge, and the transistor loops take the rest.
+
+**Thirty-two trials would cost as much as a loop.** vg for every code comes from 32 operating
+points of the DAC on transistors (about 3 s). One transient of the extracted core and bank with
+the detector and bench load then steps vg down from code 31, 25.3 ns a code, after a 60.3 ns
+start from a 0.1 ns differential kick. The amplitude is the mean cycle amplitude over the last
+5 ns of a step, and the window before it gives the drift. Within two codes of the result the
+drift is 0.3 to 1.6 mV at band 0 and 1.2 to 4.0 mV at band 15, and against a 30 ns dwell at tt
+the 25.3 ns dwell moved the map by at most 0.7 mV near the result. Through the DAC's own 105 ns
+pole each step would take five times longer.
+
+**The sine's flip read low against the loop at band 0.** At tt band 0 the transistor loop
+calibrated at code 22, while the map and the flip from a sine drive (0.499 V) gave code 21. A loop
+run with the detector nodes saved showed det - ref at -1.8 mV with a 0.506 V swing (code 21),
++5.1 mV at 0.527 V (code 22) and -14.3 mV at 0.468 V (code 19), so the loop's detector flipped
+near 0.511 V. The detector follows each tank node's own top, and at band 0 the tank nodes carry
+a common-mode second harmonic that flattens the tops: the top above the node's mean is 0.980 to
+0.984 of half the differential amplitude at band 0, against 1.001 to 1.002 at band 15 and 0.9995
+for the sine drive. The threshold is now the sine's flip divided by this ratio at the code
+nearest the flip, taken from the map's own run (0.507 V at tt band 0). Without it the codes were
+the same at tt (21 and 8 against the loop's 22 and 8), but biased low at band 0.
+
+**The DAC lags in the short trials.** In the same loop run vg was still 3 mV (0.27 LSB) below
+its settled level when the detector was released in trial 4 (code 21, 14 cycles), which took
+about 5 mV off the swing, so code 21 failed by about 5 mV at the detector. The static map has no
+such lag, so the model stops at code 21 where the loop goes on to 22. This is the 1 LSB at tt
+band 0.
+
+**A stopped oscillator has no cycle to measure.** At ff_hot band 0 the core stops below about
+code 3, and the map's last windows held no whole cycle, which failed the bench. A window with no
+whole cycle now reads half its peak-to-peak swing, and the bench fails if that is 10 mV or more.
+The start from the kick took about 30 ns at ff_hot, so code 31 gets 60.3 ns.
+
+**The sine sweep missed the flip at band 15.** The detector's coupling capacitors detune the
+ideal tank of the sine bench, more at 2.75 GHz, so at ff_hot band 15 drives of 0.46 to 0.54 V
+read 0.416 to 0.489 V and did not bracket the flip. The first point's reading now scales the
+drive of the others.
+
+**Two loops in a row took 17 minutes.** The first whole run at tt ran its two edges one after
+the other (741 CPU s, about 17 minutes). The edges now run side by side, as two processes of one
+ngspice thread each, since model_cal's runs are the longest of sumcolp's configuration.
