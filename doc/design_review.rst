@@ -110,8 +110,9 @@ built yet, the row says so and the item stands in ``signoff/pending``.
        and every later band change needs an en low pulse and a new search before the output is
        used.
      - README.md (Ports) and doc/datasheet.md (Operation). The tt loop runs show the case: band 0
-       calibrates at code 24 and band 15 at code 12, so a code kept across the band change is
-       12 codes off. No bench changes the band after done, because the rule forbids it.
+       calibrates at code 22 and band 15 at code 8 (clean-clone run of 64f7676), so a code kept
+       across the band change is 14 codes off. No bench changes the band after done, because
+       the rule forbids it.
    * - D1
      - With the Colpitts gates at vg and the cross-coupled pair straight on the footer, the
        average current rises with the swing, because the sources follow the conduction peaks and
@@ -178,7 +179,8 @@ built yet, the row says so and the item stands in ``signoff/pending``.
      - minor
      - The new bias chain adds no slow pole (6 to 15 ns at the mirror node, 3 ns at the tail
        gate), so vg's 90 to 130 ns filter pole stays the settling limit within 0.4 LSB.
-     - ``loop`` (cal_time and codes at every corner)
+     - ``loop`` (cal_time and codes at every corner); ``model_agreement`` at tt band 0, where vg
+       3 mV short at the release of trial 4 makes the loop's code one above the static model's
    * - W3
      - Near its threshold the core starts slowly, so a code at the threshold can read as failing.
      - minor
@@ -190,7 +192,9 @@ built yet, the row says so and the item stands in ``signoff/pending``.
      - minor
      - ``make flip`` runs at both band edges. The flip moves by less than 1 mV between 2.24 and
        2.70 GHz, so the difference is not the detector's frequency response.
-     - ``make flip`` (doc/notes.md)
+     - ``make flip`` (doc/notes.md); ``model_cal``, which found the cause at band 0: the tank
+       nodes' second harmonic flattens the tops that the detector follows (0.98 of half the
+       differential swing), and divides the sine's flip by that ratio
    * - W5
      - The idle current was read while vg was still charging, 34 uA high, and the detector in
        reset loads the tank after done.

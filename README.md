@@ -35,56 +35,63 @@ follows the stack's Vgs across the corners.
 
 ## Results
 
-The loop figures below come from the `signoff run signoff/sumcolp.toml` inside `.ci/run` on a
-clean clone of commit 27a820f, whose circuits, layouts and benches are those of this revision.
-In it colpitts_core and tank_bank are simulated from their extracted layouts, and the DAC,
-detector and comparator from their schematics with wire-load estimates. That run ended SIGNOFF OPEN, with only the model and logic rows open, and
-the core's and bank's own configurations ended SIGNOFF PASS in the same `.ci/run`, which exited
-0. The planted DAC and layout faults were both caught. The five mismatch samples at tt band 15 all calibrated at code 8, with 0.493 to
-0.517 V (limit 0.40 to 0.65 V). The loop does not print the amplitude step per code,
-which the corner bar holds at 60 mV. Scratch block runs outside the project's benches
-(schematic, detector in reset) gave at most 22 / 35 mV at tt, 18 / 30 mV at ss_cold and
-28 / 42 mV at ff_hot across the flip, so no committed run shows it yet.
-
+Every figure below comes from the `.ci/run` on a clean clone of commit 64f7676, unless its row
+names another run. In it `signoff run signoff/sumcolp.toml` ended SIGNOFF PASS (19 of 19 rows,
+the three planted faults caught), and colpitts_core and tank_bank each ended SIGNOFF PASS in
+their own configurations; the `.ci/run` exited 0. In the sumcolp runs colpitts_core and
+tank_bank are simulated from their extracted layouts, and the DAC, detector and comparator from
+their schematics with wire-load estimates (signoff's table calls such a mixed run "schematic").
 Two values are band 0 at vtune 0.3 V (edge 0) and band 15 at vtune 1.5 V (edge 1). The phase
 noise is an estimate by Leeson's formula from .noise on the core at its calibrated bias and the
-tank Q from .ac, as ngspice has no periodic noise analysis. Every row of the table is met. The
-tightest is band 15 at ss_cold, 9.6 MHz above its limit with both cells extracted in the loop,
-while the tank bench at code 31 reads it 117 MHz higher.
+tank Q from .ac, as ngspice has no periodic noise analysis. The tightest row is band 15 at
+ss_cold, 9.4 MHz above its limit.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | enable to done (us) | at most 3.0 | 2.232 / 2.232 | 2.233 / 2.233 | 2.232 / 2.232 |
 | fail after the search | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | calibrated code |  | 22 / 8 | 25 / 9 | 19 / 7 |
-| calibrated amplitude (V, differential peak) | 0.40 to 0.65 | 0.529 / 0.508 | 0.512 / 0.494 | 0.511 / 0.506 |
-| band 0 frequency (GHz, edge 0) | at most 2.380 | 2.1596 | 2.0640 | 2.2674 |
-| band 15 frequency (GHz, edge 1) | at least 2.5035 | 2.6262 | 2.5131 | 2.7494 |
+| calibrated amplitude (V, differential peak) | 0.40 to 0.65 | 0.530 / 0.508 | 0.514 / 0.495 | 0.512 / 0.506 |
+| band 0 frequency (GHz, edge 0) | at most 2.380 | 2.1593 | 2.0636 | 2.2672 |
+| band 15 frequency (GHz, edge 1) | at least 2.5035 | 2.6260 | 2.5129 | 2.7493 |
 | phase noise at 1 MHz (dBc/Hz, Leeson estimate) | at most -105 | -119.6 / -118.3 | -120.4 / -119.1 | -118.2 / -117.1 |
 | supply current after calibration (mA) | at most 4.5 at tt | 3.87 / 2.38 | 3.95 / 2.32 | 3.84 / 2.52 |
-| current saving, stretch (%) | at least 25 at tt | -9.9 / -9.0 (slow-section code 19 / 6) | | |
+| current saving, stretch (%) | at least 25 at tt | -9.6 / -9.0 (slow-section code 19 / 6) | | |
+| amplitude step at the calibrated code (mV) | 60 (plan) | 21 / 33 | 18 / 29 | 26 / 39 |
+| model's code against the loop's (LSB) | at most 1 | 1 / 0 (21 and 22, 8 and 8) | 0 / 0 | 0 / 0 |
+| flip amplitude used by the model loop (V) |  | 0.507 / 0.498 | 0.511 / 0.500 | 0.503 / 0.493 |
+| least band overlap (MHz, model, all 15 pairs) | at least 5 | 27.2 (bands 1 to 2) | 14.2 (3 to 4) | 37.1 (1 to 2) |
 | largest core Vgd ; Vgs ; Vds in the search (V) | 1.98 (plan) | 1.765 / 1.763 ; 1.765 / 1.765 ; 1.375 / 1.401 | 1.590 / 1.588 ; 1.588 / 1.588 ; 1.225 / 1.247 | 1.941 / 1.939 ; 1.943 / 1.943 ; 1.570 / 1.590 |
-| largest bank Vgd ; Vgs ; Vds in the search (V) | 1.98 (plan) | 1.749 / 1.713 ; 1.750 / 1.713 ; 1.649 / 1.626 | 1.585 / 1.543 ; 1.585 / 1.543 ; 1.494 / 1.464 | 1.920 / 1.884 ; 1.920 / 1.884 ; 1.809 / 1.787 |
+| largest bank Vgd ; Vgs ; Vds in the search (V) | 1.98 (plan) | 1.748 / 1.713 ; 1.749 / 1.713 ; 1.648 / 1.626 | 1.584 / 1.543 ; 1.585 / 1.543 ; 1.493 / 1.464 | 1.919 / 1.884 ; 1.919 / 1.884 ; 1.808 / 1.787 |
 | tail current / bias branches (mA / uA), ratio |  | 3.25 / 293, 11.1 ; 1.86 / 219, 8.5 | 3.49 / 292, 11.9 ; 1.95 / 211, 9.3 | 3.10 / 296, 10.5 ; 1.88 / 233, 8.0 |
 | current with en low (uA) |  | 517 | 390 | 690 |
 
+The amplitude step is the larger change to either neighbouring code in model_cal's settled
+amplitude map (one transient of the extracted core and bank with vg stepped through the codes),
+at the code that the transistor loop found. The model rows come from the Verilog-A model with
+maps that model_freq and model_cal fill from block runs at the same corner (see the datasheet).
+
 | row | limit | figure | view and run |
 |---|---|---|---|
-| core start-up at code 31 (ns) | at most 100 | 22.8 / 17.1 (tt), 20.3 / 15.5 (ss_cold), 25.3 / 17.7 (ff_hot) | extracted core; `signoff run signoff/colpitts_core.toml` in the same `.ci/run`, SIGNOFF PASS |
-| tank bench, band 0 / band 15 (GHz) | at most 2.380 / at least 2.5035 | 2.2198 / 2.7465 (tt), 2.1151 / 2.6204 (ss_cold), 2.3385 / 2.8835 (ff_hot) | extracted bank, schematic core at code 31; `signoff run signoff/tank_bank.toml` in the same `.ci/run`, SIGNOFF PASS |
-| bias DAC noise, 10 kHz to 10 MHz at 85 C (uV) | at most 20 | 15.6 (tt), 14.9 (ss_cold), 16.3 (ff_hot), worst of codes 0, 15 and 31 | schematic; the same `.ci/run` |
-| comparator offset sigma (mV) | at most 5 | 2.50 (tt, 30 samples) | schematic; the same `.ci/run` |
-| flip amplitude, det = ref (V) | 0.48 to 0.52 (plan) | 0.4989 / 0.4985 (tt), 0.5005 / 0.5002 (ss_cold), 0.4945 / 0.4940 (ff_hot), at 2.24 / 2.70 GHz | schematic; `make flip` |
+| amplitude under mismatch, tt band 15 (V) | 0.40 to 0.65 | 0.500 to 0.515, codes 8, 9, 8, 8, 9 (5 samples) | loop, as above |
+| core start-up at code 31 (ns) | at most 100 | 22.8 / 17.1 (tt), 20.3 / 15.5 (ss_cold), 25.3 / 17.7 (ff_hot) | extracted core; `signoff run signoff/colpitts_core.toml` |
+| tank bench, band 0 / band 15 (GHz) | at most 2.380 / at least 2.5035 | 2.2198 / 2.7465 (tt), 2.1151 / 2.6204 (ss_cold), 2.3385 / 2.8835 (ff_hot) | extracted bank, schematic core at code 31; `signoff run signoff/tank_bank.toml` |
+| bias DAC noise, 10 kHz to 10 MHz at 85 C (uV) | at most 20 | 15.6 (tt), 14.9 (ss_cold), 16.3 (ff_hot), worst of codes 0, 15 and 31 | schematic |
+| comparator offset sigma (mV) | at most 5 | 2.50 (tt, 30 samples) | schematic |
+| logic bench failures | 0 | 0 of 820 checks | RTL in Icarus |
+| unknown outputs after reset | 0 | 0 (405 samples) | RTL in Icarus |
+| setup / hold slack, slow and fast, 5% derate (ns) | at least 0 | 22.008 / 0.193 | routed sky130_fd_sc_hd netlist; flow/run.sh |
+| detailed-route violations | 0 | 0 | the same flow |
+| flip amplitude, det = ref (V) | 0.48 to 0.52 (plan) | 0.4989 / 0.4985 (tt), 0.5005 / 0.5002 (ss_cold), 0.4945 / 0.4940 (ff_hot), at 2.24 / 2.70 GHz | schematic; `make flip`, an earlier run on the same detector and comparator |
 
-The current saving of the stretch row is negative. With the bias law now tracking the stack,
-the block-level search under the slow transistor section finds a code at or below the typical
-one, so a typical part draws no less than it would at the slow corner's code. The calibration
-now absorbs the tank's loss across bands and corners rather than the transistors' speed.
+The current saving of the stretch row is negative. With the bias law tracking the stack, the
+block-level search under the slow transistor section finds a code at or below the typical one,
+so a typical part draws no less than it would at the slow corner's code. The calibration
+absorbs the tank's loss across bands and corners rather than the transistors' speed.
 
-With en low the circuit draws 390 to 690 uA (the run in Results), because the core's replica and
-mirror and the DAC stay biased so that the tail starts at its set current. The DAC alone draws
-about 0.2 mA at tt and up to 0.38 mA at ff_hot (scratch schematic runs), above the plan's
-0.2 mA.
+With en low the circuit draws 390 to 690 uA, because the core's replica and mirror and the DAC
+stay biased so that the tail starts at its set current. The DAC alone draws about 0.2 mA at tt
+and up to 0.38 mA at ff_hot (scratch schematic runs), above the plan's 0.2 mA.
 
 Each drawn block has its own configuration of kind analog:
 
@@ -95,11 +102,12 @@ Each drawn block has its own configuration of kind analog:
 
 The wiring figure is signoff's CELL.wiring_fF over all nets. In the core 219 fF of it sits
 between each tank node and its source node, most of it Magic's top-plate to bottom-plate
-capacitance on C1, and the outp and outn sides agree within 1%. Every open item is listed in
-`signoff/pending`: the model, the logic's bench, reset test and flow, their faults and the
-datasheet. The run-time budget is not met, as doc/notes.md records: a loop run takes 10 to 17
-CPU minutes with eight side by side (about 1,000 s in the clean-clone run) against a budget of
-6, and the start-up bench on the extracted core takes about 1.5 CPU minutes a run.
+capacitance on C1, and the outp and outn sides agree within 1%.
+
+The run-time budgets are not met. A loop run took 328 to 474 CPU s in that `.ci/run` against 360
+s, and the whole `.ci/run` took 38 minutes (256 CPU minutes) against 30 minutes on 8 cores.
+doc/notes.md records the attempts. `signoff/pending` lists these two budgets and the stretch
+row's shortfall, which gates nothing; `.ci/run` prints the list.
 
 ## Ports
 

@@ -90,6 +90,30 @@ transient took 581 to 629 CPU s, against a budget of 6 minutes, and a nominal tt
 162 to 165 s for the block-level search of the current saving. The longest wall time of those
 eight was 1,046 s, and the bench's time-out is 60 minutes, three times that.
 
+**Every finger was its own device (third attempt at the loop's budget).** The extraction writes
+each finger of a drawn device as an instance, so the loop evaluated 255 MOS of which 119 were
+copies of a parallel neighbour, and device evaluation was 70% of the loop's CPU time (466 of
+664 s in one run; the KLU solver, tried on the same deck, saved nothing). The loop's transient
+decks now include a copy of the netlist in which identical parallel instances are one instance
+with m and mult, 136 MOS in all. On the same tt deck this gave the same figures to six digits
+and took 40 to 60% off the CPU time. The step went from 19.7 to 24.7 ps, which moved the tt
+amplitudes by 1.5 and 0.2 mV and the frequencies by 0.3 MHz and took off another 20%; 29.7 ps
+moved an amplitude by 3.2 mV and saved nothing more. Device bypass (`bypass=1`) saved 12% more
+but moved a frequency by 2.5 MHz and an amplitude by 1.8 mV, so it is not used.
+
+CPU seconds of one loop transient are not a steady measure on this machine: the same deck took
+260 s with three other runs beside it and 437 s with eight. In the clean-clone `.ci/run`
+of commit 64f7676, with sumcolp's runs and the two drawn blocks' configurations side by side,
+the eleven loop runs of the sumcolp configuration took 328 to 474 CPU s each at 101,783 to
+101,801 time points (352,229 Newton iterations at tt band 15), against the budget of 360 s. The
+first eight, which ran with the machine full, took 458 to 474 s, so the budget is still missed by
+about a third. The six loops inside model_cal took about the same. That whole `.ci/run` took
+38 minutes of wall time and 256 CPU minutes, against 30 minutes on 8 cores: the sumcolp
+configuration's rows took 2,014 s and its three planted faults 257 s. signoff started the
+benches in the order of the locked rows and not of the configuration's [[bench]] list, so
+model_cal, whose runs hold two loops each, began about 23 minutes into the run, after the other
+transistor benches, and ended at 31 minutes.
+
 **Transient frequencies read low.** The trapezoidal rule turns an oscillation by 2 atan(w h/2)
 in each step h in place of w h, so a transient reads f low by about (w h)^2/12: 7.6 MHz at
 2.85 GHz with 10 ps steps, 5.6 MHz in the old loop's mixed steps. A block-level run at 20 to
@@ -385,7 +409,7 @@ transient from the operating point (20 ns, frequency from 12 to 20 ns, refused w
 halves of that window differ by more than 3% in swing or 1 MHz).
 
 **Netlist setup cost more than a point.** One ngspice start spent about 4.3 s loading and
-expanding the extracted netlists. All points now run in one session with alter, about 3.5 s
+expanding the extracted netlists. All points now run in one ngspice run with alter, about 3.5 s
 each.
 
 **The bias code moves the map more than the overlap.** At tt, raising the swing from 0.53 to
