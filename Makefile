@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 VVP := build/rtl/sumcolp_cal.vvp
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all rtl model layout test pytest logic flow signoff calibrate flip freq_map amp_map plots clean
+.PHONY: all rtl model layout test pytest logic flow signoff calibrate flip freq_map amp_map plots layout_png clean
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
@@ -83,6 +83,10 @@ amp_map: model layout rtl
 # Datasheet plots from doc/freq_map.md, doc/amp_map.md and the last signoff run
 plots:
 	python3 benches/plots.py
+
+# Pictures of the drawn cells, through the klayout module of $PYTHON_EXE
+layout_png: layout
+	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} benches/layout_png.py
 
 clean:
 	rm -rf build

@@ -160,6 +160,7 @@ make flow          # the calibration logic through the OpenROAD flow on sky130_f
 make freq_map      # the model's whole frequency map at every corner, into doc/freq_map.md
 make amp_map       # amplitude against every bias code at every corner, into doc/amp_map.md
 make plots         # the datasheet's plots, from the maps and the last signoff run
+make layout_png    # pictures of the drawn core and bank into doc/
 make flip          # the flip amplitude of detector and comparator at each corner and band edge
 ```
 

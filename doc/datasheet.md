@@ -147,6 +147,11 @@ doc/amp_map.md (`make amp_map`).
 |---|---|
 | ![core layout](colpitts_core.png) | ![bank layout](tank_bank.png) |
 
+The tuning curves come from doc/freq_map.md (`make freq_map`), the amplitude curves from
+doc/amp_map.md (`make amp_map`) with the codes of the loop runs in the `.ci/run` of 64f7676,
+and the calibration transient and phase-noise curves from that same run (`make plots`). The
+layout pictures come from `make layout_png`, drawn from the GDS that `make layout` writes.
+
 ## Open items
 
 - The current saving at tt, a stretch row, is -9.6 / -9.0% against at least 25%. The bias law

@@ -114,6 +114,12 @@ benches in the order of the locked rows and not of the configuration's [[bench]]
 model_cal, whose runs hold two loops each, began about 23 minutes into the run, after the other
 transistor benches, and ended at 31 minutes.
 
+The longest wall times in that run were 996 s for a loop, 470 s for a model_cal run (two loops
+side by side) and 920 s for a start-up run on the extracted core (60,000 points at 5 ps, with
+the machine oversubscribed by the three configurations). The time-outs are 60 minutes for the
+loop and model_cal and, after that run, 50 minutes for the start-up bench in both
+configurations that hold it, three times the longest wall time or more.
+
 **Transient frequencies read low.** The trapezoidal rule turns an oscillation by 2 atan(w h/2)
 in each step h in place of w h, so a transient reads f low by about (w h)^2/12: 7.6 MHz at
 2.85 GHz with 10 ps steps, 5.6 MHz in the old loop's mixed steps. A block-level run at 20 to
