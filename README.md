@@ -106,8 +106,15 @@ capacitance on C1, and the outp and outn sides agree within 1%.
 
 The run-time budgets are not met. A loop run took 328 to 474 CPU s in that `.ci/run` against 360
 s, and the whole `.ci/run` took 38 minutes (256 CPU minutes) against 30 minutes on 8 cores.
-doc/notes.md records the attempts. `signoff/pending` lists these two budgets and the stretch
-row's shortfall, which gates nothing; `.ci/run` prints the list.
+doc/notes.md records the attempts.
+
+At two corners that the locked three do not cross, ss at 1.62 V and 85 C, and ff at 1.98 V and
+85 C with resistors and capacitors high, the search fails at band 0 (code 31 with fail raised,
+0.391 V and 0.481 V), and band 15 at the first reads 2.5047 GHz, 1.2 MHz above its limit. Every
+block bench passes at all five crossings tried, and so do the other crossed loop runs. Over
+the specification's whole range the calibration needs about 34 codes where the DAC has 32
+(doc/notes.md, Crossed corners). `signoff/pending` lists this case, the two budgets and the
+stretch row's shortfall, which gates nothing; `.ci/run` prints the list.
 
 ## Ports
 

@@ -59,7 +59,9 @@ follows the stack's Vgs across process and temperature.
 | clk (MHz) | | 32 | |
 
 The three corners judged are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and
-capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
+capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The calibration
+fails at band 0 at two crossings of these ranges (hot with high capacitance), listed under Open
+items.
 
 ## Operation
 
@@ -160,10 +162,15 @@ layout pictures come from `make layout_png`, drawn from the GDS that `make layou
   the transistors' speed.
 - Run time: a loop run took 328 to 474 CPU s against a budget of 360 s, and the whole `.ci/run`
   took 38 minutes on 8 cores against 30 (doc/notes.md).
-- Not run: the core, tank and DAC benches at the crossed corners other than those in
-  doc/notes.md (Crossed corners), a band change after done (forbidden by the operating rule),
-  and any phase-noise figure beyond Leeson's estimate. The flip amplitude comes from an earlier
-  `make flip` run.
+- Crossed corners, outside the three judged: at ss, 1.62 V, 85 C and at ff, 1.98 V, 85 C with
+  resistors and capacitors high, band 0 needs more bias than code 31 gives, so the search ends
+  with fail (0.391 V and 0.481 V), and band 15 at the first reads 2.5047 GHz, 1.2 MHz above its
+  limit. Over the specification's whole range of process, supply, temperature and passives the
+  calibration needs about 34 codes where the DAC has 32 (doc/notes.md, Crossed corners). Every
+  block bench and the other crossed loop runs pass.
+- Not run: a band change after done (forbidden by the operating rule), the loop at crossed
+  corners other than those listed in doc/notes.md, and any phase-noise figure beyond Leeson's
+  estimate. The flip amplitude comes from an earlier `make flip` run.
 - The varactor hardly tunes above 0.9 V at tt and ss_cold (doc/freq_map.md), so the PLL sees
   little tuning gain in the top third of vtune. No row judges it.
 - The DAC draws up to 0.38 mA at ff_hot against the plan's 0.2 mA, and 390 to 690 uA flow with

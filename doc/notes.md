@@ -334,9 +334,9 @@ response.
 
 ## Crossed corners
 
-The comparator and detector benches were run once at corners that the locked three do not
-cross, from a scratch configuration (not in CI), schematic, nominal devices. The core, tank and
-DAC benches were not run at these corners.
+Each block's bench and then the whole loop were run once at corners that the locked three do
+not cross, from scratch configurations (not in CI) with the same corner settings as the locked
+ones. The comparator and detector ran on their schematics with nominal devices.
 
 | corner | process, vdd, temp, res/cap | flip at 2.24 / 2.70 GHz (V) | comparator offset (mV) | decision (ns) |
 |---|---|---|---|---|
@@ -358,6 +358,52 @@ DAC benches were not run at these corners.
 - The first decision-time step at ff_hot_rc_high came one strobe late, because the step landed
   9 ns before a strobe and the hold nodes (about 12 ns there) had not followed it. The steps now
   land just after a strobe.
+
+**Block benches at the crossings.** `signoff sim` of startup (both edges), tank (both edges)
+and dac_noise, with the core and bank extracted and the DAC as its schematic. The start-up and
+tank benches run at code 31, so their swings are larger than calibrated ones. The DAC noise is
+the worst of codes 0, 15 and 31 at the corner's own temperature, not at 85 C.
+
+| corner | start-up band 0 / 15 (ns) | tank bench band 0 / 15 (GHz) | DAC noise (uV) |
+|---|---|---|---|
+| ss_hot | 43.2 / 25.4 | 2.0618 / 2.5449 | 14.9 |
+| ff_cold | 16.0 / 12.3 | 2.3212 / 2.8300 | 13.6 |
+| ff_hot_low | 33.4 / 23.3 | 2.2975 / 2.8011 | 16.3 |
+| ss_cold_rc_low | 16.2 / 12.8 | 2.3203 / 2.7988 | 13.7 |
+| ff_hot_rc_high | 36.5 / 23.3 | 2.0666 / 2.5730 | 14.9 |
+
+Every block works at every crossing and meets its row. The tank bench's band 15 at ss_hot,
+41 MHz above its limit at code 31, called for the loop there.
+
+**The search fails at band 0 where heat meets high capacitance.** `signoff sim` of the loop
+bench (extracted core and bank) at the crossings:
+
+| corner | band | code | fail | amplitude (V) | frequency (GHz) |
+|---|---|---|---|---|---|
+| ss_hot | 0 | 31 | 1 | 0.391 | 2.0480 |
+| ss_hot | 15 | 17 | 0 | 0.487 | 2.5047 |
+| ff_hot_rc_high | 0 | 31 | 1 | 0.481 | 2.0529 |
+| ff_hot_rc_high | 15 | 14 | 0 | 0.503 | 2.5272 |
+| ff_cold | 0 | 12 | 0 | 0.556 | 2.2763 |
+| ff_cold | 15 | 3 | 0 | 0.528 | 2.7595 |
+| ff_hot_low | 0 | 25 | 0 | 0.497 | 2.2723 |
+| ss_cold_rc_low | 0 | 13 | 0 | 0.521 | 2.2753 |
+| ss_cold_rc_low | 15 | 3 | 0 | 0.506 | 2.7306 |
+
+At ss_hot and at ff_hot_rc_high band 0 needs more bias than code 31 gives: the search ends with
+fail, and at ss_hot the swing (0.391 V) is also under the amplitude row's 0.40 V. At ss_hot
+band 15 reads 2.5047 GHz, 1.2 MHz above its limit. The locked corners pair high capacitance
+with the slow cold section and low capacitance with the fast hot one, so each pulls the code
+the other way, while the crossings add the two. The res/cap corner alone moves band 0 by 12
+codes (ss_cold 25 against ss_cold_rc_low 13), and heat by more than 6 at ss (ss_cold 25, ss_hot
+above 31). High capacitance lowers the frequency and so the loaded tank's Rp, and heat lowers
+the devices' gm at a given vg, while the pedestal's two diodes track only their Vgs. From
+code 3 (ff_cold and ss_cold_rc_low, band 15) to about 36 (ss_hot band 0, about 0.1 V short at
+about 20 mV a code) the calibration needs about 34 codes where the DAC has 32. A mend needs a
+wider code window, for example a sixth DAC bit or a span of about 0.24 vdd with the pedestal
+re-centred, and a pedestal that follows the tank's loss with heat as well as the stack's Vgs.
+It changes the bias architecture, so it needs its own review and a new pass over every corner,
+and it was not made. The case stands in `signoff/pending` as crossed_hot_band0.
 
 ## Bench load
 
