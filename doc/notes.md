@@ -120,6 +120,13 @@ the machine oversubscribed by the three configurations). The time-outs are 60 mi
 loop and model_cal and, after that run, 50 minutes for the start-up bench in both
 configurations that hold it, three times the longest wall time or more.
 
+Of the 256 CPU minutes, the 17 transistor loops (eleven in the loop bench, six inside model_cal)
+took about 130 and the twelve start-up runs (six in each of sumcolp's and colpitts_core's
+configurations) about 85: one start-up run simulates 300 ns at a 5 ps step on the extracted core
+as drawn, about 7 CPU minutes (404 to 442 s in the crossed-corner runs). The start-up deck is
+the next place to save time, since the core reaches 90% of its swing within 45 ns at every
+corner tried, but it was not changed after the clean-clone run.
+
 **Transient frequencies read low.** The trapezoidal rule turns an oscillation by 2 atan(w h/2)
 in each step h in place of w h, so a transient reads f low by about (w h)^2/12: 7.6 MHz at
 2.85 GHz with 10 ps steps, 5.6 MHz in the old loop's mixed steps. A block-level run at 20 to
