@@ -2,21 +2,18 @@
 
 import argparse
 import csv
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from freq_map import MapError, read_figures  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 EDGES = (0, 1)
 CODES = 32
-FIGURE = re.compile(r"^\s*([a-z]\w*)\s*=\s*(\S+)\s*$")
-
-
-class MapError(RuntimeError):
-    pass
 
 
 def read_map(path):
@@ -32,18 +29,6 @@ def read_map(path):
     if sorted(amplitudes) != list(range(CODES)):
         raise MapError(f"{path}: codes {sorted(amplitudes)} in place of 0 to {CODES - 1}")
     return [amplitudes[code] for code in range(CODES)]
-
-
-def read_figures(path):
-    figures = {}
-    for line in Path(path).read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                continue
-    return figures
 
 
 def run_corner(config, corner, out):

@@ -28,7 +28,7 @@ LIMITS = ROOT / "signoff" / "sumcolp.limits.toml"
 BLE_BAND_GHZ = (2.400, 2.4835)
 OFFSETS = np.logspace(4, 7, 61)
 
-DEFAULT_TRACE = "build/signoff/sumcolp.sim.loop/spec/loop/tt_edge_1/trace.csv"
+DEFAULT_TRACE = "build/signoff/sumcolp/spec/loop/tt_edge_1/trace.csv"
 DEFAULT_VALUES = "build/signoff/sumcolp/spec/values.csv"
 
 # FIGURE SIZE

@@ -120,26 +120,15 @@ def test_calibration_plot_from_the_case(tmp_path):
     small_png(tmp_path / "calibration.png")
 
 
-def test_calibration_refuses_a_done_past_the_trace(tmp_path):
+@pytest.mark.parametrize("old, new", [
+    ("t_done_us = 2.2325", "t_done_us = 2.5"),    # done past the trace
+    ("code = 8", "code = 9"),                      # trace of another run
+    ("t_done_us = 2.2325\n", ""),                  # no done printed
+])
+def test_calibration_refuses_a_trace_that_disagrees_with_its_run(tmp_path, old, new):
     run = copied_run(tmp_path)
     log = run / "loop" / "tt_edge_1" / "command.log"
-    log.write_text(log.read_text().replace("t_done_us = 2.2325", "t_done_us = 2.5"))
-    trace = run / "loop" / "tt_edge_1" / "trace.csv"
-    assert plots.main(["calibration", "--trace", str(trace), "--output", str(tmp_path)]) == 1
-
-
-def test_calibration_refuses_a_trace_of_another_run(tmp_path):
-    run = copied_run(tmp_path)
-    log = run / "loop" / "tt_edge_1" / "command.log"
-    log.write_text(log.read_text().replace("code = 8", "code = 9"))
-    trace = run / "loop" / "tt_edge_1" / "trace.csv"
-    assert plots.main(["calibration", "--trace", str(trace), "--output", str(tmp_path)]) == 1
-
-
-def test_calibration_refuses_a_trace_without_done(tmp_path):
-    run = copied_run(tmp_path)
-    log = run / "loop" / "tt_edge_1" / "command.log"
-    log.write_text(log.read_text().replace("t_done_us = 2.2325\n", ""))
+    log.write_text(log.read_text().replace(old, new))
     trace = run / "loop" / "tt_edge_1" / "trace.csv"
     assert plots.main(["calibration", "--trace", str(trace), "--output", str(tmp_path)]) == 1
 

@@ -90,7 +90,8 @@ transient took 581 to 629 CPU s, against a budget of 6 minutes, and a nominal tt
 162 to 165 s for the block-level search of the current saving. The longest wall time of those
 eight was 1,046 s, and the bench's time-out is 60 minutes, three times that.
 
-**Every finger was its own device (third attempt at the loop's budget).** The extraction writes
+**Every finger was its own device (third attempt at the loop's budget, after the
+breakpoint-free noise source and the stop one settled span after done).** The extraction writes
 each finger of a drawn device as an instance, so the loop evaluated 255 MOS of which 119 were
 copies of a parallel neighbour, and device evaluation was 70% of the loop's CPU time (466 of
 664 s in one run; the KLU solver, tried on the same deck, saved nothing). The loop's transient
