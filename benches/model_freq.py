@@ -23,12 +23,13 @@ OSDI = ROOT / "build" / "model" / "sumcolp_vco.osdi"
 SOURCE = ROOT / "model" / "sumcolp_vco.va"
 
 # BIAS
-# Every band runs at a fixed DAC code, 25 at band 0 and one less a band up to 10 at band 15.
-# These are about the slow cold corner's calibrated codes, so every band oscillates at every
-# corner, and the faster corners swing up to about 0.2 V more than calibrated. That moves a
+# Every band runs at a fixed DAC code, from 20 at band 0 down to 7 at band 15 in even steps.
+# These are the slow cold corner's calibrated codes, so every band oscillates at every
+# corner, and the faster corners swing up to about 0.3 V more than calibrated. That moves a
 # frequency by about 60 MHz/V but an overlap by about 1 MHz, because both bands of a pair run
-# at the same code and nearly the same swing.
-FIRST_CODE = 25
+# at the same code or one apart and nearly the same swing.
+FIRST_CODE = 20
+LAST_CODE = 7
 
 # TRANSIENT SETTINGS
 # Each point is its own transient from the operating point, because a vtune step
@@ -49,7 +50,7 @@ MODEL_TOLERANCE = 1e-3
 def code_for_band(band):
     if not 0 <= band < BANDS:
         raise BenchError(f"band code {band} is outside 0 to {BANDS - 1}")
-    return FIRST_CODE - band
+    return round(FIRST_CODE + (LAST_CODE - FIRST_CODE) * band / (BANDS - 1))
 
 
 # MAP ENTRIES

@@ -8,8 +8,9 @@ sumcolp core start-up from noise with the gate bias settled at code 31
 * NOISE SOURCE
 * Seeded Gaussian steps of width ts have a one-sided density of 2 sigma^2 ts,
 * so sigma is set equal to the tank's own noise 4kT F / Rp (Rp = 220 Ohm
-* differential, F = 3, 300 K).
-.param ts_noise=10p
+* differential, F = 3, 300 K). Every step is a breakpoint, so they are 50 ps
+* wide, where the density at 2.8 GHz is still 94% of its low-frequency value.
+.param ts_noise=50p
 .param sigma_noise={sqrt(4*1.380649e-23*300*3/220/(2*ts_noise))}
 
 * SUPPLIES
@@ -35,11 +36,11 @@ Inoise outp outn dc 0 trrandom(2 {ts_noise} 0 {sigma_noise} 0)
 .control
 set num_threads=1
 save v(outp) v(outn) v(en) v(vdd) i(Vct)
-tran 5p 300n 0 5p
+tran 10p 200n 0 10p
 let vdiff = v(outp) - v(outn)
 let en_frac = v(en)/v(vdd)
 meas tran t_en when en_frac=0.5 rise=1
-let t_end = 300e-9
+let t_end = 200e-9
 let t_fin = t_end - 30e-9
 let nwin = 30
 let env = vector(nwin)

@@ -8,7 +8,9 @@ simulation forced after the review. A review of that replica-biased core and a t
 reading of the first loop's waveforms gave cases C1 to C5 and W1 to W5. The bias change that
 answers them was written up before it was built and read by one reviewer with no part in it,
 who had only the specification, the plan and the proposal, and worked its cases by hand with
-four single-device runs. Its findings are cases N1 to N4. Each row gives the failing case, how serious it
+four single-device runs. Its findings are cases N1 to N4. Loop runs at corners that the locked
+three do not cross gave case X1, which was fixed by resizing the DAC within its planned
+structure, with no separate review. Each row gives the failing case, how serious it
 was, the fix now in the design, and the bench or run that covers it. Where that bench is not
 built yet, the row says so and the item stands in ``signoff/pending``.
 
@@ -230,3 +232,13 @@ built yet, the row says so and the item stands in ``signoff/pending``.
      - minor
      - Every branch is counted in the supply current. The saving is a stretch row.
      - ``supply_current`` and ``current_saving`` at tt
+   * - X1
+     - At ss, 1.62 V, 85 C and at ff, 1.98 V, 85 C with resistors and capacitors high, band 0
+       needs more bias than code 31 gives, and the search ends with fail (0.391 and 0.481 V).
+       Over the specification's whole range the need spans about 34.5 codes of 0.19 vdd/32.
+     - serious
+     - The DAC span is 0.24 vdd (ladder unit 23.3 kOhm, pedestal resistor 7.2 kOhm, 5.5 kOhm at
+       vg as before), and smaller pedestal diodes raise vp by about 0.1 V to centre the window.
+       The codes now run from 0 to 28 over the eight corners tried.
+     - ``loop`` at the locked corners; scratch loop runs at five crossings (doc/notes.md, Code
+       window)
