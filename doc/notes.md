@@ -135,6 +135,15 @@ A 20 ps limit took 34 s but read 25.95 ns and a frequency 12 MHz low, and 150 ns
 final swing by 0.3%, so the deck now runs 200 ns at 10 ps with 50 ps noise steps. The core
 reaches 90% of its swing within 45 ns at every corner tried, well inside the window.
 
+In the clean-clone `.ci/run` of commit 3baed3d, with the new start-up deck and the wider DAC
+span, the whole run took 26 minutes 12 s of wall time and 170 CPU minutes (30 minutes on 8
+cores is the budget). The sumcolp configuration's rows took 1,338 s and its faults 216 s. The
+twelve start-up runs took 98 to 255 s of wall time each (the longer ones in colpitts_core's
+configuration, while every core was busy), against 920 s before, and the colpitts_core and
+tank_bank configurations ended 281 s and 121 s after the run began. The loop bench's runs took 312 to 425 CPU s (407 to 425 for the eight that
+ran with the machine full) and model_cal's 329 to 340 s, so the loop's own 360 s budget is
+still missed, now by up to 18%.
+
 **Transient frequencies read low.** The trapezoidal rule turns an oscillation by 2 atan(w h/2)
 in each step h in place of w h, so a transient reads f low by about (w h)^2/12: 7.6 MHz at
 2.85 GHz with 10 ps steps, 5.6 MHz in the old loop's mixed steps. A block-level run at 20 to
