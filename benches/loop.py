@@ -717,13 +717,16 @@ TRIAL_CURRENT_SPAN = 40e-9
 
 
 def slow_header(setting):
-    """The typical header with the slow transistor section at 1.62 V and -20 C.
-
-    Passives stay nominal, since they barely move the code."""
+    """The typical header moved to the slow corner, ss_cold: the slow transistor section at
+    1.62 V and -20 C, with resistors and capacitors high."""
     text = Path(setting["header"]).read_text()
     swaps = [("parameters_fet_tt.spice", "parameters_fet_ss.spice"),
+             ("parameters_res_nom.spice", "parameters_res_high.spice"),
+             ("parameters_cap_nom.spice", "parameters_cap_high.spice"),
              ("corners/tt.spice", "corners/ss.spice"),
              ("corners/tt/specialized_cells.spice", "corners/ss/specialized_cells.spice"),
+             ("rescap/res_typical__cap_typical.spice", "rescap/res_high__cap_high.spice"),
+             ("rescap/res_typical__cap_typical__lin.spice", "rescap/res_high__cap_high__lin.spice"),
              (".temp 27", ".temp -20"),
              (".param vdd=1.8", ".param vdd=1.62")]
     for old, new in swaps:

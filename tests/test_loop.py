@@ -331,3 +331,23 @@ def test_trace_needs_the_gate_bias(tmp_path):
     wave.update({f"v(code{bit})": 0 * time for bit in range(5)})
     with pytest.raises(KeyError):
         loop.write_trace(tmp_path / "trace.csv", wave, 1.8)
+
+
+# SLOW-CORNER HEADER
+
+def test_slow_header_moves_every_setting_to_ss_cold(tmp_path):
+    text = loop.slow_header({"header": CASES / "typical_header.spice", "dir": tmp_path}).read_text()
+    for wanted in ("parameters_fet_ss.spice", "parameters_res_high.spice", "parameters_cap_high.spice",
+                   "corners/ss.spice", "corners/ss/specialized_cells.spice",
+                   "rescap/res_high__cap_high.spice", "rescap/res_high__cap_high__lin.spice",
+                   ".temp -20", ".param vdd=1.62"):
+        assert text.count(wanted) == 1, wanted
+    for gone in ("_tt", "corners/tt", "_nom.spice", "typical", ".temp 27", "vdd=1.8"):
+        assert gone not in text, gone
+
+
+def test_slow_header_refuses_a_header_without_a_setting(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text((CASES / "typical_header.spice").read_text().replace(".temp 27\n", ""))
+    with pytest.raises(loop.BenchError):
+        loop.slow_header({"header": header, "dir": tmp_path})

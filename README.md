@@ -56,7 +56,7 @@ ss_cold, 8.9 MHz above its limit.
 | band 15 frequency (GHz, edge 1) | at least 2.5035 | 2.6257 | 2.5124 | 2.7506 |
 | phase noise at 1 MHz (dBc/Hz, Leeson estimate) | at most -105 | -119.2 / -118.2 | -120.6 / -119.0 | -118.6 / -117.5 |
 | supply current after calibration (mA) | at most 4.5 at tt | 3.69 / 2.33 | 3.99 / 2.27 | 3.89 / 2.55 |
-| current saving, stretch (%) | at least 25 at tt | 0 / 6.2 (slow-section code 15 / 5) | | |
+| current saving, stretch (%) | at least 25 at tt | 15.9 / 15.3 (slow-corner code 20 / 7), a later run (below) | | |
 | amplitude step at the calibrated code (mV) | 60 (plan) | 26 / 41 | 22 / 36 | 32 / 48 |
 | model's code against the loop's (LSB) | at most 1 | 0 / 0 | 0 / 0 | 1 / 0 (11 and 12, 2 and 2) |
 | flip amplitude used by the model loop (V) |  | 0.507 / 0.497 | 0.510 / 0.500 | 0.502 / 0.493 |
@@ -84,10 +84,13 @@ maps that model_freq and model_cal fill from block runs at the same corner (see 
 | detailed-route violations | 0 | 0 | the same flow |
 | flip amplitude, det = ref (V) | 0.48 to 0.52 (plan) | 0.4989 / 0.4985 (tt), 0.5005 / 0.5002 (ss_cold), 0.4945 / 0.4940 (ff_hot), at 2.24 / 2.70 GHz | schematic; `make flip`, an earlier run on the same detector and comparator |
 
-The current saving of the stretch row is 0 / 6.2%. With the bias law tracking the stack, the
-block-level search under the slow transistor section finds the typical code or one above it, so
-a typical part draws about what it would at the slow corner's code. The calibration absorbs the
-tank's loss across bands and corners rather than the transistors' speed.
+The current saving of the stretch row is 15.9 / 15.3% in a later loop run at tt (`make
+calibrate`), after the bench's search for the slow corner's code took ss_cold's high resistors
+and capacitors as well as its transistors, supply and temperature. The `.ci/run` above still
+searched with nominal passives and read 0 / 6.2%. With the bias law tracking the stack, the
+current at a given code hardly depends on the transistors' speed, so only the tank's loss and
+the cold devices raise the slow corner's code, by 5 and 3 codes, which draw 0.71 and 0.34 mA
+more at tt (doc/notes.md, Current saving).
 
 With en low the circuit draws 392 to 696 uA, because the core's replica and mirror and the DAC
 stay biased so that the tail starts at its set current. The DAC alone draws 0.18 to 0.21 mA at

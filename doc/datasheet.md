@@ -109,7 +109,7 @@ vtune 0.3 V and band 15 at vtune 1.5 V.
 | comparator offset sigma (mV), 30 samples | at most 5 | 2.50 | | | schematic |
 | least overlap of adjacent bands (MHz) | at least 5 | 26.2 | 12.9 | 36.5 | model, maps from the extracted core and bank |
 | model's code against the loop's (LSB) | at most 1 | 0 / 0 | 0 / 0 | 1 / 0 | model and loop |
-| current saving at tt (%), stretch | at least 25 | 0 / 6.2 | | | loop and block trials, unmet |
+| current saving at tt (%), stretch | at least 25 | 15.9 / 15.3 | | | loop and block trials (`make calibrate`, a later run), unmet |
 
 The largest voltage across any terminal pair of a core or bank device during the search is
 1.944 V (core, ff_hot) and 1.920 V (bank, ff_hot), under the 1.98 V of the thin-oxide devices.
@@ -157,10 +157,11 @@ layout pictures come from `make layout_png`, drawn from the GDS that `make layou
 
 ## Open items
 
-- The current saving at tt, a stretch row, is 0 / 6.2% against at least 25%. The bias law
-  tracks the stack, so the code that the slow transistor section needs (15 / 5) is typical's
-  (15 / 4) or one above it, and the calibration absorbs the tank's loss across bands rather than
-  the transistors' speed.
+- The current saving at tt, a stretch row, is 15.9 / 15.3% against at least 25% (`make
+  calibrate`, after the slow-corner search took ss_cold's high resistors and capacitors; the
+  `.ci/run` of 3baed3d read 0 / 6.2% with them nominal). The bias law tracks the stack, so the
+  slow corner's code (20 / 7) sits only 5 / 3 codes above typical's (15 / 4), from the tank's
+  loss and the cold devices alone.
 - Run time: a loop run took 312 to 425 CPU s against a budget of 360 s (doc/notes.md). The whole
   `.ci/run` took 26 minutes on 8 cores, inside its 30.
 - Not run: a band change after done (forbidden by the operating rule), the loop at crossed

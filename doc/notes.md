@@ -144,6 +144,14 @@ tank_bank configurations ended 281 s and 121 s after the run began. The loop ben
 ran with the machine full) and model_cal's 329 to 340 s, so the loop's own 360 s budget is
 still missed, now by up to 18%.
 
+**Looser solver tolerances (fourth attempt at the loop's budget).** On the frozen tt band 15
+deck of that run, reltol 2e-3, or vntol 1e-5 with abstol 1e-11, or all three, gave the same
+code, t_done, amplitude (within 0.03 mV) and frequency (within 0.04 MHz), with 0.9 to 7% fewer
+Newton iterations at the same 101,780 time points and 2 to 6% less CPU time (295 to 308 s
+against 313 s, four runs side by side). No setting comes near the 15% that the budget needs,
+so the kit's default tolerances stay. Every point sits at the 24.7 ps cap, and device
+evaluation is 70% of the time, so the budget would need fewer devices or a longer step.
+
 **Transient frequencies read low.** The trapezoidal rule turns an oscillation by 2 atan(w h/2)
 in each step h in place of w h, so a transient reads f low by about (w h)^2/12: 7.6 MHz at
 2.85 GHz with 10 ps steps, 5.6 MHz in the old loop's mixed steps. A block-level run at 20 to
@@ -173,6 +181,25 @@ point and about 1 uA a few ns later, as its latch leaves the metastable point, w
 figure comes from a transient. The present design draws 514 uA with en low at tt, because the
 core's replica and mirror (253 uA) and the DAC stay biased so that the tail starts at its set
 current.
+
+## Current saving
+
+**The slow-corner code was searched with nominal passives.** The loop bench finds the code that
+the slow corner needs with block-level trials at tt's netlist, and its header swapped in the ss
+transistors, 1.62 V and -20 C but kept resistors and capacitors nominal, on the claim that they
+barely move the code. The crossed corners showed the opposite: the res/cap corner alone moves
+band 0 by 12 codes. The locked slow corner, ss_cold, has both high, so the header now swaps in
+the high resistor and capacitor files as well. In a `signoff sim` of the loop at tt with this
+header the trials then find codes 20 and 7, the ss_cold loop's own codes, against 15 and 5
+before, and the stretch row reads 15.9 and 15.3% in place of 0 and 6.2%.
+
+The row stays short of 25%. The tail current follows vg - Vgs through the replica, and the
+pedestal tracks the stack's Vgs, so at a given code the current hardly depends on the
+transistors' speed. What moves the slow corner's code is the tank's loss at high capacitance and
+the cold devices, and at tt those 5 and 3 codes above typical draw 0.71 and 0.34 mA more
+(4.40 against 3.69 mA, 2.67 against 2.33 mA). A law that tracked the stack less would raise
+the slow corner's code and the figure, but it would widen the code window that the crossings
+already fill. No design change was made for this stretch row.
 
 ## Logic
 
