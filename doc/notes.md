@@ -494,6 +494,10 @@ review was held.
 - The DAC noise at 85 C is 15.1 to 16.5 uV (`signoff sim` of dac_noise at the three locked
   corners), against 14.9 to 16.3 uV before. The DAC draws 0.18 to 0.21 mA at tt and up to 0.34 mA
   at ff_hot.
+- At the five crossings (`signoff sim` of startup and dac_noise, band 0 only for the start-up)
+  the core starts in 13.0 to 29.4 ns at code 31 (16.0 to 43.2 ns before), since code 31 now
+  sits higher, and the DAC noise at each corner's own temperature is 13.7 to 16.5 uV. The tank
+  bench was not run again at the crossings.
 
 ## Bench load
 
