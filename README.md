@@ -122,6 +122,10 @@ with fail low at codes 0 to 28 and 0.463 to 0.557 V. Before the DAC's span was w
 0.19 to 0.24 vdd, band 0 failed at two of them (doc/notes.md, Crossed corners and Code
 window). Band 15 at ss, 1.62 V, 85 C reads 2.5046 GHz, 1.1 MHz above its limit.
 
+Not run: a band change after done (the operating rule below forbids it), crossings of the
+corners other than those five, the tank bench at the crossings after the DAC change, the flip
+bench after its earlier `make flip` run, and any phase-noise figure beyond Leeson's estimate.
+
 ## Ports
 
 | port | direction | description |

@@ -165,8 +165,9 @@ layout pictures come from `make layout_png`, drawn from the GDS that `make layou
 - Run time: a loop run took 312 to 425 CPU s against a budget of 360 s (doc/notes.md). The whole
   `.ci/run` took 26 minutes on 8 cores, inside its 30.
 - Not run: a band change after done (forbidden by the operating rule), the loop at crossed
-  corners other than those listed in doc/notes.md, and any phase-noise figure beyond Leeson's
-  estimate. The flip amplitude comes from an earlier `make flip` run.
+  corners other than those listed in doc/notes.md, the tank bench at the crossings after the
+  DAC change, and any phase-noise figure beyond Leeson's estimate. The flip amplitude comes
+  from an earlier `make flip` run.
 - The varactor hardly tunes above 0.9 V at tt and ss_cold (doc/freq_map.md), so the PLL sees
   little tuning gain in the top third of vtune. No row judges it.
 - The DAC draws up to 0.34 mA at ff_hot against the plan's 0.2 mA, and 392 to 696 uA flow with
