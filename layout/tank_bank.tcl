@@ -102,8 +102,8 @@ for {set side -1} {$side <= 1} {incr side 2} {
             set strap_x [expr {$cx - $side*0.73}]
             if {$bit eq "d"} {
                 vwire metal3 $strap_x [expr {11.0*$r + 0.3}] [expr {11.0*$r - 0.6}] 0.6
-                via3 $strap_x -0.4
-                vwire metal4 $strap_x -0.7 44.5 2.0
+                via3 $strap_x [expr {11.0*$r - 0.4}]
+                vwire metal4 $strap_x [expr {11.0*$r - 0.7}] 44.5 2.0
                 continue
             }
             set track_y [expr {$bit == 0 ? $track_b : $track_a}]
