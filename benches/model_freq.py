@@ -23,13 +23,13 @@ OSDI = ROOT / "build" / "model" / "sumcolp_vco.osdi"
 SOURCE = ROOT / "model" / "sumcolp_vco.va"
 
 # BIAS
-# Every band runs at a fixed DAC code, from 20 at band 0 down to 7 at band 15 in even steps.
-# These are the slow cold corner's calibrated codes, so every band oscillates at every
+# Every band runs at a fixed DAC code, from 21 at band 0 down to 9 at band 15 in even steps.
+# These are about the slow cold corner's calibrated codes, so every band oscillates at every
 # corner, and the faster corners swing up to about 0.3 V more than calibrated. That moves a
 # frequency by about 60 MHz/V but an overlap by about 1 MHz, because both bands of a pair run
 # at the same code or one apart and nearly the same swing.
-FIRST_CODE = 20
-LAST_CODE = 7
+FIRST_CODE = 21
+LAST_CODE = 9
 
 # TRANSIENT SETTINGS
 # Each point is its own transient from the operating point, because a vtune step

@@ -27,34 +27,34 @@ XMS4N leg4 codeb4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 XMS4P leg4 codeb4 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; matched to the nfet on resistance
 
 * R-2R LADDER
-* Unit R is 23.3 kOhm, and every 2R is two units in series.
-XRL0A leg0 mid0 vss sky130_fd_pr__res_high_po w=0.69 l=49  ; one unit R of a 2R leg
-XRL0B mid0 node0 vss sky130_fd_pr__res_high_po w=0.69 l=49  ; one unit R of a 2R leg
-XRT0A vss midt vss sky130_fd_pr__res_high_po w=0.69 l=49  ; 2R termination
-XRT0B midt node0 vss sky130_fd_pr__res_high_po w=0.69 l=49  ; one unit R of a 2R leg
-XRS1 node0 node1 vss sky130_fd_pr__res_high_po w=0.69 l=49  ; unit R series arm
-XRL1A leg1 mid1 vss sky130_fd_pr__res_high_po w=0.69 l=49  ; one unit R of a 2R leg
-XRL1B mid1 node1 vss sky130_fd_pr__res_high_po w=0.69 l=49  ; one unit R of a 2R leg
-XRS2 node1 node2 vss sky130_fd_pr__res_high_po w=0.69 l=49  ; unit R series arm
-XRL2A leg2 mid2 vss sky130_fd_pr__res_high_po w=0.69 l=49  ; one unit R of a 2R leg
-XRL2B mid2 node2 vss sky130_fd_pr__res_high_po w=0.69 l=49  ; one unit R of a 2R leg
-XRS3 node2 node3 vss sky130_fd_pr__res_high_po w=0.69 l=49  ; unit R series arm
-XRL3A leg3 mid3 vss sky130_fd_pr__res_high_po w=0.69 l=49  ; one unit R of a 2R leg
-XRL3B mid3 node3 vss sky130_fd_pr__res_high_po w=0.69 l=49  ; one unit R of a 2R leg
-XRS4 node3 vg vss sky130_fd_pr__res_high_po w=0.69 l=49  ; unit R series arm
-XRL4A leg4 mid4 vss sky130_fd_pr__res_high_po w=0.69 l=49  ; one unit R of a 2R leg
-XRL4B mid4 vg vss sky130_fd_pr__res_high_po w=0.69 l=49  ; one unit R of a 2R leg
+* Unit R is 21.5 kOhm, and every 2R is two units in series.
+XRL0A leg0 mid0 vss sky130_fd_pr__res_high_po w=0.69 l=45  ; one unit R of a 2R leg
+XRL0B mid0 node0 vss sky130_fd_pr__res_high_po w=0.69 l=45  ; one unit R of a 2R leg
+XRT0A vss midt vss sky130_fd_pr__res_high_po w=0.69 l=45  ; 2R termination
+XRT0B midt node0 vss sky130_fd_pr__res_high_po w=0.69 l=45  ; one unit R of a 2R leg
+XRS1 node0 node1 vss sky130_fd_pr__res_high_po w=0.69 l=45  ; unit R series arm
+XRL1A leg1 mid1 vss sky130_fd_pr__res_high_po w=0.69 l=45  ; one unit R of a 2R leg
+XRL1B mid1 node1 vss sky130_fd_pr__res_high_po w=0.69 l=45  ; one unit R of a 2R leg
+XRS2 node1 node2 vss sky130_fd_pr__res_high_po w=0.69 l=45  ; unit R series arm
+XRL2A leg2 mid2 vss sky130_fd_pr__res_high_po w=0.69 l=45  ; one unit R of a 2R leg
+XRL2B mid2 node2 vss sky130_fd_pr__res_high_po w=0.69 l=45  ; one unit R of a 2R leg
+XRS3 node2 node3 vss sky130_fd_pr__res_high_po w=0.69 l=45  ; unit R series arm
+XRL3A leg3 mid3 vss sky130_fd_pr__res_high_po w=0.69 l=45  ; one unit R of a 2R leg
+XRL3B mid3 node3 vss sky130_fd_pr__res_high_po w=0.69 l=45  ; one unit R of a 2R leg
+XRS4 node3 vg vss sky130_fd_pr__res_high_po w=0.69 l=45  ; unit R series arm
+XRL4A leg4 mid4 vss sky130_fd_pr__res_high_po w=0.69 l=45  ; one unit R of a 2R leg
+XRL4B mid4 vg vss sky130_fd_pr__res_high_po w=0.69 l=45  ; one unit R of a 2R leg
 
 * PEDESTAL
-* With the ladder's own 23.3 kOhm the pedestal resistor sets
-* vg = 0.76 vp + 0.24 vdd code/32 and leaves 5.5 kOhm at vg. vp is two lvt diodes,
+* With the ladder's own 21.5 kOhm the pedestal resistor sets
+* vg = 0.74 vp + 0.26 vdd code/32 and leaves 5.5 kOhm at vg. vp is two lvt diodes,
 * so the pedestal rises and falls with the replica's Vgs across the corners.
 * The span covers the codes from ff, 1.98 V, -20 C at band 15 to ss, 1.62 V, 85 C
 * with high capacitance at band 0 (doc/notes.md, Code window).
-XRPU vp vg vss sky130_fd_pr__res_high_po w=0.69 l=14.3  ; 7.2 kOhm to the tracking node
+XRPU vp vg vss sky130_fd_pr__res_high_po w=0.69 l=14.7  ; 7.4 kOhm to the tracking node
 XRF vdd vp vss sky130_fd_pr__res_high_po w=0.69 l=6  ; 3.4 kOhm feed, about 0.17 mA at tt
-XD1 vp vp vm vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74  ; sized for vp near 1.24 V at tt, which centres the code window
-XD2 vm vm vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74  ; matched to XD1
+XD1 vp vp vm vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.15 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74  ; sized for vp near 1.23 V at tt, which centres the code window
+XD2 vm vm vss vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.15 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74  ; matched to XD1
 
 * OUTPUT FILTER
 * The plates give 18.2 pF, and the core's gates add about 1.3 pF, for a pole

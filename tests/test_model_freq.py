@@ -109,8 +109,8 @@ def test_needed_entries_are_the_pair_ends():
 
 
 def test_codes_start_every_band():
-    assert model_freq.code_for_band(0) == 20
-    assert model_freq.code_for_band(15) == 7
+    assert model_freq.code_for_band(0) == 21
+    assert model_freq.code_for_band(15) == 9
     with pytest.raises(model_freq.BenchError):
         model_freq.code_for_band(16)
 
@@ -176,7 +176,7 @@ def test_map_table_keeps_its_misses(tmp_path):
     assert entries[(0, 0)] == (pytest.approx(2.0841), pytest.approx(0.52), "")
     assert entries[(0, 6)][0] is None and "no oscillation" in entries[(0, 6)][2]
     lines = "\n".join(freq_map.corner_table("ss_cold", entries, {}))
-    assert "| 0 | 20 | 2.0841 |" in lines and "miss" in lines
+    assert "| 0 | 21 | 2.0841 |" in lines and "miss" in lines
 
     path.write_text("corner,band,code,vtune_v,f_ghz,amp_v,miss\nss_cold,0,25,0.3,2.x,0.5,\n")
     with pytest.raises(freq_map.MapError):

@@ -30,7 +30,7 @@ its width at its current density: I_tail = 40 (vg - Vgs(XM1R) - 0.135 vdd) / 3 k
 n-diffusion divider that moves about 2% across the corners. The cross-coupled pair takes its
 gate swing from the opposite tank node through 0.52 pF and its DC bias from a replica at its
 own density, so the stack holds one Vgs and one Vds. The DAC gives
-vg = 0.76 vp + 0.24 vdd code/32, where vp is two stacked lvt diodes, so the code window
+vg = 0.74 vp + 0.26 vdd code/32, where vp is two stacked lvt diodes, so the code window
 follows the stack's Vgs across the corners.
 
 ## Results

@@ -30,7 +30,7 @@ at a lower current than a slow, cold one.
 
 The tail current follows vg through a replica of the Colpitts device at one twentieth of its
 width, I_tail = 40 (vg - Vgs(replica) - 0.135 vdd) / 3 kOhm. The DAC gives
-vg = 0.76 vp + 0.24 vdd code/32 on a pedestal vp of two stacked lvt diodes, so the code window
+vg = 0.74 vp + 0.26 vdd code/32 on a pedestal vp of two stacked lvt diodes, so the code window
 follows the stack's Vgs across process and temperature.
 
 ## Ports

@@ -544,8 +544,10 @@ The planted fault in the project is tests/faults/cal_not_frozen.patch (9 failure
 
 The model_freq bench fills the model's frequency map from block transients of the extracted
 core and bank with the inductor, DAC, detector and load, and judges every pair of adjacent band
-codes on the model's own output. Each band runs at a fixed code, 25 at band 0 and one less a
-band, about the codes that ss_cold calibrates to, so that every band oscillates at every corner.
+codes on the model's own output. Each band runs at a fixed code, about the codes that ss_cold
+calibrates to, so that every band oscillates at every corner. With the first DAC span these were
+25 at band 0 and one less a band; since the span was widened (Code window) they run in even
+steps between ss_cold's codes at band 0 and band 15. The table below is from the first span.
 The CI run fills the 30 entries that the overlaps read (each band at 0.3 and 1.5 V); the other
 entries stay zero and no judged figure reads them.
 
