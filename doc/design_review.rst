@@ -10,7 +10,8 @@ answers them was written up before it was built and read by one reviewer with no
 who had only the specification, the plan and the proposal, and worked its cases by hand with
 four single-device runs. Its findings are cases N1 to N4. Loop runs at corners that the locked
 three do not cross gave case X1, which was fixed by resizing the DAC within its planned
-structure, with no separate review. Each row gives the failing case, how serious it
+structure. One reviewer with no part in it then read that resize against the specification and
+the plan, with hand work and scratch runs of the DAC and the core, and found cases X2 and X3. Each row gives the failing case, how serious it
 was, the fix now in the design, and the bench or run that covers it. Where that bench is not
 built yet, the row says so and the item stands in ``signoff/pending``.
 
@@ -237,8 +238,30 @@ built yet, the row says so and the item stands in ``signoff/pending``.
        needs more bias than code 31 gives, and the search ends with fail (0.391 and 0.481 V).
        Over the specification's whole range the need spans about 34.5 codes of 0.19 vdd/32.
      - serious
-     - The DAC span is 0.24 vdd (ladder unit 23.3 kOhm, pedestal resistor 7.2 kOhm, 5.5 kOhm at
-       vg as before), and smaller pedestal diodes raise vp by about 0.1 V to centre the window.
-       The codes now run from 0 to 28 over the eight corners tried.
-     - ``loop`` at the locked corners; scratch loop runs at five crossings (doc/notes.md, Code
-       window)
+     - The DAC span is 0.26 vdd (ladder unit 21.5 kOhm, pedestal resistor 7.4 kOhm, 5.5 kOhm at
+       vg as before), and smaller pedestal diodes (56 um) raise vp to centre the window. The
+       codes run from 3 to 28 over the eight corners tried.
+     - ``loop`` and ``model_cal`` at the locked corners; scratch loop runs at five crossings
+       (doc/notes.md, Code window)
+   * - X2
+     - A first resize to 0.24 vdd with 48 um diodes put ff_hot band 15 at code 2 and ff_cold
+       band 15 at code 0, where the plan keeps three codes to spare at each end.
+     - minor
+     - The span went on to 0.26 vdd and the diodes to 56 um: ff_hot band 15 calibrates at code 4
+       and ss_cold band 0 at 22, and the crossings at 3 to 28. The amplitude step reaches 51 mV
+       at ff_hot band 15, under the plan's 60 mV.
+     - ``loop`` at ff_hot band 15; ``model_cal`` prints the step at every corner
+   * - X3
+     - With the code stepped down as in the trials, vg is still 0.34 to 0.42 LSB high at the
+       detector release at ss_cold and 0.37 to 0.51 LSB at ss, 1.62 V, 85 C (codes stepped into
+       the DAC and core by sources, trial timing from the RTL); the filter settles with 128 to
+       150 ns where the trials assume 130 ns. A wider LSB turns the same lag into more swing,
+       about 22 mV at ff_hot band 15.
+     - minor
+     - None. The lag can let a trial pass about half a code early, so the settled swing may end
+       below the flip. The plan's amplitude budget allows 0.4 LSB, which the lag reaches at
+       ss_cold and passes at the hot crossing, and every settled swing after the search stays
+       inside 0.40 to 0.65 V. One more cycle a trial would cost 125 ns of search and about 5%
+       of every loop's CPU time.
+     - ``amplitude`` and ``amplitude_mismatch`` (settled swing after the real search);
+       ``model_agreement``

@@ -35,7 +35,7 @@ follows the stack's Vgs across the corners.
 
 ## Results
 
-Every figure below comes from the `.ci/run` on a clean clone of commit 3baed3d, unless its row
+Every figure below comes from the `.ci/run` on a clean clone of commit 1f91576, unless its row
 names another run. In it `signoff run signoff/sumcolp.toml` ended SIGNOFF PASS (19 of 19 rows,
 the three planted faults caught), and colpitts_core and tank_bank each ended SIGNOFF PASS in
 their own configurations; the `.ci/run` exited 0. In the sumcolp runs colpitts_core and
@@ -44,27 +44,27 @@ their schematics with wire-load estimates (signoff's table calls such a mixed ru
 Two values are band 0 at vtune 0.3 V (edge 0) and band 15 at vtune 1.5 V (edge 1). The phase
 noise is an estimate by Leeson's formula from .noise on the core at its calibrated bias and the
 tank Q from .ac, as ngspice has no periodic noise analysis. The tightest row is band 15 at
-ss_cold, 8.9 MHz above its limit.
+ss_cold, 9.5 MHz above its limit.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | enable to done (us) | at most 3.0 | 2.232 / 2.232 | 2.233 / 2.233 | 2.232 / 2.232 |
 | fail after the search | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| calibrated code |  | 15 / 4 | 20 / 7 | 12 / 2 |
-| calibrated amplitude (V, differential peak) | 0.40 to 0.65 | 0.501 / 0.501 | 0.525 / 0.487 | 0.538 / 0.535 |
-| band 0 frequency (GHz, edge 0) | at most 2.380 | 2.1575 | 2.0644 | 2.2685 |
-| band 15 frequency (GHz, edge 1) | at least 2.5035 | 2.6257 | 2.5124 | 2.7506 |
-| phase noise at 1 MHz (dBc/Hz, Leeson estimate) | at most -105 | -119.2 / -118.2 | -120.6 / -119.0 | -118.6 / -117.5 |
-| supply current after calibration (mA) | at most 4.5 at tt | 3.69 / 2.33 | 3.99 / 2.27 | 3.89 / 2.55 |
-| current saving, stretch (%) | at least 25 at tt | 15.9 / 15.3 (slow-corner code 20 / 7), a later run (below) | | |
-| amplitude step at the calibrated code (mV) | 60 (plan) | 26 / 41 | 22 / 36 | 32 / 48 |
-| model's code against the loop's (LSB) | at most 1 | 0 / 0 | 0 / 0 | 1 / 0 (11 and 12, 2 and 2) |
-| flip amplitude used by the model loop (V) |  | 0.507 / 0.497 | 0.510 / 0.500 | 0.502 / 0.493 |
-| least band overlap (MHz, model, all 15 pairs) | at least 5 | 26.2 (bands 3 to 4) | 12.9 (3 to 4) | 36.5 (3 to 4) |
-| largest core Vgd ; Vgs ; Vds in the search (V) | 1.98 (plan) | 1.765 / 1.765 ; 1.766 / 1.766 ; 1.361 / 1.398 | 1.590 / 1.588 ; 1.588 / 1.588 ; 1.214 / 1.252 | 1.941 / 1.941 ; 1.944 / 1.944 ; 1.558 / 1.565 |
-| largest bank Vgd ; Vgs ; Vds in the search (V) | 1.98 (plan) | 1.745 / 1.717 ; 1.746 / 1.717 ; 1.645 / 1.630 | 1.587 / 1.545 ; 1.588 / 1.545 ; 1.496 / 1.467 | 1.920 / 1.888 ; 1.920 / 1.888 ; 1.809 / 1.793 |
-| tail current / bias branches (mA / uA), ratio |  | 3.18 / 289, 11.0 ; 1.84 / 218, 8.4 | 3.50 / 293, 12.0 ; 1.96 / 212, 9.3 | 3.16 / 299, 10.6 ; 1.91 / 235, 8.1 |
-| current with en low (uA) |  | 522 | 392 | 696 |
+| calibrated code |  | 16 / 7 | 22 / 9 | 13 / 4 |
+| calibrated amplitude (V, differential peak) | 0.40 to 0.65 | 0.511 / 0.521 | 0.544 / 0.496 | 0.517 / 0.541 |
+| band 0 frequency (GHz, edge 0) | at most 2.380 | 2.1581 | 2.0658 | 2.2675 |
+| band 15 frequency (GHz, edge 1) | at least 2.5035 | 2.6268 | 2.5130 | 2.7508 |
+| phase noise at 1 MHz (dBc/Hz, Leeson estimate) | at most -105 | -119.4 / -118.3 | -120.8 / -119.1 | -118.3 / -117.6 |
+| supply current after calibration (mA) | at most 4.5 at tt | 3.72 / 2.41 | 4.12 / 2.31 | 3.83 / 2.57 |
+| current saving, stretch (%) | at least 25 at tt | 18.1 / 10.4 (slow-corner code 21 / 9) |  |  |
+| amplitude step at the calibrated code (mV) | 60 (plan) | 28 / 44 | 23 / 38 | 35 / 51 |
+| model's code against the loop's (LSB) | at most 1 | 0 / 1 (16 and 16, 6 and 7) | 1 / 0 (21 and 22, 9 and 9) | 0 / 0 |
+| flip amplitude used by the model loop (V) |  | 0.507 / 0.498 | 0.511 / 0.499 | 0.502 / 0.493 |
+| least band overlap (MHz, model, all 15 pairs) | at least 5 | 27.4 (bands 1 to 2) | 13.5 (7 to 8) | 37.2 (1 to 2) |
+| largest core Vgd ; Vgs ; Vds in the search (V) | 1.98 (plan) | 1.767 / 1.764 ; 1.765 / 1.765 ; 1.360 / 1.422 | 1.590 / 1.588 ; 1.588 / 1.588 ; 1.225 / 1.250 | 1.941 / 1.941 ; 1.944 / 1.944 ; 1.562 / 1.565 |
+| largest bank Vgd ; Vgs ; Vds in the search (V) | 1.98 (plan) | 1.762 / 1.716 ; 1.762 / 1.716 ; 1.661 / 1.629 | 1.585 / 1.544 ; 1.586 / 1.544 ; 1.494 / 1.465 | 1.917 / 1.887 ; 1.917 / 1.887 ; 1.806 / 1.792 |
+| tail current / bias branches (mA / uA), ratio |  | 3.15 / 287, 11.0 ; 1.97 / 225, 8.8 | 3.64 / 300, 12.1 ; 1.97 / 212, 9.3 | 3.13 / 298, 10.5 ; 1.91 / 235, 8.1 |
+| current with en low (uA) |  | 521 | 388 | 699 |
 
 The amplitude step is the larger change to either neighbouring code in model_cal's settled
 amplitude map (one transient of the extracted core and bank with vg stepped through the codes),
@@ -73,10 +73,10 @@ maps that model_freq and model_cal fill from block runs at the same corner (see 
 
 | row | limit | figure | view and run |
 |---|---|---|---|
-| amplitude under mismatch, tt band 15 (V) | 0.40 to 0.65 | 0.499 to 0.514, codes 4, 5, 4, 5, 5 (5 samples) | loop, as above |
-| core start-up at code 31 (ns) | at most 100 | 17.3 / 13.3 (tt), 17.0 / 13.2 (ss_cold), 18.1 / 13.9 (ff_hot) | extracted core; `signoff run signoff/colpitts_core.toml` |
-| tank bench, band 0 / band 15 (GHz) | at most 2.380 / at least 2.5035 | 2.2308 / 2.7531 (tt), 2.1231 / 2.6256 (ss_cold), 2.3511 / 2.8885 (ff_hot) | extracted bank, schematic core at code 31; `signoff run signoff/tank_bank.toml` |
-| bias DAC noise, 10 kHz to 10 MHz at 85 C (uV) | at most 20 | 15.8 (tt), 15.1 (ss_cold), 16.5 (ff_hot), worst of codes 0, 15 and 31 | schematic |
+| amplitude under mismatch, tt band 15 (V) | 0.40 to 0.65 | 0.500 to 0.518, codes 6, 7, 7, 7, 7 (5 samples) | loop, as above |
+| core start-up at code 31 (ns) | at most 100 | 17.3 / 13.3 (tt), 17.0 / 13.3 (ss_cold), 17.9 / 13.9 (ff_hot) | extracted core; `signoff run signoff/colpitts_core.toml` |
+| tank bench, band 0 / band 15 (GHz) | at most 2.380 / at least 2.5035 | 2.2308 / 2.7531 (tt), 2.1228 / 2.6255 (ss_cold), 2.3514 / 2.8885 (ff_hot) | extracted bank, schematic core at code 31; `signoff run signoff/tank_bank.toml` |
+| bias DAC noise, 10 kHz to 10 MHz at 85 C (uV) | at most 20 | 15.8 (tt), 15.0 (ss_cold), 16.5 (ff_hot), worst of codes 0, 15 and 31 | schematic |
 | comparator offset sigma (mV) | at most 5 | 2.50 (tt, 30 samples) | schematic |
 | logic bench failures | 0 | 0 of 820 checks | RTL in Icarus |
 | unknown outputs after reset | 0 | 0 (405 samples) | RTL in Icarus |
@@ -84,17 +84,15 @@ maps that model_freq and model_cal fill from block runs at the same corner (see 
 | detailed-route violations | 0 | 0 | the same flow |
 | flip amplitude, det = ref (V) | 0.48 to 0.52 (plan) | 0.4989 / 0.4985 (tt), 0.5005 / 0.5002 (ss_cold), 0.4945 / 0.4940 (ff_hot), at 2.24 / 2.70 GHz | schematic; `make flip`, an earlier run on the same detector and comparator |
 
-The current saving of the stretch row is 15.9 / 15.3% in a later loop run at tt (`make
-calibrate`), after the bench's search for the slow corner's code took ss_cold's high resistors
-and capacitors as well as its transistors, supply and temperature. The `.ci/run` above still
-searched with nominal passives and read 0 / 6.2%. With the bias law tracking the stack, the
-current at a given code hardly depends on the transistors' speed, so only the tank's loss and
-the cold devices raise the slow corner's code, by 5 and 3 codes, which draw 0.71 and 0.34 mA
-more at tt (doc/notes.md, Current saving).
+The current saving of the stretch row is 18.1 / 10.4%. The bench searches for the slow
+corner's code at ss_cold's transistors, supply, temperature and passives (doc/notes.md, Current
+saving). With the bias law tracking the stack, the current at a given code hardly depends on
+the transistors' speed, so only the tank's loss and the cold devices raise the slow corner's
+code, by 5 and 2 codes, which draw 0.73 and 0.29 mA more at tt.
 
-With en low the circuit draws 392 to 696 uA, because the core's replica and mirror and the DAC
-stay biased so that the tail starts at its set current. The DAC alone draws 0.18 to 0.21 mA at
-tt's process and supply and up to 0.34 mA at ff_hot (dac_noise bench at 85 C), above the plan's
+With en low the circuit draws 388 to 699 uA, because the core's replica and mirror and the DAC
+stay biased so that the tail starts at its set current. The DAC alone draws 0.18 to 0.22 mA at
+tt's process and supply and up to 0.35 mA at ff_hot (dac_noise bench at 85 C), above the plan's
 0.2 mA.
 
 Each drawn block has its own configuration of kind analog:
@@ -108,23 +106,24 @@ The wiring figure is signoff's CELL.wiring_fF over all nets. In the core 219 fF 
 between each tank node and its source node, most of it Magic's top-plate to bottom-plate
 capacitance on C1, and the outp and outn sides agree within 1%.
 
-The whole `.ci/run` took 26 minutes of wall time and 170 CPU minutes on 8 cores, inside its
-30 minutes. The loop's own budget is still missed: a loop run took 312 to 425 CPU s in that
-run against 360 s (407 to 425 s for the eight that ran with the machine full), and the loops
-inside model_cal took 329 to 340 s. doc/notes.md records the attempts. `signoff/pending` lists
+The whole `.ci/run` took 26 minutes of wall time and 163 CPU minutes on 8 cores, inside its
+30 minutes. The loop's own budget is still missed: a loop run took 313 to 382 CPU s in that
+run against 360 s (364 to 382 s for the eight that ran with the machine full), and the loops
+inside model_cal took 310 to 341 s. doc/notes.md records the attempts. `signoff/pending` lists
 this budget and the stretch row's shortfall, which gates nothing; `.ci/run` prints the list.
 
 The loop also calibrates at five corners that the locked three do not cross: ss at 1.62 V and
 85 C, ff at 1.98 V and -20 C, ff at 1.62 V and 85 C, each with resistors and capacitors at their
 process's side, ss at 1.62 V and -20 C with them low, and ff at 1.98 V and 85 C with them high.
 Those runs (`signoff sim` from scratch configurations, not in CI, extracted core and bank) end
-with fail low at codes 0 to 28 and 0.463 to 0.557 V. Before the DAC's span was widened from
-0.19 to 0.24 vdd, band 0 failed at two of them (doc/notes.md, Crossed corners and Code
-window). Band 15 at ss, 1.62 V, 85 C reads 2.5046 GHz, 1.1 MHz above its limit.
+with fail low at codes 3 to 28 and 0.484 to 0.547 V. Before the DAC's span was widened from
+0.19 to 0.26 vdd, band 0 failed at two of them (doc/notes.md, Crossed corners and Code
+window). Band 15 at ss, 1.62 V, 85 C reads 2.5045 GHz, 1.0 MHz above its limit.
 
 Not run: a band change after done (the operating rule below forbids it), crossings of the
-corners other than those five, the tank bench at the crossings after the DAC change, the flip
-bench after its earlier `make flip` run, and any phase-noise figure beyond Leeson's estimate.
+corners other than those five, the tank, start-up and DAC noise benches at the crossings after
+the last DAC resize, the flip bench after its earlier `make flip` run, and any phase-noise
+figure beyond Leeson's estimate.
 
 ## Ports
 
@@ -145,7 +144,7 @@ bench after its earlier `make flip` run, and any phase-noise figure beyond Leeso
 The calibrated code is only valid for the band at which it was found. The tank's loss changes
 with frequency, because the inductor's series resistance is fixed and the bank's switches load
 the low bands. The loaded tank's Rp is 215 Ohm at band 0 and 357 Ohm at band 15 (tt loop runs
-of the run in Results, extracted core and bank), and those runs calibrate at codes 15 and 4,
+of the run in Results, extracted core and bank), and those runs calibrate at codes 16 and 7,
 so a code found at one band gives a swing far outside 0.40 to 0.65 V at another. The band must
 therefore be stable before en rises, and every later band change needs an en low pulse and a
 new search before the output is used.

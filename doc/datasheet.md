@@ -60,16 +60,16 @@ follows the stack's Vgs across process and temperature.
 
 The three corners judged are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and
 capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). Loop runs at
-five crossings of these ranges, outside CI, calibrate at codes 0 to 28 with 0.463 to 0.557 V
+five crossings of these ranges, outside CI, calibrate at codes 3 to 28 with 0.484 to 0.547 V
 (doc/notes.md, Code window). Band 15 at ss, 1.62 V, 85 C with high capacitance reads
-2.5046 GHz there, 1.1 MHz above its limit.
+2.5045 GHz there, 1.0 MHz above its limit.
 
 ## Operation
 
 The band must be stable before en rises, and every band change needs an en low pulse and a new
 search before the output is used. The calibrated code holds only for the band at which it was
 found: the inductor's series resistance is fixed and the bank's switches load the low bands, so
-the loaded tank's Rp at band 0 is about 60% of that at band 15 and the two bands calibrate 11
+the loaded tank's Rp at band 0 is about 60% of that at band 15 and the two bands calibrate 9
 codes apart at tt. A code kept across a band change gives a swing far outside 0.40 to 0.65 V.
 
 After en rises and passes a two-flop synchroniser, the logic assumes that code 31 passes and
@@ -85,7 +85,7 @@ follows en. Without it done rises 2.23 us after en, as in every loop run.
 
 ## Electrical characteristics
 
-Every figure comes from the `.ci/run` on a clean clone of commit 3baed3d unless its row names
+Every figure comes from the `.ci/run` on a clean clone of commit 1f91576 unless its row names
 another run, and each row says which view made it. "Loop" is the whole circuit on transistors
 with the logic in d_cosim, colpitts_core and tank_bank extracted from their layouts, and the
 DAC, detector and comparator as schematics with estimated wire loads. Two values are band 0 at
@@ -95,24 +95,24 @@ vtune 0.3 V and band 15 at vtune 1.5 V.
 |---|---|---|---|---|---|
 | enable to done (us) | at most 3.0 | 2.232 | 2.233 | 2.232 | loop |
 | fail flag after the search | 0 | 0 / 0 | 0 / 0 | 0 / 0 | loop |
-| calibrated bias code | | 15 / 4 | 20 / 7 | 12 / 2 | loop |
-| calibrated amplitude (V, differential peak) | 0.40 to 0.65 | 0.501 / 0.501 | 0.525 / 0.487 | 0.538 / 0.535 | loop |
-| band 0 at 0.3 V (GHz) | at most 2.380 | 2.1575 | 2.0644 | 2.2685 | loop |
-| band 15 at 1.5 V (GHz) | at least 2.5035 | 2.6257 | 2.5124 | 2.7506 | loop |
-| phase noise at 1 MHz (dBc/Hz), Leeson estimate | at most -105 | -119.2 / -118.2 | -120.6 / -119.0 | -118.6 / -117.5 | loop and .noise on the core at its code |
-| supply current after calibration (mA) | at most 4.5 at tt | 3.69 / 2.33 | 3.99 / 2.27 | 3.89 / 2.55 | loop |
-| current with en low (uA) | | 522 | 392 | 696 | loop, settled en-low run |
-| amplitude step at the calibrated code (mV) | | 26 / 41 | 22 / 36 | 32 / 48 | settled amplitude map, extracted core and bank |
-| amplitude under mismatch (V), 5 samples at band 15 | 0.40 to 0.65 | 0.499 to 0.514 | | | loop |
-| core start-up at code 31 (ns) | at most 100 | 17.3 / 13.3 | 17.0 / 13.2 | 18.1 / 13.9 | extracted core |
-| bias DAC noise, 10 kHz to 10 MHz at 85 C (uV) | at most 20 | 15.8 | 15.1 | 16.5 | schematic |
+| calibrated bias code |  | 16 / 7 | 22 / 9 | 13 / 4 | loop |
+| calibrated amplitude (V, differential peak) | 0.40 to 0.65 | 0.511 / 0.521 | 0.544 / 0.496 | 0.517 / 0.541 | loop |
+| band 0 at 0.3 V (GHz) | at most 2.380 | 2.1581 | 2.0658 | 2.2675 | loop |
+| band 15 at 1.5 V (GHz) | at least 2.5035 | 2.6268 | 2.5130 | 2.7508 | loop |
+| phase noise at 1 MHz (dBc/Hz), Leeson estimate | at most -105 | -119.4 / -118.3 | -120.8 / -119.1 | -118.3 / -117.6 | loop and .noise on the core at its code |
+| supply current after calibration (mA) | at most 4.5 at tt | 3.72 / 2.41 | 4.12 / 2.31 | 3.83 / 2.57 | loop |
+| current with en low (uA) |  | 521 | 388 | 699 | loop, settled en-low run |
+| amplitude step at the calibrated code (mV) |  | 28 / 44 | 23 / 38 | 35 / 51 | settled amplitude map, extracted core and bank |
+| amplitude under mismatch (V), 5 samples at band 15 | 0.40 to 0.65 | 0.500 to 0.518 |  |  | loop |
+| core start-up at code 31 (ns) | at most 100 | 17.3 / 13.3 | 17.0 / 13.3 | 17.9 / 13.9 | extracted core |
+| bias DAC noise, 10 kHz to 10 MHz at 85 C (uV) | at most 20 | 15.8 | 15.0 | 16.5 | schematic |
 | comparator offset sigma (mV), 30 samples | at most 5 | 2.50 | | | schematic |
-| least overlap of adjacent bands (MHz) | at least 5 | 26.2 | 12.9 | 36.5 | model, maps from the extracted core and bank |
-| model's code against the loop's (LSB) | at most 1 | 0 / 0 | 0 / 0 | 1 / 0 | model and loop |
-| current saving at tt (%), stretch | at least 25 | 15.9 / 15.3 | | | loop and block trials (`make calibrate`, a later run), unmet |
+| least overlap of adjacent bands (MHz) | at least 5 | 27.4 | 13.5 | 37.2 | model, maps from the extracted core and bank |
+| model's code against the loop's (LSB) | at most 1 | 0 / 1 | 1 / 0 | 0 / 0 | model and loop |
+| current saving at tt (%), stretch | at least 25 | 18.1 / 10.4 |  |  | loop and block trials, unmet |
 
 The largest voltage across any terminal pair of a core or bank device during the search is
-1.944 V (core, ff_hot) and 1.920 V (bank, ff_hot), under the 1.98 V of the thin-oxide devices.
+1.944 V (core, ff_hot) and 1.917 V (bank, ff_hot), under the 1.98 V of the thin-oxide devices.
 The phase-noise estimate holds only the 1/f^2 region of Leeson's formula, since ngspice has no
 periodic noise analysis, and the plot below falls 20 dB a decade for that reason.
 
@@ -151,24 +151,22 @@ doc/amp_map.md (`make amp_map`).
 | ![core layout](colpitts_core.png) | ![bank layout](tank_bank.png) |
 
 The tuning curves come from doc/freq_map.md (`make freq_map`), the amplitude curves from
-doc/amp_map.md (`make amp_map`) with the codes of the loop runs in the `.ci/run` of 3baed3d,
+doc/amp_map.md (`make amp_map`) with the codes of the loop runs in the `.ci/run` of 1f91576,
 and the calibration transient and phase-noise curves from that same run (`make plots`). The
 layout pictures come from `make layout_png`, drawn from the GDS that `make layout` writes.
 
 ## Open items
 
-- The current saving at tt, a stretch row, is 15.9 / 15.3% against at least 25% (`make
-  calibrate`, after the slow-corner search took ss_cold's high resistors and capacitors; the
-  `.ci/run` of 3baed3d read 0 / 6.2% with them nominal). The bias law tracks the stack, so the
-  slow corner's code (20 / 7) sits only 5 / 3 codes above typical's (15 / 4), from the tank's
-  loss and the cold devices alone.
-- Run time: a loop run took 312 to 425 CPU s against a budget of 360 s (doc/notes.md). The whole
+- The current saving at tt, a stretch row, is 18.1 / 10.4% against at least 25%. The bias law
+  tracks the stack, so the slow corner's code (21 / 9) sits only 5 / 2 codes above typical's
+  (16 / 7), from the tank's loss and the cold devices alone.
+- Run time: a loop run took 313 to 382 CPU s against a budget of 360 s (doc/notes.md). The whole
   `.ci/run` took 26 minutes on 8 cores, inside its 30.
 - Not run: a band change after done (forbidden by the operating rule), the loop at crossed
-  corners other than those listed in doc/notes.md, the tank bench at the crossings after the
-  DAC change, and any phase-noise figure beyond Leeson's estimate. The flip amplitude comes
+  corners other than those listed in doc/notes.md, the tank, start-up and DAC noise benches at
+  the crossings after the last DAC resize, and any phase-noise figure beyond Leeson's estimate. The flip amplitude comes
   from an earlier `make flip` run.
 - The varactor hardly tunes above 0.9 V at tt and ss_cold (doc/freq_map.md), so the PLL sees
   little tuning gain in the top third of vtune. No row judges it.
-- The DAC draws up to 0.34 mA at ff_hot against the plan's 0.2 mA, and 392 to 696 uA flow with
+- The DAC draws up to 0.35 mA at ff_hot against the plan's 0.2 mA, and 388 to 699 uA flow with
   en low.

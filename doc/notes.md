@@ -143,6 +143,9 @@ configuration, while every core was busy), against 920 s before, and the colpitt
 tank_bank configurations ended 281 s and 121 s after the run began. The loop bench's runs took 312 to 425 CPU s (407 to 425 for the eight that
 ran with the machine full) and model_cal's 329 to 340 s, so the loop's own 360 s budget is
 still missed, now by up to 18%.
+The clean-clone `.ci/run` of 1f91576, after the second DAC resize, took 25 minutes 57 s and 163
+CPU minutes. Its loop runs took 313 to 382 CPU s (364 to 382 for the eight that ran with the
+machine full) and model_cal's 310 to 341 s.
 
 **Looser solver tolerances (fourth attempt at the loop's budget).** On the frozen tt band 15
 deck of that run, reltol 2e-3, or vntol 1e-5 with abstol 1e-11, or all three, gave the same
@@ -191,15 +194,16 @@ barely move the code. The crossed corners showed the opposite: the res/cap corne
 band 0 by 12 codes. The locked slow corner, ss_cold, has both high, so the header now swaps in
 the high resistor and capacitor files as well. In a `signoff sim` of the loop at tt with this
 header the trials then find codes 20 and 7, the ss_cold loop's own codes, against 15 and 5
-before, and the stretch row reads 15.9 and 15.3% in place of 0 and 6.2%.
+before, and the stretch row reads 15.9 and 15.3% in place of 0 and 6.2% (0.24 vdd span). With
+the 0.26 vdd span, the clean-clone `.ci/run` of 1f91576 reads 18.1 and 10.4% (slow-corner codes
+21 and 9 against typical's 16 and 7, 4.46 against 3.72 mA and 2.71 against 2.41 mA).
 
 The row stays short of 25%. The tail current follows vg - Vgs through the replica, and the
 pedestal tracks the stack's Vgs, so at a given code the current hardly depends on the
 transistors' speed. What moves the slow corner's code is the tank's loss at high capacitance and
-the cold devices, and at tt those 5 and 3 codes above typical draw 0.71 and 0.34 mA more
-(4.40 against 3.69 mA, 2.67 against 2.33 mA). A law that tracked the stack less would raise
-the slow corner's code and the figure, but it would widen the code window that the crossings
-already fill. No design change was made for this stretch row.
+the cold devices, which at tt cost a few codes and a few tenths of a mA. A law that tracked the
+stack less would raise the slow corner's code and the figure, but it would widen the code
+window that the crossings already fill. No design change was made for this stretch row.
 
 ## Logic
 
@@ -456,48 +460,56 @@ re-centred. The wider span is now in the design (Code window, below).
 
 ## Code window
 
-**The span was widened and the pedestal raised.** Amplitude maps with vg stepped by a source
-from 40 mV below code 0 to 140 mV above code 31 (model_cal's map deck with 32 even levels,
-scratch runs at the three locked corners and the five crossings, extracted core and bank) put
-the need, at each corner's flip, between 1.7 codes (ff_cold band 15) and 36.2 codes (ss_hot
-band 0) of the old 0.19 vdd/32 step, or 34.5 codes. The ladder's unit went from 28 to 23.3 kOhm
-and the pedestal resistor from 6.8 to 7.2 kOhm, which widens the span from 0.19 to 0.24 vdd and
-keeps 5.5 kOhm at vg, so the filter's pole and its kT/C noise stay as they were. The two
-pedestal diodes went from 200 to 48 um, which raises vp by about 0.1 V and puts the wider
-window back over the need. The new DAC levels from operating points, laid over the same maps,
-gave every code of the loop runs below within one. The circuit keeps the plan's structure (a
-5-bit R-2R ladder, a diode pedestal and the RC filter); only sizes changed, and no separate
-review was held.
+**The span was widened and the pedestal raised (first resize).** Amplitude maps with vg
+stepped by a source from 40 mV below code 0 to 140 mV above code 31 (model_cal's map deck with
+32 even levels, scratch runs at the three locked corners and the five crossings, extracted core
+and bank) put the need, at each corner's flip, between 1.7 codes (ff_cold band 15) and 36.2
+codes (ss_hot band 0) of the old 0.19 vdd/32 step, or 34.5 codes. The ladder's unit went from
+28 to 23.3 kOhm and the pedestal resistor from 6.8 to 7.2 kOhm, which widens the span to
+0.24 vdd and keeps 5.5 kOhm at vg, so the filter's pole and its kT/C noise stay as they were.
+The two pedestal diodes went from 200 to 48 um, which raises vp by about 0.1 V. DAC levels from
+operating points, laid over the same maps, predicted the loop's codes within one. The loop then
+passed at all eight corners (the clean-clone `.ci/run` of 3baed3d for the locked three), with
+codes from 0 (ff_cold band 15) to 28 (ss_hot band 0).
 
-`signoff sim` of the loop bench (extracted core and bank) after the change:
+**The first resize left too few codes at the bottom.** An independent reading of the change
+found ff_hot band 15 at code 2, where the plan's bias range asks for three codes to spare at
+each end of the window (code 3 or above there), and ff_cold band 15 at code 0. The span is now
+0.26 vdd (unit 21.5 kOhm, pedestal resistor 7.4 kOhm, still 5.5 kOhm at vg) and the diodes
+56 um, chosen with the same maps. The circuit keeps the plan's structure (a 5-bit R-2R ladder,
+a diode pedestal and the RC filter); only sizes changed, and no separate review was held
+before the build.
+
+`signoff sim` after the second resize, extracted core and bank (the locked corners' loops are
+those inside model_cal):
 
 | corner | band 0 code, amplitude (V), GHz | band 15 code, amplitude (V), GHz |
 |---|---|---|
-| tt | 15, 0.501, 2.1575 | 4, 0.501, 2.6257 |
-| ss_cold | 20, 0.525, 2.0644 | 7, 0.487, 2.5124 |
-| ff_hot | 12, 0.538, 2.2685 | 2, 0.535, 2.7506 |
-| ss_hot | 28, 0.508, 2.0546 | 11, 0.484, 2.5046 |
-| ff_hot_rc_high | 23, 0.502, 2.0541 | 7, 0.463, 2.5255 |
-| ff_cold | 8, 0.557, 2.2764 | 0, 0.516, 2.7587 |
-| ff_hot_low | 17, 0.514, 2.2733 | 4, 0.498, 2.7437 |
-| ss_cold_rc_low | 11, 0.539, 2.2766 | 3, 0.537, 2.7326 |
+| tt | 16, 0.511 | 7, 0.521 |
+| ss_cold | 22, 0.544 | 9, 0.496 |
+| ff_hot | 13, 0.517 | 4, 0.541 |
+| ss_hot | 28, 0.499, 2.0541 | 12, 0.484, 2.5045 |
+| ff_hot_rc_high | 23, 0.494, 2.0537 | 9, 0.490, 2.5267 |
+| ff_cold | 9, 0.526, 2.2744 | 3, 0.547, 2.7606 |
+| ff_hot_low | 18, 0.522, 2.2737 | 7, 0.520, 2.7448 |
+| ss_cold_rc_low | 12, 0.531, 2.2760 | 5, 0.528, 2.7320 |
 
-- Every run ends with fail low, and every amplitude is inside 0.40 to 0.65 V. The five tt band
-  15 mismatch samples calibrated at codes 4, 5, 4, 5 and 5 with 0.499 to 0.514 V.
-- The codes now run from 0 (ff_cold band 15) to 28 (ss_hot band 0). At code 0 ff_cold band 15
-  gives 0.516 V, which leaves about 130 mV below 0.65 V for a part faster than ff_cold, and
-  ss_hot band 0 has three codes to spare at the top.
-- A code is now 13.9 mV of vg at tt in place of 11.4 mV, and the amplitude step at the
-  calibrated code rises with it, to about 50 mV at ff_cold band 15 by the maps.
-- ss_hot band 15 reads 2.5046 GHz, 1.1 MHz above its limit. It is a crossing, not a locked
-  corner, and its margin is the tank bank's, which the bias change does not move.
-- The DAC noise at 85 C is 15.1 to 16.5 uV (`signoff sim` of dac_noise at the three locked
-  corners), against 14.9 to 16.3 uV before. The DAC draws 0.18 to 0.21 mA at tt and up to 0.34 mA
-  at ff_hot.
-- At the five crossings (`signoff sim` of startup and dac_noise, band 0 only for the start-up)
-  the core starts in 13.0 to 29.4 ns at code 31 (16.0 to 43.2 ns before), since code 31 now
-  sits higher, and the DAC noise at each corner's own temperature is 13.7 to 16.5 uV. The tank
-  bench was not run again at the crossings.
+- Every run ends with fail low, and every amplitude is inside 0.40 to 0.65 V. The codes run
+  from 3 (ff_cold band 15) to 28 (ss_hot band 0), so even the crossings keep three codes at
+  each end, and the locked corners run from 4 (ff_hot band 15) to 22 (ss_cold band 0).
+- A code is about 15 mV of vg at tt in place of 11.4 mV, and the amplitude step at the
+  calibrated code rises with it, to 51 mV at ff_hot band 15 (model_cal's map) against the
+  plan's 60 mV, and to about 55 mV at ff_cold band 15 by the maps.
+- ss_hot band 15 reads 2.5045 GHz, 1.0 MHz above its limit. It is a crossing, not a locked
+  corner, and its margin is the tank bank's, which the bias does not move.
+- The DAC noise at 85 C is 15.0 to 16.5 uV (`signoff sim` of dac_noise at the three locked
+  corners), against 14.9 to 16.3 uV with the old span, and the DAC draws 0.18 to 0.22 mA at
+  tt's process and supply and up to 0.35 mA at ff_hot. The core starts in 13.5 to 18.5 ns at
+  code 31 at the locked corners.
+- With the first resize, the five crossings (`signoff sim` of startup and dac_noise, band 0
+  only for the start-up) started in 13.0 to 29.4 ns at code 31 (16.0 to 43.2 ns with the old
+  span) and gave 13.7 to 16.5 uV of DAC noise at each corner's own temperature. Neither was run
+  again after the second resize, nor the tank bench at the crossings.
 
 ## Bench load
 
