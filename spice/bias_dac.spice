@@ -14,7 +14,7 @@ XMI4P codeb4 code4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.2
 
 * LEG SWITCHES
 * A leg sits at vdd for a one bit. Switch resistance in a 2R leg unbalances the
-* binary weights, so the switches are wide enough to keep DNL under 0.05 LSB.
+* binary weights, so the switches are wide enough to keep DNL under 0.06 LSB.
 XMS0N leg0 codeb0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; about 200 Ohm on
 XMS0P leg0 codeb0 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; matched to the nfet on resistance
 XMS1N leg1 codeb1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; about 200 Ohm on, as XMS0N
