@@ -164,8 +164,11 @@ layout pictures come from `make layout_png`, drawn from the GDS that `make layou
   `.ci/run` took 26 minutes on 8 cores, inside its 30.
 - Not run: a band change after done (forbidden by the operating rule), the loop at crossed
   corners other than those listed in doc/notes.md, the tank, start-up and DAC noise benches at
-  the crossings after the last DAC resize, and any phase-noise figure beyond Leeson's estimate. The flip amplitude comes
-  from an earlier `make flip` run.
+  the crossings after the last DAC resize, and any phase-noise figure beyond Leeson's estimate.
+  The flip amplitude comes from an earlier `make flip` run.
+- At the detector release the DAC is still 0.34 to 0.51 LSB behind a falling code (design
+  review X3), so a trial can pass about half a code early. Every settled swing after the search
+  stays inside 0.40 to 0.65 V.
 - The varactor hardly tunes above 0.9 V at tt and ss_cold (doc/freq_map.md), so the PLL sees
   little tuning gain in the top third of vtune. No row judges it.
 - The DAC draws up to 0.35 mA at ff_hot against the plan's 0.2 mA, and 388 to 699 uA flow with
