@@ -254,7 +254,8 @@ built yet, the row says so and the item stands in ``signoff/pending``.
    * - X3
      - With the code stepped down as in the trials, vg is still 0.34 to 0.42 LSB high at the
        detector release at ss_cold and 0.37 to 0.51 LSB at ss, 1.62 V, 85 C (codes stepped into
-       the DAC and core by sources, trial timing from the RTL); the filter settles with 128 to
+       the DAC and core by sources, trial timing from the RTL, on the first resize, whose
+       5.5 kOhm and filter the second keeps); the filter settles with 128 to
        150 ns where the trials assume 130 ns. A wider LSB turns the same lag into more swing,
        about 22 mV at ff_hot band 15.
      - minor
