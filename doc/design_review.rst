@@ -11,9 +11,10 @@ who had only the specification, the plan and the proposal, and worked its cases 
 four single-device runs. Its findings are cases N1 to N4. Loop runs at corners that the locked
 three do not cross gave case X1, which was fixed by resizing the DAC within its planned
 structure. One reviewer with no part in it then read that resize against the specification and
-the plan, with hand work and scratch runs of the DAC and the core, and found cases X2 and X3. Each row gives the failing case, how serious it
-was, the fix now in the design, and the bench or run that covers it. Where that bench is not
-built yet, the row says so and the item stands in ``signoff/pending``.
+the plan, with hand work and scratch runs of the DAC and the core, and found cases X2 and X3.
+Each row gives the failing case, how serious it was, the fix now in the design, and the bench
+or run that covers it. Where that bench is not built yet, the row says so and the item stands
+in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -87,8 +88,8 @@ built yet, the row says so and the item stands in ``signoff/pending``.
      - The current saving was measured against code 31, which draws about 1.44 times the current
        of code 28, so the figure was inflated.
      - minor
-     - The tt loop finds the slow corner's code by its own block-level search under the slow
-       transistor section, and compares with that code.
+     - The tt loop finds the slow corner's code by its own block-level search at ss_cold's
+       transistors, supply, temperature and passives, and compares with that code.
      - ``current_saving`` (stretch)
    * - R10
      - Fourteen loop runs and the short benches take about 10 minutes on 8 cores and 30 to 40 on
@@ -113,8 +114,8 @@ built yet, the row says so and the item stands in ``signoff/pending``.
        and every later band change needs an en low pulse and a new search before the output is
        used.
      - README.md (Ports) and doc/datasheet.md (Operation). The tt loop runs show the case: band 0
-       calibrates at code 22 and band 15 at code 8 (clean-clone run of 64f7676), so a code kept
-       across the band change is 14 codes off. No bench changes the band after done, because
+       calibrates at code 16 and band 15 at code 7 (clean-clone run of 1f91576), so a code kept
+       across the band change is 9 codes off. No bench changes the band after done, because
        the rule forbids it.
    * - D1
      - With the Colpitts gates at vg and the cross-coupled pair straight on the footer, the
@@ -182,8 +183,8 @@ built yet, the row says so and the item stands in ``signoff/pending``.
      - minor
      - The new bias chain adds no slow pole (6 to 15 ns at the mirror node, 3 ns at the tail
        gate), so vg's 90 to 130 ns filter pole stays the settling limit within 0.4 LSB.
-     - ``loop`` (cal_time and codes at every corner); ``model_agreement`` at tt band 0, where vg
-       3 mV short at the release of trial 4 makes the loop's code one above the static model's
+     - ``loop`` (cal_time and codes at every corner); ``model_agreement``, where the loop's code
+       sits one above the static model's at tt band 15 and ss_cold band 0 (run of 1f91576)
    * - W3
      - Near its threshold the core starts slowly, so a code at the threshold can read as failing.
      - minor
@@ -255,8 +256,8 @@ built yet, the row says so and the item stands in ``signoff/pending``.
      - With the code stepped down as in the trials, vg is still 0.34 to 0.42 LSB high at the
        detector release at ss_cold and 0.37 to 0.51 LSB at ss, 1.62 V, 85 C (codes stepped into
        the DAC and core by sources, trial timing from the RTL, on the first resize, whose
-       5.5 kOhm and filter the second keeps); the filter settles with 128 to
-       150 ns where the trials assume 130 ns. A wider LSB turns the same lag into more swing,
+       5.5 kOhm and filter the second keeps); the filter settles with 128 to 150 ns where the
+       trials assume 130 ns. A wider LSB turns the same lag into more swing,
        about 22 mV at ff_hot band 15.
      - minor
      - None. The lag can let a trial pass about half a code early, so the settled swing may end
