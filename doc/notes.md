@@ -140,9 +140,10 @@ span, the whole run took 26 minutes 12 s of wall time and 170 CPU minutes (30 mi
 cores is the budget). The sumcolp configuration's rows took 1,338 s and its faults 216 s. The
 twelve start-up runs took 98 to 255 s of wall time each (the longer ones in colpitts_core's
 configuration, while every core was busy), against 920 s before, and the colpitts_core and
-tank_bank configurations ended 281 s and 121 s after the run began. The loop bench's runs took 312 to 425 CPU s (407 to 425 for the eight that
-ran with the machine full) and model_cal's 329 to 340 s, so the loop's own 360 s budget is
-still missed, now by up to 18%.
+tank_bank configurations ended 281 s and 121 s after the run began. The loop bench's runs
+took 312 to 425 CPU s (407 to 425 for the eight that ran with the machine full) and model_cal's
+329 to 340 s, so the loop's own 360 s budget is still missed, now by up to 18%.
+
 The clean-clone `.ci/run` of 1f91576, after the second DAC resize, took 25 minutes 57 s and 163
 CPU minutes. Its loop runs took 313 to 382 CPU s (364 to 382 for the eight that ran with the
 machine full) and model_cal's 310 to 341 s.
@@ -557,10 +558,9 @@ The planted fault in the project is tests/faults/cal_not_frozen.patch (9 failure
 The model_freq bench fills the model's frequency map from block transients of the extracted
 core and bank with the inductor, DAC, detector and load, and judges every pair of adjacent band
 codes on the model's own output. Each band runs at a fixed code, about the codes that ss_cold
-calibrates to, so that every band oscillates at every corner. With the first DAC span these were
-25 at band 0 and one less a band; since the span was widened (Code window) they run in even
-steps between ss_cold's codes at band 0 and band 15. The table below is from the first span.
-The CI run fills the 30 entries that the overlaps read (each band at 0.3 and 1.5 V); the other
+calibrates to, so that every band oscillates at every corner. With the original DAC span these
+were 25 at band 0 and one less a band. Since the span was widened (Code window) they run in
+even steps between ss_cold's codes at band 0 and band 15. The CI run fills the 30 entries that the overlaps read (each band at 0.3 and 1.5 V); the other
 entries stay zero and no judged figure reads them.
 
 **A vtune step does not settle inside a short window.** The varactor gate returns to its bias
@@ -579,9 +579,9 @@ each.
 ff_hot the tuning goes on to about 1.1 V (doc/freq_map.md). No row judges the tuning gain, but
 the PLL will see almost none in the top third of vtune.
 
-Figures from model_freq runs on the extracted core and bank, all 15 pairs (tt through `signoff
-sim`; ss_cold and ff_hot by the bench on signoff's header and netlist, ff_hot on an earlier
-revision of the bench with the same method):
+Figures from model_freq runs with the original DAC span on the extracted core and bank, all
+15 pairs (tt through `signoff sim`; ss_cold and ff_hot by the bench on signoff's header and
+netlist, ff_hot on an earlier revision of the bench with the same method):
 
 | corner | least overlap (MHz) | pair | 0 to 1 (MHz) | 7 to 8 (MHz) | swing (V) | CPU (s) |
 |---|---|---|---|---|---|---|
