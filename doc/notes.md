@@ -560,8 +560,9 @@ core and bank with the inductor, DAC, detector and load, and judges every pair o
 codes on the model's own output. Each band runs at a fixed code, about the codes that ss_cold
 calibrates to, so that every band oscillates at every corner. With the original DAC span these
 were 25 at band 0 and one less a band. Since the span was widened (Code window) they run in
-even steps between ss_cold's codes at band 0 and band 15. The CI run fills the 30 entries that the overlaps read (each band at 0.3 and 1.5 V); the other
-entries stay zero and no judged figure reads them.
+even steps between ss_cold's codes at band 0 and band 15. The CI run fills the 30 entries that
+the overlaps read (each band at 0.3 and 1.5 V); the other entries stay zero and no judged
+figure reads them.
 
 **A vtune step does not settle inside a short window.** The varactor gate returns to its bias
 through 51 kOhm and the 1.8 pF coupling capacitor in about 100 ns, so each point is its own
