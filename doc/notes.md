@@ -366,6 +366,11 @@ Contacts painted at minimum area fail the one-direction enclosure rules (via.5a,
 metal is grown past each contact. Equal-width metal3 L-corners read as width errors and get
 square ends, and a metal2 strap ending 0.06 um short of a via pad failed met2.2.
 
+**The dummy unit's via3 sat at a fixed height.** layout/tank_bank.tcl placed the dummy's via3
+and metal4 strap at the y of row 0, which is right only while the dummy stays in row 0. They
+now follow the dummy's row. A KLayout layout diff of the GDS before and after found the
+geometry identical.
+
 ## Flip amplitude
 
 `make flip` drives the detector from a differential current into the lumped inductor and a
