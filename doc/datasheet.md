@@ -171,5 +171,5 @@ layout pictures come from `make layout_png`, drawn from the GDS that `make layou
   stays inside 0.40 to 0.65 V.
 - The varactor hardly tunes above 0.9 V at tt and ss_cold (doc/freq_map.md), so the PLL sees
   little tuning gain in the top third of vtune. No row judges it.
-- The DAC draws up to 0.35 mA at ff_hot against the plan's 0.2 mA, and 388 to 699 uA flow with
-  en low.
+- The DAC draws up to 0.35 mA at ff_hot (dac_noise bench at 85 C, schematic) against the plan's
+  0.2 mA, and 388 to 699 uA flow with en low (loop).
