@@ -106,11 +106,13 @@ The wiring figure is signoff's CELL.wiring_fF over all nets. In the core 219 fF 
 between each tank node and its source node, most of it Magic's top-plate to bottom-plate
 capacitance on C1, and the outp and outn sides agree within 1%.
 
-The whole `.ci/run` took 26 minutes of wall time and 163 CPU minutes on 8 cores, inside its
-30 minutes. The loop's own budget is still missed: a loop run took 313 to 382 CPU s in that
-run against 360 s (364 to 382 s for the eight that ran with the machine full), and the loops
-inside model_cal took 310 to 341 s. doc/notes.md records the attempts. `signoff/pending` lists
-this budget and the stretch row's shortfall, which gates nothing; `.ci/run` prints the list.
+The run-time budgets are not held. The whole `.ci/run` above took 26 minutes of wall time and
+163 CPU minutes on 8 cores, inside its 30 minutes, but a later clean-clone run of commit 72c9f9e,
+with the same circuit and decks, took 37 minutes and 208 CPU minutes on the same machine, so
+the CPU time of identical runs moves by about a quarter with the machine's load. A loop run took
+313 to 382 CPU s in the run above and 375 to 483 s in the later one, against 360 s. doc/notes.md
+records the attempts. `signoff/pending` lists both budgets and the stretch row's shortfall,
+which gates nothing; `.ci/run` prints the list.
 
 The loop also calibrates at five corners that the locked three do not cross: ss at 1.62 V and
 85 C, ff at 1.98 V and -20 C, ff at 1.62 V and 85 C, each with resistors and capacitors at their

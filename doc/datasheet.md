@@ -160,8 +160,9 @@ layout pictures come from `make layout_png`, drawn from the GDS that `make layou
 - The current saving at tt, a stretch row, is 18.1 / 10.4% against at least 25%. The bias law
   tracks the stack, so the slow corner's code (21 / 9) sits only 5 / 2 codes above typical's
   (16 / 7), from the tank's loss and the cold devices alone.
-- Run time: a loop run took 313 to 382 CPU s against a budget of 360 s (doc/notes.md). The whole
-  `.ci/run` took 26 minutes on 8 cores, inside its 30.
+- Run time: a loop run took 313 to 382 CPU s in the run above and 375 to 483 s in a later
+  clean-clone run of the same circuit (72c9f9e), against a budget of 360 s. The whole `.ci/run`
+  took 26 minutes on 8 cores in the first and 37 in the second, against 30 (doc/notes.md).
 - Not run: a band change after done (forbidden by the operating rule), the loop at crossed
   corners other than those listed in doc/notes.md, the tank, start-up and DAC noise benches at
   the crossings after the last DAC resize, and any phase-noise figure beyond Leeson's estimate.

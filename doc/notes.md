@@ -148,6 +148,12 @@ The clean-clone `.ci/run` of 1f91576, after the second DAC resize, took 25 minut
 CPU minutes. Its loop runs took 313 to 382 CPU s (364 to 382 for the eight that ran with the
 machine full) and model_cal's 310 to 341 s.
 
+**Identical runs differ by a quarter.** A last clean-clone `.ci/run` of 72c9f9e, whose circuit,
+decks and benches equal 1f91576's (only documents changed), took 36 minutes 59 s and 208 CPU
+minutes, with loop runs of 375 to 483 CPU s, the sumcolp rows 1,845 s and its faults 356 s.
+Nothing else ran on the machine. The 30-minute budget is met on a quiet machine but not held,
+so it stands in `signoff/pending` as ci_time beside loop_cpu.
+
 **Looser solver tolerances (fourth attempt at the loop's budget).** On the frozen tt band 15
 deck of that run, reltol 2e-3, or vntol 1e-5 with abstol 1e-11, or all three, gave the same
 code, t_done, amplitude (within 0.03 mV) and frequency (within 0.04 MHz), with 0.9 to 7% fewer
