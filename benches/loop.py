@@ -4,6 +4,7 @@ import math
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -100,14 +101,36 @@ def child_cpu():
     return spent.ru_utime + spent.ru_stime
 
 
+# A logic that fails to load leaves ngspice running on with undriven bridges, or hung, so
+# these lines of Icarus and d_cosim end the run as soon as they are printed.
+LOAD_FAILURE = re.compile(r"unable to open input file|\.vvp:\d+: |cannot open shared library|"
+                          r"d_cosim failed|mismatched xspice/co-simulator", re.I)
+
+
 def run_ngspice(deck_path, log_path):
+    for tool in ("ngspice", "stdbuf"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not on the path")
     before = child_cpu()
+    # line-buffered, so that a load error is read while ngspice still runs
+    command = ["stdbuf", "-oL", "-eL", "ngspice", "-b", str(deck_path)]
+    load_error = None
     with open(log_path, "w") as log_file:
-        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
-                                stdout=log_file, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(command, cwd=deck_path.parent, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True, errors="replace")
+        for line in process.stdout:
+            log_file.write(line)
+            if LOAD_FAILURE.search(line):
+                load_error = line.strip()
+                process.kill()
+                break
+        process.stdout.close()
+        returncode = process.wait()
     CPU_SECONDS[deck_path.stem] = child_cpu() - before
+    if load_error:
+        raise BenchError(f"{deck_path.name}: logic failed to load, ngspice stopped: {load_error}")
     log = log_path.read_text(errors="replace")
-    if result.returncode != 0:
+    if returncode != 0:
         raise BenchError(f"ngspice failed on {deck_path.name}, see {log_path}")
     for line in log.splitlines():
         if FAILURE.search(line):
@@ -115,6 +138,21 @@ def run_ngspice(deck_path, log_path):
         if "transient op" in line.lower():
             raise BenchError(f"{deck_path.name}: operating point failed ({line.strip()})")
     return log
+
+
+def logic_model(name, compiled, folder):
+    """The .model line of a compiled logic in d_cosim, copied into the run folder.
+
+    ngspice lowercases its netlist, sim_args included, so an absolute path with capitals names
+    a file that does not exist. The copy has a lower-case name and is named relative to the
+    folder that ngspice runs in."""
+    compiled = Path(compiled)
+    if not compiled.is_file():
+        raise BenchError(f"{compiled} is missing; run make rtl first")
+    local = Path(folder) / compiled.name.lower()
+    if compiled.resolve() != local.resolve():
+        shutil.copyfile(compiled, local)
+    return f'.model {name} d_cosim simulation="ivlng" sim_args=["{local.name}"]'
 
 
 def usage(log):
@@ -442,11 +480,10 @@ def raw_key(name):
 
 # LOOP TRANSIENT
 
-def loop_deck(setting, sigma, nodes, step):
+def loop_deck(setting, sigma, nodes, step, stop=STOP):
     vdd = setting["vdd"]
-    vvp = ROOT / "build" / "rtl" / "sumcolp_cal.vvp"
-    if not vvp.is_file():
-        raise BenchError(f"{vvp} is missing; run make rtl first")
+    logic = logic_model("sumcolp_cal_logic", ROOT / "build" / "rtl" / "sumcolp_cal.vvp",
+                        setting["dir"])
     vectors = ["v(outp)", "v(outn)", "v(en_in)", "v(done)", "v(fail)"]
     vectors += [f"v(code{bit})" for bit in range(5)] + ["i(vdd)", "v(xdut.vg)"]
     vectors += [probe(node) for node in nodes if node not in ("outp", "outn")]
@@ -455,7 +492,7 @@ def loop_deck(setting, sigma, nodes, step):
     high = CLOCK_PERIOD / 2 - 0.225e-9
     return f"""* sumcolp loop, {setting['corner']}, edge {setting['edge']}
 {includes(setting, merged=True)}
-.model sumcolp_cal_logic d_cosim simulation="ivlng" sim_args=["{vvp}"]
+{logic}
 
 * supplies and bench inputs
 Vdd vdd 0 {vdd}
@@ -470,13 +507,13 @@ Cdone done 0 10f
 Cfail fail 0 10f
 
 * seeded tank noise, sized from .noise
-{noise_sources(sigma, noise_seed(setting), STOP)}
+{noise_sources(sigma, noise_seed(setting), stop)}
 
 XDUT {' '.join(DUT_PORTS)} sumcolp
 
 * XSPICE devices cut trtol to 1 by default, which multiplies the steps by about 7
 .option {OPTIONS}
-.tran {step} {STOP} 0 {step}
+.tran {step} {stop} 0 {step}
 .control
 set num_threads=1
 save {listed}
@@ -488,9 +525,9 @@ stop when v(done) > {done_level}
 run
 let t_now = time[length(time) - 1]
 let t_resume = t_now + {SETTLED_SPAN + 1e-9}
-if t_now < {STOP * (1 - 1e-6):.9g}
+if t_now < {stop * (1 - 1e-6):.9g}
   delete all
-  if t_resume < {STOP:.9g}
+  if t_resume < {stop:.9g}
     stop when time > $&t_resume
   end
   resume

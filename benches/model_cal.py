@@ -436,11 +436,12 @@ def model_parameters(amplitudes):
 
 def model_deck(setting, amplitudes, flip, vvp):
     vdd = setting["vdd"]
+    logic = loop.logic_model("sumcolp_cal_model_logic", vvp, setting["dir"])
     band = vdd if setting["edge"] else 0.0
     vtune = 1.5 if setting["edge"] else 0.3
     high = loop.CLOCK_PERIOD / 2 - 0.225e-9
     return f"""* sumcolp model loop, {setting['corner']}, edge {setting['edge']}
-.model sumcolp_cal_model_logic d_cosim simulation="ivlng" sim_args=["{vvp}"]
+{logic}
 .model sumcolp_vco_model sumcolp_vco vth={0.5 * vdd}
 {model_parameters(amplitudes)}
 
