@@ -1,22 +1,40 @@
 .subckt tank_bank outp outn vtune band0 band1 band2 band3 vdd vss
 
-* BIAS STRING
-* vvar sets the varactor gates at 0.65 vdd and voff the off switch nodes at
-* 0.30 vdd. A higher vvar keeps more varactor swing at ss_cold, a lower one keeps
-* the gate within 1.98 V of the bulk under a larger swing at ff_hot (up to about
-* 0.7 V a side at 0.65 vdd).
+* SWITCH BIAS STRING
 * The switch drivers run from vhi (0.95 vdd) down to von (0.055 vdd), not from
 * the rails. A switch gate line rides on the common-mode ripple of its nodes
 * (about 50 mV at 0.7 V differential peak), and from a rail that ripple would
-* take the driver past 1.98 V at ff_hot.
-XRD1 vdd vhi vss sky130_fd_pr__res_high_po w=0.35 l=4.5  ; 5.4 kOhm, places vhi near 0.95 vdd
-XRD2 vhi vvar vss sky130_fd_pr__res_high_po w=0.35 l=33  ; 34 kOhm, 16 uA through the string
-XRD3 vvar voff vss sky130_fd_pr__res_high_po w=0.35 l=38.5  ; 39 kOhm
-XRD4 voff von vss sky130_fd_pr__res_high_po w=0.35 l=26.7  ; 27.5 kOhm, places voff near 0.54 V
-XRD5 von vss vss sky130_fd_pr__res_high_po w=0.35 l=5.3  ; 6.2 kOhm, places von near 0.1 V
-XMDV vss vvar vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  ; about 1.4 pF gate decoupling on vvar
+* take the driver past 1.98 V at ff_hot. voff holds the off switch nodes at
+* 0.30 vdd, and vwell biases the top varactor slice's p-well at 0.25 vdd.
+XRD1 vdd vhi vss sky130_fd_pr__res_high_po w=0.35 l=15.9  ; places vhi near 0.95 vdd
+XRD2 vhi voff vss sky130_fd_pr__res_high_po w=0.35 l=214  ; 5.4 uA through the string at tt
+XRD3 voff vwell vss sky130_fd_pr__res_high_po w=0.35 l=17  ; places vwell near 0.25 vdd
+XRD4 vwell von vss sky130_fd_pr__res_high_po w=0.35 l=64.5  ; places von near 0.055 vdd
+XRD5 von vss vss sky130_fd_pr__res_high_po w=0.35 l=17.3  ; places von near 0.1 V
 XMDO vss voff vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  ; about 0.35 pF gate decoupling on voff
 XMDH vss vhi vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  ; as XMDO, on vhi
+XMDW vdd vwell vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  ; inverted pfet, about 0.35 pF from vwell to vdd
+
+* VARACTOR GATE BIAS
+* A PTAT current runs down a resistor string into a replica of one varactor
+* finger, so each slice's gate bias is the replica's Vgs plus a PTAT step and
+* does not follow vdd. The top of the string, vgate3, must stay at or below
+* about 1.46 V at ss_cold, so that XMPC stays saturated at vdd - 50 mV there.
+XMRA nref nref vss vss sky130_fd_pr__nfet_01v8 w=8 l=10 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; reference diode in weak inversion, long against DIBL
+XMRB pmirror nref sref vss sky130_fd_pr__nfet_01v8 w=64 l=10 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9  ; eight times XMRA, about 78 mV across XRR at tt
+XRR sref vss vss sky130_fd_pr__res_high_po w=0.35 l=150  ; 0.5 uA reference at tt
+XMPA nref pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16  ; reference mirror
+XMPB pmirror pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=4 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16  ; matched to XMPA
+XMPC vgate3 pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=4 nf=4 ad=11.6 as=17.4 pd=81.16 ps=121.7  ; 1 uA string current, weak inversion for 0.1 V of headroom
+XMST nref vgate3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; start-up, off once vgate3 is up
+XMREP vrep vrep vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; one varactor finger, the threshold replica
+XRS1 vrep vgate1 vss sky130_fd_pr__res_high_po w=0.35 l=350  ; slice 1 transition near vtune 0.35 V at tt
+XRS2 vgate1 vgate2 vss sky130_fd_pr__res_high_po w=0.35 l=245  ; slice 2 near 0.6 V
+XRS3 vgate2 vgate3 vss sky130_fd_pr__res_high_po w=0.35 l=410  ; slice 3 near 1.0 V, as high as ss_cold allows
+XMDG1 vss vgate1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  ; about 1.7 pF, string noise corner near 200 kHz
+XMDG2 vss vgate2 vss vss sky130_fd_pr__nfet_01v8 w=40 l=5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  ; as XMDG1
+XMDG3 vss vgate3 vss vss sky130_fd_pr__nfet_01v8 w=40 l=5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  ; as XMDG1
+XMDM vdd pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  ; about 0.8 pF, filters the mirror gate
 
 * BIT 0
 * A high band bit opens the switch and removes the bit. Its nodes then sit at
@@ -90,15 +108,33 @@ XRB3 b3 bias3 vss sky130_fd_pr__res_high_po w=0.35 l=19  ; 20 kOhm, as bit 0
 
 * FIXED CAPACITANCE
 * The trim that places both band edges. Two opposed plates keep the sides equal.
-XCF0 outp outn sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6  ; 325 fF
-XCF1 outn outp sky130_fd_pr__cap_mim_m3_1 w=12.6 l=12.6  ; matched to XCF0
+XCF0 outp outn sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3  ; 310 fF
+XCF1 outn outp sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3  ; matched to XCF0
 
 * VARACTOR
-XMVP vtune gp vtune vss sky130_fd_pr__nfet_01v8 w=111.0 l=0.5 nf=10 ad=16.095 as=19.314 pd=113.9 ps=136.68  ; about 2.3 bank LSBs of swing over 0.3 to 1.5 V at tt
-XMVN vtune gn vtune vss sky130_fd_pr__nfet_01v8 w=111.0 l=0.5 nf=10 ad=16.095 as=19.314 pd=113.9 ps=136.68  ; matched to XMVP
-XCCP gp outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; 1.8 pF, the largest unit the kit draws
-XCCN gn outn sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; matched to XCCP
-XRVP gp vvar vss sky130_fd_pr__res_high_po w=0.35 l=50  ; 51 kOhm gate bias
-XRVN gn vvar vss sky130_fd_pr__res_high_po w=0.35 l=50  ; matched to XRVP
+* Three slices of the inversion-mode pair, each on its own gate bias, spread the
+* C-V transition over vtune. Slice 3 sits in an isolated p-well (deep n-well on
+* vdd) biased at vwell, which takes 0.4 V off its gate-to-bulk stress and some
+* of its body effect. vwell stays within 0.2 V above the 0.3 V floor of vtune,
+* so the p-well junction leaks under 5 nA at ff_hot. A p-well tied to vtune
+* would let slice 3 reach accumulation near vtune 1.5 V at ss_cold.
+XMV1P vtune g1p vtune vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  ; slice 1, the bottom of vtune
+XMV1N vtune g1n vtune vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  ; matched to XMV1P
+XCC1P g1p outp sky130_fd_pr__cap_mim_m3_1 w=23 l=23  ; about 1.1 pF, large against the slice for low gate noise
+XCC1N g1n outn sky130_fd_pr__cap_mim_m3_1 w=23 l=23  ; matched to XCC1P
+XRV1P g1p vgate1 vss sky130_fd_pr__res_high_po w=0.35 l=910  ; 1 MOhm, keeps the gate noise at 1 MHz low and filters the bias near 30 kHz
+XRV1N g1n vgate1 vss sky130_fd_pr__res_high_po w=0.35 l=910  ; matched to XRV1P
+XMV2P vtune g2p vtune vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  ; slice 2, fills between slices 1 and 3
+XMV2N vtune g2n vtune vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  ; matched to XMV2P
+XCC2P g2p outp sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2  ; about 0.36 pF, a small slice between the others
+XCC2N g2n outn sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2  ; matched to XCC2P
+XRV2P g2p vgate2 vss sky130_fd_pr__res_high_po w=0.35 l=910  ; 1 MOhm, keeps the gate noise at 1 MHz low and filters the bias near 30 kHz
+XRV2N g2n vgate2 vss sky130_fd_pr__res_high_po w=0.35 l=910  ; matched to XRV2P
+XMV3P vtune g3p vtune vwell sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32  ; slice 3, the largest, because its tail sets the gain above 1.2 V
+XMV3N vtune g3n vtune vwell sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32  ; matched to XMV3P
+XCC3P g3p outp sky130_fd_pr__cap_mim_m3_1 w=26.8 l=26.8  ; about 1.47 pF, sets slice 3's share of the tuning
+XCC3N g3n outn sky130_fd_pr__cap_mim_m3_1 w=26.8 l=26.8  ; matched to XCC3P
+XRV3P g3p vgate3 vss sky130_fd_pr__res_high_po w=0.35 l=910  ; 1 MOhm, keeps the gate noise at 1 MHz low and filters the bias near 30 kHz
+XRV3N g3n vgate3 vss sky130_fd_pr__res_high_po w=0.35 l=910  ; matched to XRV3P
 
 .ends tank_bank
