@@ -33,8 +33,8 @@ LAST_CODE = 9
 
 # TRANSIENT SETTINGS
 # Each point is its own transient from the operating point, because a vtune step
-# couples into the varactor gate, which returns through 51 kOhm and 1.8 pF in about
-# 100 ns. The kick starts the core near its final swing, which settles within 10 ns.
+# couples into the varactor gates, which return through 1 MOhm and up to 1.7 pF in
+# about 2 us. The kick starts the core near its final swing, which settles within 10 ns.
 STEP = 19.7e-12
 SETTLE = 12e-9
 STOP = 20e-9
