@@ -634,7 +634,7 @@ def code_sources(code, vdd):
     return "\n".join(f"Vcode{bit} code{bit} 0 {vdd if code >> bit & 1 else 0.0}" for bit in range(5))
 
 
-def small_signal_deck(setting, code, f_center, name, header=None):
+def small_signal_deck(setting, code, f_center, name, header=None, bias=False):
     vdd = setting["vdd"]
     low = 0.7 * f_center
     high = 1.3 * f_center
@@ -656,7 +656,7 @@ XIND outp outn ctap sumcolp_inductor
 XDAC code0 code1 code2 code3 code4 vg vdd 0 bias_dac
 XDET outp outn vb vref det_rst det ref vdd 0 peak_detector
 Itest outn outp dc 0 ac 1
-
+{bias_node_lines() if bias else ""}
 .control
 set num_threads=1
 ac lin 601 {low} {high}
@@ -668,18 +668,20 @@ let tail = i(vctap)
 let bias = i(vcore)
 echo small_tail = $&tail
 echo small_bias = $&bias
+{bias_node_levels() if bias else ""}
 noise v(outp,outn) itest lin 3 {f_center - OFFSET} {f_center + OFFSET}
 setplot noise1
 write {setting['dir'] / (name + '_noise.raw')} inoise_spectrum
+{bias_node_control() if bias else ""}
 quit
 .endc
 .end
 """
 
 
-def small_signal(setting, code, f_center, name, header=None):
+def small_signal(setting, code, f_center, name, header=None, bias=False):
     deck = setting["dir"] / f"{name}.sp"
-    deck.write_text(small_signal_deck(setting, code, f_center, name, header))
+    deck.write_text(small_signal_deck(setting, code, f_center, name, header, bias))
     log = run_ngspice(deck, setting["dir"] / f"{name}.log")
     currents = echoed(log, "small_", ("tail", "bias"), deck.name)
     ac = measure.read_raw(setting["dir"] / f"{name}_ac.raw")
@@ -687,8 +689,189 @@ def small_signal(setting, code, f_center, name, header=None):
     f_tank, rp, q_loaded = measure.tank_resonance(
         ac["frequency"].real, ac["v(outp)"] - ac["v(outn)"])
     density = float(abs(noise["inoise_spectrum"][1])) ** 2
-    return {"f_tank": f_tank, "rp": rp, "q_loaded": q_loaded, "density": density,
-            "tail": currents["tail"], "bias": currents["bias"]}
+    found = {"f_tank": f_tank, "rp": rp, "q_loaded": q_loaded, "density": density,
+             "tail": currents["tail"], "bias": currents["bias"]}
+    if bias:
+        found["nodes"] = bias_node_readings(log, deck.name)
+    return found
+
+
+# FM NOISE OF THE BIAS NODES
+# Noise at 1 MHz on a node that sets the tail current or the varactor's capacitance
+# modulates the frequency, which a .noise run at the bias point cannot see. Each node's
+# term is its .noise density at the offset times its pushing, the partial derivative of
+# the frequency against that node. Short transients at the found code measure the pushing:
+# one as it is and one for each node with a small DC current into it (vtune's source is
+# moved instead), present from the operating point on, so no filter has to settle. A
+# linear fit to every node's mean in each run gives the partial derivatives, which keeps
+# the move that a vg step makes on nb out of vg's own term.
+# name: (nodes averaged, node that takes the test current, move asked for in V)
+BIAS_NODES = {
+    "tail": (("xcore.nb",), "xcore.nb", 3e-3),
+    "vg": (("vg",), "vg", 10e-3),
+    "pair": (("xcore.g3", "xcore.g4"), "xcore.vbx", 20e-3),
+    "varactor": (("xbank.gp", "xbank.gn"), "xbank.vvar", 20e-3),
+    "vtune": (("vtune",), None, 20e-3),
+}
+TEST_CURRENT = 1e-6
+PUSH_STOP = 130e-9
+PUSH_WINDOW = 40e-9
+PUSH_KICK = "pulse(0 3m 0.2n 0.1n 0.1n 0.3n 1)"
+
+
+def bias_node_lines():
+    """A mean node and a test current source, idle at 0 A, for each bias node."""
+    lines = ["* bias nodes, their means and test currents"]
+    for name, (nodes, injected, _) in BIAS_NODES.items():
+        mean = " + ".join(f"v({node})" for node in nodes)
+        lines.append(f"Bmean_{name} mean_{name} 0 V = ({mean}) / {len(nodes)}")
+        if injected:
+            lines.append(f"Itest_{name} 0 {injected} dc 0")
+    return "\n".join(lines)
+
+
+def bias_node_levels():
+    """Each node's voltage at the operating point."""
+    lines = []
+    for name in BIAS_NODES:
+        lines += [f"let at = v(mean_{name})", f"echo small_at_{name} = $&at"]
+    return "\n".join(lines)
+
+
+def bias_node_control():
+    """Each node's move under its test current, and its noise at the offset."""
+    lines = []
+    for name, (_, injected, _) in BIAS_NODES.items():
+        if injected:
+            lines += [f"alter itest_{name} dc = {TEST_CURRENT}", "op",
+                      f"let moved = v(mean_{name})", f"echo small_moved_{name} = $&moved",
+                      f"alter itest_{name} dc = 0"]
+    for name in BIAS_NODES:
+        # the spectrum is the plot before the integrated noise that the run leaves current
+        lines += [f"noise v(mean_{name}) itest lin 3 {0.99 * OFFSET} {1.01 * OFFSET}",
+                  "setplot previous",
+                  "let density = onoise_spectrum[1]", "let point = frequency[1]",
+                  f"echo small_vn_{name} = $&density", f"echo small_fn_{name} = $&point"]
+    return "\n".join(lines)
+
+
+def bias_node_readings(log, deck_name):
+    """{name: {"at", "ohm", "vn"}}: each bias node's voltage, DC resistance to its test
+    current, and noise density (V/sqrt(Hz)) at the offset."""
+    names = [f"{kind}_{name}" for name in BIAS_NODES for kind in ("at", "vn", "fn")]
+    names += [f"moved_{name}" for name, (_, injected, _) in BIAS_NODES.items() if injected]
+    values = echoed(log, "small_", names, deck_name)
+    readings = {}
+    for name, (_, injected, _) in BIAS_NODES.items():
+        if abs(values[f"fn_{name}"] - OFFSET) > 0.01 * OFFSET:
+            raise BenchError(f"{deck_name}: noise of {name} read at {values[f'fn_{name}']:g} Hz")
+        reading = {"at": values[f"at_{name}"], "vn": values[f"vn_{name}"]}
+        if injected:
+            reading["ohm"] = (values[f"moved_{name}"] - values[f"at_{name}"]) / TEST_CURRENT
+            if not reading["ohm"] > 0:
+                raise BenchError(f"{deck_name}: {name} moved {reading['ohm'] * TEST_CURRENT:g} V "
+                                 "under its test current")
+        readings[name] = reading
+    return readings
+
+
+def push_currents(readings):
+    """Test current of each injected node for its asked move, from its DC resistance."""
+    return {name: move / readings[name]["ohm"]
+            for name, (_, injected, move) in BIAS_NODES.items() if injected}
+
+
+def push_deck(setting, code, currents):
+    vdd = setting["vdd"]
+    vtune = 1.5 if setting["edge"] else 0.3
+    listed = " ".join(["v(outp)", "v(outn)"] + [f"v(mean_{name})" for name in BIAS_NODES])
+    runs = []
+    for index, name in enumerate([None, *BIAS_NODES]):
+        if name is None:
+            setup, undo = [], []
+        elif name in currents:
+            setup = [f"alter itest_{name} dc = {currents[name]:.6g}"]
+            undo = [f"alter itest_{name} dc = 0"]
+        else:
+            setup = [f"alter vtune dc = {vtune + BIAS_NODES[name][2]:.6g}"]
+            undo = [f"alter vtune dc = {vtune}"]
+        runs += setup + [f"tran {STEP} {PUSH_STOP} 0 {STEP}",
+                         f"write {setting['dir'] / f'push_{index}.raw'} {listed}"] + undo
+    runs = "\n".join(runs)
+    return f"""* sumcolp pushing of the bias nodes at code {code}
+{includes(setting, merged=True)}
+Vdd vdd 0 {vdd}
+{tank_sources(setting)}
+{code_sources(code, vdd)}
+Ven en 0 {vdd}
+Vrst det_rst 0 {vdd}
+XCORE outp outn vg en vdd 0 colpitts_core
+XBANK outp outn vtune band0 band1 band2 band3 vdd 0 tank_bank
+XIND outp outn vdd sumcolp_inductor
+XDAC code0 code1 code2 code3 code4 vg vdd 0 bias_dac
+XDET outp outn vb vref det_rst det ref vdd 0 peak_detector
+
+* A short differential pulse starts the core, so each run settles in its own length.
+Ikick outp outn {PUSH_KICK}
+{bias_node_lines()}
+.option {OPTIONS}
+.control
+set num_threads=1
+set filetype=binary
+save {listed}
+{runs}
+quit
+.endc
+.end
+"""
+
+
+def push_run(path):
+    """(frequency, {name: mean voltage}) over the last window of one pushing run."""
+    wave = measure.read_raw(path)
+    time = wave["time"]
+    tank = wave["v(outp)"] - wave["v(outn)"]
+    start = time[-1] - PUSH_WINDOW
+    try:
+        amplitude = measure.peak_amplitude(time, tank, start=start)
+    except measure.MeasureError:
+        amplitude = 0.0
+    if amplitude < MIN_AMPLITUDE:
+        raise BenchError(f"{path.name}: no oscillation ({amplitude:.3g} V) in the pushing run")
+    found, _ = measure.trapezoidal_frequency(time, tank, start=start)
+    means = {name: measure.time_average(time, wave[f"v(mean_{name})"], start=start)
+             for name in BIAS_NODES}
+    return found, means
+
+
+def bias_noise(setting, code, readings, leeson):
+    """FM terms of the bias nodes and the total with Leeson's figure, with notes."""
+    deck = setting["dir"] / "push.sp"
+    deck.write_text(push_deck(setting, code, push_currents(readings)))
+    run_ngspice(deck, setting["dir"] / "push.log")
+    frequencies, voltages = [], []
+    for index in range(len(BIAS_NODES) + 1):
+        path = setting["dir"] / f"push_{index}.raw"
+        found, means = push_run(path)
+        path.unlink()
+        frequencies.append(found)
+        voltages.append([means[name] for name in BIAS_NODES])
+    pushing = measure.pushing_coefficients(frequencies, voltages)
+    figures, notes, terms = {}, [], []
+    for (name, reading), coefficient, moved in zip(
+            readings.items(), pushing, (row[index] - voltages[0][index]
+                                        for index, row in enumerate(voltages[1:]))):
+        term = measure.fm_phase_noise(coefficient, reading["vn"], OFFSET)
+        terms.append(term)
+        figures.update({f"vn_{name}_nv": reading["vn"] * 1e9,
+                        f"push_{name}_mhz_per_v": coefficient * 1e-6,
+                        f"fm_{name}_dbc": term})
+        notes.append(f"bias node {name}: {reading['vn'] * 1e9:.3g} nV/rtHz at 1 MHz, "
+                     f"{coefficient * 1e-6:+.4g} MHz/V from a {moved * 1e3:+.3g} mV move, "
+                     f"{term:.1f} dBc/Hz")
+    figures["pn1m_total_dbc"] = measure.total_phase_noise(leeson, terms)
+    figures["push_cpu_s"] = CPU_SECONDS["push"]
+    return figures, notes
 
 
 # IDLE CURRENT
@@ -886,7 +1069,8 @@ def main():
 
     # tank, noise and stack current at the calibrated code
     f_center = figures["f_ghz"] * 1e9 if "f_ghz" in figures else sized["f_tank"]
-    found = small_signal(setting, figures["code"], f_center, "leeson")
+    nominal = not setting["seed"]
+    found = small_signal(setting, figures["code"], f_center, "leeson", bias=nominal)
     figures.update({"tail_ma": found["tail"] * 1e3, "bias_ua": found["bias"] * 1e6})
     if found["bias"] > 0:
         figures["tail_ratio"] = found["tail"] / found["bias"]
@@ -898,6 +1082,11 @@ def main():
             found["density"], setting["temp"])
         figures.update({"tank_f_ghz": found["f_tank"] * 1e-9, "rp_ohm": found["rp"],
                         "ql": found["q_loaded"], "noise_factor": factor, "pn1m_dbc": pn})
+        # the pushing runs are left out of the mismatch samples
+        if nominal:
+            terms, lines = bias_noise(setting, figures["code"], found["nodes"], pn)
+            figures.update(terms)
+            notes += lines
     else:
         notes.append(f"no oscillation at code {figures['code']} ({figures['amp_v']:.3g} V): "
                      "f_ghz and pn1m_dbc not measured")

@@ -385,3 +385,55 @@ def largest_differences(time, nodes, devices, pairs, start, stop):
             raise MeasureError("no device to measure")
         found[figure] = best
     return found
+
+
+# FM NOISE OF BIAS NODES
+
+def pushing_coefficients(frequencies, voltages):
+    """Partial derivatives (Hz/V) of the frequency against each of n bias nodes.
+
+    frequencies holds n + 1 runs' frequencies, the unmoved run first, and voltages the same
+    runs' node voltages, one row of n a run. With f = f0 + sum K_i (v_i - v0_i), the n moved
+    runs give n equations for the n coefficients."""
+    try:
+        frequencies = np.asarray(frequencies, dtype=float)
+        voltages = np.asarray(voltages, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError("frequencies and voltages must be numbers") from None
+    if frequencies.ndim != 1 or frequencies.size < 2:
+        raise MeasureError("need the unmoved run and at least one moved run")
+    count = frequencies.size - 1
+    if voltages.shape != (count + 1, count):
+        raise MeasureError(f"voltages must be {count + 1} runs of {count} nodes, "
+                           f"not {voltages.shape}")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(voltages))):
+        raise MeasureError("a frequency or voltage is not finite")
+    moves = voltages[1:] - voltages[0]
+    shifts = frequencies[1:] - frequencies[0]
+    if np.linalg.matrix_rank(moves) < count or np.linalg.cond(moves) > 1e6:
+        raise MeasureError("the runs do not move the nodes apart enough to tell them apart")
+    return np.linalg.solve(moves, shifts)
+
+
+def fm_phase_noise(coefficient, density, offset):
+    """L(offset) in dBc/Hz that a bias node's noise gives through its pushing.
+
+    density is the node's noise voltage at the offset (V/sqrt(Hz)) and coefficient its
+    pushing (Hz/V). Small FM of frequency noise K v gives L = (K v)^2 / (2 offset^2)."""
+    for name, number in (("coefficient", coefficient), ("density", density), ("offset", offset)):
+        if not (isinstance(number, (int, float, np.floating)) and math.isfinite(number)):
+            raise MeasureError(f"{name} must be a finite number")
+    if density <= 0 or offset <= 0:
+        raise MeasureError("density and offset must be positive")
+    if coefficient == 0:
+        raise MeasureError("a pushing of exactly zero gives no figure in dBc/Hz")
+    return 10 * math.log10((coefficient * density) ** 2 / (2 * offset ** 2))
+
+
+def total_phase_noise(leeson, terms):
+    """Leeson's figure and the FM terms, each in dBc/Hz, added as powers."""
+    values = [leeson, *terms]
+    if not all(isinstance(value, (int, float, np.floating)) and math.isfinite(value)
+               for value in values):
+        raise MeasureError("every figure must be a finite number in dBc/Hz")
+    return 10 * math.log10(sum(10 ** (value / 10) for value in values))

@@ -351,3 +351,131 @@ def test_slow_header_refuses_a_header_without_a_setting(tmp_path):
     header.write_text((CASES / "typical_header.spice").read_text().replace(".temp 27\n", ""))
     with pytest.raises(loop.BenchError):
         loop.slow_header({"header": header, "dir": tmp_path})
+
+
+# FM NOISE OF THE BIAS NODES
+
+def small_log(moves=None, points=None):
+    lines = ["small_tail = 3.1e-3", "small_bias = 2.9e-4"]
+    for index, name in enumerate(loop.BIAS_NODES):
+        lines.append(f"small_at_{name} = {0.5 + 0.1 * index}")
+        lines.append(f"small_vn_{name} = {(index + 1) * 1e-9}")
+        lines.append(f"small_fn_{name} = {(points or {}).get(name, 1e6)}")
+        if loop.BIAS_NODES[name][1]:
+            move = (moves or {}).get(name, 1e-3)
+            lines.append(f"small_moved_{name} = {0.5 + 0.1 * index + move}")
+    return "\n".join(lines) + "\n"
+
+
+def test_bias_node_readings_give_resistance_and_noise():
+    readings = loop.bias_node_readings(small_log(moves={"tail": 0.933e-3}), "leeson.sp")
+    assert list(readings) == list(loop.BIAS_NODES)
+    assert readings["tail"]["ohm"] == pytest.approx(933.0)
+    assert readings["vg"]["ohm"] == pytest.approx(1000.0)
+    assert readings["vg"]["vn"] == pytest.approx(2e-9)
+    assert "ohm" not in readings["vtune"]
+    currents = loop.push_currents(readings)
+    assert currents["tail"] == pytest.approx(loop.BIAS_NODES["tail"][2] / 933.0)
+    assert "vtune" not in currents
+
+
+@pytest.mark.parametrize("log", [
+    small_log().replace("small_vn_vg", "small_vx_vg"),          # a density is missing
+    small_log().replace("small_at_tail = 0.5", "small_at_tail = abc"),
+    small_log(moves={"pair": -1e-3}),                            # moved the wrong way
+    small_log(moves={"pair": 0.0}),                              # never moved
+    small_log(points={"varactor": 1e7}),                         # noise read elsewhere
+])
+def test_bias_node_readings_refuse_a_bad_log(log):
+    with pytest.raises(loop.BenchError):
+        loop.bias_node_readings(log, "leeson.sp")
+
+
+def test_push_deck_moves_one_node_a_run(tmp_path):
+    setting = {"header": "h.spice", "netlist": "n.spice", "merged": "m.spice", "dir": tmp_path,
+               "vdd": 1.8, "corner": "tt", "edge": 0, "seed": ""}
+    currents = {"tail": 3.2e-6, "vg": 1.8e-6, "pair": 5e-6, "varactor": 4e-7}
+    deck = loop.push_deck(setting, 16, currents)
+    assert deck.count("\ntran ") == len(loop.BIAS_NODES) + 1
+    assert "alter itest_tail dc = 3.2e-06" in deck and "alter itest_tail dc = 0" in deck
+    assert "alter vtune dc = 0.32" in deck and "alter vtune dc = 0.3\n" in deck
+    for index in range(len(loop.BIAS_NODES) + 1):
+        assert f"push_{index}.raw" in deck
+    assert "Vcode4 code4 0 1.8" in deck and "Vcode3 code3 0 0.0" in deck
+    assert "set num_threads=1" in deck
+
+
+def raw_bytes(names, rows):
+    lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    return ("\n".join(lines) + "\nBinary:\n").encode() + np.asarray(rows, "<f8").tobytes()
+
+
+def test_bias_noise_recovers_a_known_fm_sum(tmp_path, monkeypatch):
+    # each run moves one node, and vg's run also moves nb as the replica does
+    truth = {"tail": 350e6, "vg": 20e6, "pair": -15e6, "varactor": 60e6, "vtune": 45e6}
+    base = {"tail": 0.72, "vg": 1.15, "pair": 0.91, "varactor": 1.17, "vtune": 0.3}
+    names = list(loop.BIAS_NODES)
+    runs = [dict(base)]
+    for name in names:
+        moved = dict(base)
+        moved[name] += loop.BIAS_NODES[name][2]
+        if name == "vg":
+            moved["tail"] += 0.4e-3
+        runs.append(moved)
+    step = 24.7e-12
+    time = np.arange(0.0, loop.PUSH_STOP, step)
+
+    def fake_ngspice(deck, log):
+        for index, levels in enumerate(runs):
+            shift = sum(truth[name] * (levels[name] - base[name]) for name in names)
+            # the phase turns by 2 atan(w h / 2) a step, as in a trapezoidal-rule transient
+            turn = 2 * np.arctan(np.pi * (2.16e9 + shift) * step)
+            tank = 0.25 * np.sin(turn * np.arange(time.size))
+            columns = [time, 1.8 + tank, 1.8 - tank] + [np.full(time.size, levels[name])
+                                                      for name in names]
+            vectors = ["time", "v(outp)", "v(outn)"] + [f"v(mean_{name})" for name in names]
+            (tmp_path / f"push_{index}.raw").write_bytes(raw_bytes(vectors, np.column_stack(columns)))
+        loop.CPU_SECONDS["push"] = 1.0
+        return ""
+
+    monkeypatch.setattr(loop, "run_ngspice", fake_ngspice)
+    setting = {"header": "h.spice", "netlist": "n.spice", "merged": "m.spice", "dir": tmp_path,
+               "vdd": 1.8, "corner": "tt", "edge": 0, "seed": ""}
+    readings = {name: {"at": base[name], "vn": 10e-9, "ohm": 1e3} for name in names}
+    del readings["vtune"]["ohm"]
+    figures, notes = loop.bias_noise(setting, 16, readings, -120.0)
+    # crossings read a 40 ns window to about 10 kHz
+    for name in names:
+        error = figures[f"push_{name}_mhz_per_v"] * 1e6 - truth[name]
+        assert abs(error) * loop.BIAS_NODES[name][2] < 10e3
+    assert figures["push_tail_mhz_per_v"] == pytest.approx(350.0, rel=0.01)
+    # 350 MHz/V on 10 nV/rtHz is 3.5 Hz/rtHz, -112.1 dBc/Hz at 1 MHz
+    assert figures["fm_tail_dbc"] == pytest.approx(-112.13, abs=0.1)
+    expected = measure.total_phase_noise(-120.0, [figures[f"fm_{name}_dbc"] for name in names])
+    assert figures["pn1m_total_dbc"] == pytest.approx(expected)
+    assert -112.2 < figures["pn1m_total_dbc"] < -111.0
+    assert len(notes) == len(names)
+    assert not list(tmp_path.glob("push_*.raw"))
+
+
+def test_bias_noise_needs_an_oscillation(tmp_path, monkeypatch):
+    time = np.arange(0.0, loop.PUSH_STOP, 24.7e-12)
+    names = list(loop.BIAS_NODES)
+
+    def quiet_ngspice(deck, log):
+        for index in range(len(names) + 1):
+            columns = [time, np.full(time.size, 1.8), np.full(time.size, 1.8)]
+            columns += [np.full(time.size, 1.0) for _ in names]
+            vectors = ["time", "v(outp)", "v(outn)"] + [f"v(mean_{name})" for name in names]
+            (tmp_path / f"push_{index}.raw").write_bytes(raw_bytes(vectors, np.column_stack(columns)))
+        loop.CPU_SECONDS["push"] = 1.0
+        return ""
+
+    monkeypatch.setattr(loop, "run_ngspice", quiet_ngspice)
+    setting = {"header": "h.spice", "netlist": "n.spice", "merged": "m.spice", "dir": tmp_path,
+               "vdd": 1.8, "corner": "tt", "edge": 1, "seed": ""}
+    readings = {name: {"at": 1.0, "vn": 1e-9, "ohm": 1e3} for name in names}
+    with pytest.raises(loop.BenchError, match="no oscillation"):
+        loop.bias_noise(setting, 7, readings, -118.0)

@@ -417,3 +417,75 @@ def test_time_average_runs_without_numpy_trapezoid(monkeypatch):
     time = np.array([0.0, 1.0, 3.0, 4.0])
     value = np.array([1.0, 1.0, 3.0, 3.0])
     assert measure.time_average(time, value) == pytest.approx(2.0)
+
+
+# FM NOISE OF BIAS NODES
+
+def test_fm_term_of_one_hertz_per_root_hertz():
+    # 100 MHz/V on 10 nV/rtHz is 1 Hz/rtHz of frequency noise, 1 / (2e12) at 1 MHz
+    assert measure.fm_phase_noise(100e6, 10e-9, 1e6) == pytest.approx(-123.0103, abs=1e-3)
+    assert measure.fm_phase_noise(-100e6, 10e-9, 1e6) == pytest.approx(-123.0103, abs=1e-3)
+
+
+def test_fm_term_scales_with_pushing_noise_and_offset():
+    base = measure.fm_phase_noise(100e6, 10e-9, 1e6)
+    assert measure.fm_phase_noise(200e6, 10e-9, 1e6) - base == pytest.approx(6.0206, abs=1e-3)
+    assert measure.fm_phase_noise(100e6, 20e-9, 1e6) - base == pytest.approx(6.0206, abs=1e-3)
+    assert measure.fm_phase_noise(100e6, 10e-9, 2e6) - base == pytest.approx(-6.0206, abs=1e-3)
+
+
+@pytest.mark.parametrize("coefficient,density,offset", [
+    (float("nan"), 1e-9, 1e6), (1e8, -1e-9, 1e6), (1e8, 0.0, 1e6), (1e8, 1e-9, 0.0),
+    (0.0, 1e-9, 1e6), ("1e8", 1e-9, 1e6), (1e8, float("inf"), 1e6)])
+def test_fm_term_refuses_bad_input(coefficient, density, offset):
+    with pytest.raises(measure.MeasureError):
+        measure.fm_phase_noise(coefficient, density, offset)
+
+
+def test_total_adds_powers():
+    # two equal figures give 3 dB more, and a term 20 dB down adds 0.04 dB
+    assert measure.total_phase_noise(-120.0, [-120.0]) == pytest.approx(-116.9897, abs=1e-3)
+    assert measure.total_phase_noise(-120.0, [-140.0, -140.0]) == pytest.approx(-119.9140,
+                                                                                abs=1e-3)
+    assert measure.total_phase_noise(-120.0, []) == pytest.approx(-120.0)
+    # the P1 case: a tail term 13 dB above a -119.4 floor
+    assert measure.total_phase_noise(-119.4, [-106.6]) == pytest.approx(-106.38, abs=0.01)
+
+
+@pytest.mark.parametrize("terms", [[float("nan")], [-110.0, None], ["-110"]])
+def test_total_refuses_bad_terms(terms):
+    with pytest.raises(measure.MeasureError):
+        measure.total_phase_noise(-120.0, terms)
+
+
+def test_pushing_coefficients_from_crossed_moves():
+    # node 0 (vg) also moves node 1 (nb) in its run, as a replica would
+    truth = np.array([20e6, -300e6, 80e6])
+    base = np.array([1.2, 0.72, 1.17])
+    moves = np.array([[0.010, 0.0008, 0.0], [0.0, 0.003, 0.0], [0.0, 0.0, 0.020]])
+    voltages = np.vstack([base, base + moves])
+    frequencies = 2.16e9 + (voltages - base) @ truth
+    found = measure.pushing_coefficients(frequencies, voltages)
+    assert found == pytest.approx(truth, rel=1e-6)
+    # the plain ratio of vg's run would read its move on nb as its own pushing
+    plain = (frequencies[1] - frequencies[0]) / moves[0, 0]
+    assert abs(plain - truth[0]) > 0.5 * abs(truth[0])
+
+
+def test_pushing_coefficient_sign_follows_the_move():
+    voltages = [[1.0], [1.01]]
+    assert measure.pushing_coefficients([2.4e9, 2.4e9 + 1e6], voltages)[0] == pytest.approx(1e8)
+    assert measure.pushing_coefficients([2.4e9, 2.4e9 - 1e6], voltages)[0] == pytest.approx(-1e8)
+
+
+@pytest.mark.parametrize("frequencies,voltages", [
+    ([2.4e9, 2.401e9], [[1.0], [1.0]]),                       # the node never moved
+    ([2.4e9, 2.401e9, 2.402e9], [[1.0, 0.5], [1.01, 0.5]]),   # a run is missing
+    ([2.4e9], [[1.0]]),                                      # no moved run
+    ([2.4e9, float("nan")], [[1.0], [1.01]]),
+    ([2.4e9, 2.401e9], [[1.0], ["x"]]),
+    ([2.4e9, 2.401e9, 2.402e9], [[1.0, 0.5], [1.01, 0.51], [1.02, 0.52]]),  # moves alike
+])
+def test_pushing_coefficients_refuse_bad_runs(frequencies, voltages):
+    with pytest.raises(measure.MeasureError):
+        measure.pushing_coefficients(frequencies, voltages)

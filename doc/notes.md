@@ -651,3 +651,42 @@ drive of the others.
 **Two loops in a row took 17 minutes.** The first whole run at tt ran its two edges one after
 the other (741 CPU s, about 17 minutes). The edges now run side by side, as two processes of one
 ngspice thread each, since model_cal's runs are the longest of sumcolp's configuration.
+
+## Phase noise beyond Leeson's floor
+
+Leeson's figure comes from .noise at the bias point and holds only the 1/f^2 floor of the
+tank and the core. Noise at 1 MHz on a node that sets the tail current or the varactor's
+capacitance moves the frequency, and a .noise run around the carrier cannot see it. The loop
+now adds, at the found code, the FM of five bias nodes: the tail mirror's gate nb, vg, the mean
+of the pair's two gates, the mean of the two varactor gates and vtune behind its 1 kOhm source.
+
+- Each node's density comes from .noise on a mean node (a B source, noiseless) at 1 MHz, in the
+  same run as the Leeson figure.
+- Each node's pushing is a partial derivative. One short transient (130 ns from a kick) runs as
+  it is, and one for each node with a small DC current into it, or vtune's source moved, so the
+  operating point already holds the move and no filter has to settle. The currents come from
+  each node's DC resistance, for moves of 3 mV on nb, 10 mV on vg and 20 mV on the others. A
+  linear fit of the frequency against every node's mean over the last 40 ns of each run gives
+  the coefficients. A plain ratio would count vg's move on nb through the replica as vg's own.
+- A term is L = (K v)^2 / (2 df^2). The total adds Leeson's figure and the five terms as powers.
+  Correlation between nodes (vg's noise reaches nb through the replica) is left out.
+
+The pushing runs take about 65 CPU s an edge and are left out of the mismatch samples.
+
+**The total sees the tail term on the present circuit.** At tt (signoff sim of the loop on
+the extracted core and bank, commit 90b572c with this bench) the terms are:
+
+| node | band 0, code 16 | band 15, code 7 |
+|---|---|---|
+| tail mirror gate nb | 13.9 nV/rtHz, 379 MHz/V, -108.6 dBc/Hz | 14.5 nV/rtHz, 358 MHz/V, -108.7 dBc/Hz |
+| vg | 8.2 nV/rtHz, 40 MHz/V, -132.6 dBc/Hz | 8.2 nV/rtHz, 78 MHz/V, -126.9 dBc/Hz |
+| pair gates | 24.5 nV/rtHz, -28 MHz/V, -126.4 dBc/Hz | 25.8 nV/rtHz, -66 MHz/V, -118.4 dBc/Hz |
+| varactor gates | 15.4 nV/rtHz, -31 MHz/V, -129.5 dBc/Hz | 16.7 nV/rtHz, 10 MHz/V, -138.9 dBc/Hz |
+| vtune source | 4.1 nV/rtHz, 42 MHz/V, -138.3 dBc/Hz | 4.1 nV/rtHz, 0.16 MHz/V, -186.9 dBc/Hz |
+| Leeson | -119.4 dBc/Hz | -118.3 dBc/Hz |
+| total | -108.1 dBc/Hz | -107.8 dBc/Hz |
+
+The tail term sits 11 dB above the Leeson floor at both edges. With XM5's 48 mS its pushing is
+7.9 MHz/mA, against the 10 MHz/mA that a current step into the tail gave in the design review,
+and the term is 2 dB below that review's impulse-sensitivity figure (-106.6 dBc/Hz at band 0).
+The pair's gate bias is a second term at band 15, as large as the floor itself.
