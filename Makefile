@@ -50,12 +50,14 @@ flow:
 	flow/run.sh
 
 # The configurations run side by side, so that the small ones fill the cores that the long
-# model_cal runs leave idle at the end of sumcolp's. Each log is printed when all have ended.
+# model_cal runs leave idle at the end of sumcolp's. Each log is printed when all have ended,
+# and .ci/cpu_report.py reads each run's CPU time from build/logs.
 signoff: rtl model layout
-	@mkdir -p build/logs && rm -f build/logs/*.status
+	@mkdir -p build/logs && rm -f build/logs/*.status build/logs/*.time
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  { signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; } & \
+	  { /usr/bin/time -f "%U %S %e" -o build/logs/$$name.time signoff run $$config > build/logs/$$name.log 2>&1; \
+	    echo $$? > build/logs/$$name.status; } & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
