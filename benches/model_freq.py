@@ -14,7 +14,7 @@ from loop import BenchError, ROOT  # noqa: E402
 from sumcolp import measure  # noqa: E402
 
 BANDS = 16
-VTUNE = [round(0.3 + 0.2 * k, 3) for k in range(7)]
+VTUNE = [round(0.3 + 0.1 * k, 3) for k in range(13)]
 LOW = 0
 HIGH = len(VTUNE) - 1
 PAIRS = [(band, band + 1) for band in range(BANDS - 1)]
@@ -44,7 +44,10 @@ MIN_AMPLITUDE = 0.1
 AMPLITUDE_DRIFT = 0.03
 FREQUENCY_DRIFT = 1e6
 
-MODEL_TOLERANCE = 1e-3
+# At the default reltol of 1e-3 (2.5 MHz at 2.5 GHz) the DC sweep left some grid points up to
+# 2 MHz off a test map on the 0.1 V grid, so the model deck tightens reltol and vntol.
+MODEL_TOLERANCE = 1e-3  # MHz
+MODEL_OPTIONS = ".options reltol=1e-9 vntol=1e-9"
 
 
 def code_for_band(band):
@@ -231,6 +234,7 @@ Vtune vtune 0 {VTUNE[0]}
 {chr(10).join(instances)}
 .model sumcolp_vco_model sumcolp_vco vth={0.5 * vdd}
 {model_parameters(frequencies)}
+{MODEL_OPTIONS}
 .control
 pre_osdi {OSDI}
 set num_threads=1
@@ -305,7 +309,7 @@ def least_overlap(found):
 # MAIN
 
 def full_map():
-    """True when SIGNOFF_FULL asks for all 16 codes at the seven vtune points."""
+    """True when SIGNOFF_FULL asks for all 16 codes at the 13 vtune points."""
     text = os.environ.get("SIGNOFF_FULL", "")
     try:
         return bool(text) and float(text) != 0

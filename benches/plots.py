@@ -18,6 +18,7 @@ BENCHES = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCHES))
 
 import loop  # noqa: E402
+import model_freq  # noqa: E402
 from loop import ROOT  # noqa: E402
 from sumcolp import measure  # noqa: E402
 
@@ -63,24 +64,31 @@ def number(text, where):
 # READERS
 
 def markdown_sections(path):
-    """{heading: [table rows as lists of cells]} for every '## heading' of a markdown file."""
-    sections, current = {}, None
+    """{heading: [tables, each a list of rows of cells]} for every '## heading' of a markdown file."""
+    sections, current, table = {}, None, None
     for line in Path(path).read_text().splitlines():
         text = line.strip()
         if text.startswith("## "):
             current = text[3:].strip()
             sections[current] = []
+            table = None
         elif current is not None and text.startswith("|"):
+            if table is None:
+                table = []
+                sections[current].append(table)
             cells = [cell.strip() for cell in text.strip("|").split("|")]
             if not all(set(cell) <= set("-: ") for cell in cells):
-                sections[current].append(cells)
+                table.append(cells)
+        else:
+            table = None
     return sections
 
 
-def table_rows(path, heading, rows):
-    if not rows:
+def table_rows(path, heading, tables):
+    """Header and body of the first table of a section."""
+    if not tables or not tables[0]:
         raise PlotError(f"{path}: section '{heading}' holds no table")
-    header, body = rows[0], rows[1:]
+    header, body = tables[0][0], tables[0][1:]
     if not body:
         raise PlotError(f"{path}: section '{heading}' has a header and no rows")
     for index, cells in enumerate(body, start=1):
@@ -91,7 +99,10 @@ def table_rows(path, heading, rows):
 
 
 def read_freq_map(path, corners=CORNERS):
-    """{corner: (vtune list in V, {band: (code, GHz array)})}, a 'miss' cell as nan."""
+    """{corner: (vtune list in V, {band: (code, GHz array)})}, a 'miss' cell as nan.
+
+    The columns may be any rising part of the model's vtune grid, so a map of fewer points
+    still reads."""
     sections = markdown_sections(path)
     found = {}
     for corner in corners:
@@ -106,6 +117,10 @@ def read_freq_map(path, corners=CORNERS):
             if not match:
                 raise PlotError(f"{path}: '{corner}' column {heading!r} is not a vtune in V")
             vtune.append(float(match.group(1)))
+        on_grid = all(round(value, 3) in model_freq.VTUNE for value in vtune)
+        if not on_grid or vtune != sorted(set(vtune)):
+            raise PlotError(f"{path}: '{corner}' columns {vtune} V are not a rising part of the "
+                            f"model's vtune grid")
         bands = {}
         for cells in body:
             where = f"{path}: {corner} band {cells[0]}"

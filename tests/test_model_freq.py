@@ -62,14 +62,14 @@ def test_point_frequency_refuses_a_window_past_the_record():
 # OVERLAP
 
 def test_overlap_known_answer():
-    model = {(0, 6): 2.2100, (1, 0): 2.1800, (1, 6): 2.2300, (2, 0): 2.2250}
+    model = {(0, 12): 2.2100, (1, 0): 2.1800, (1, 12): 2.2300, (2, 0): 2.2250}
     found = model_freq.overlaps(model, [(0, 1), (1, 2)])
     assert found[(0, 1)] == pytest.approx(30.0, abs=1e-6)
     assert found[(1, 2)] == pytest.approx(5.0, abs=1e-6)
 
 
 def test_gap_is_negative():
-    found = model_freq.overlaps({(7, 6): 2.400, (8, 0): 2.407}, [(7, 8)])
+    found = model_freq.overlaps({(7, 12): 2.400, (8, 0): 2.407}, [(7, 8)])
     assert found[(7, 8)] == pytest.approx(-7.0, abs=1e-6)
 
 
@@ -82,12 +82,12 @@ def test_least_overlap_in_both_orders(first, second):
 
 def test_overlap_needs_its_entries():
     with pytest.raises(measure.MeasureError, match="missing"):
-        model_freq.overlaps({(0, 6): 2.21}, [(0, 1)])
+        model_freq.overlaps({(0, 12): 2.21}, [(0, 1)])
 
 
 def test_overlap_refuses_an_unset_entry():
     with pytest.raises(measure.MeasureError):
-        model_freq.overlaps({(0, 6): 2.21, (1, 0): 0.0}, [(0, 1)])
+        model_freq.overlaps({(0, 12): 2.21, (1, 0): 0.0}, [(0, 1)])
 
 
 def test_least_overlap_refuses_nothing_and_nan():
@@ -100,10 +100,10 @@ def test_least_overlap_refuses_nothing_and_nan():
 # MAP ENTRIES AND MODEL TABLE
 
 def test_needed_entries_are_the_pair_ends():
-    assert model_freq.needed_entries([(0, 1), (7, 8)]) == [(0, 6), (1, 0), (7, 6), (8, 0)]
+    assert model_freq.needed_entries([(0, 1), (7, 8)]) == [(0, 12), (1, 0), (7, 12), (8, 0)]
     every = model_freq.needed_entries(model_freq.PAIRS)
     assert len(every) == 30
-    assert (0, 0) not in every and (15, 6) not in every
+    assert (0, 0) not in every and (15, 12) not in every
     with pytest.raises(model_freq.BenchError):
         model_freq.needed_entries([(3, 5)])
 
@@ -116,14 +116,14 @@ def test_codes_start_every_band():
 
 
 def test_model_output_reads_the_grid():
-    output = model_freq.model_output(grid({(0, 6): 2.21, (1, 0): 2.18}))
-    assert output[(0, 6)] == pytest.approx(2.21)
+    output = model_freq.model_output(grid({(0, 12): 2.21, (1, 0): 2.18}))
+    assert output[(0, 12)] == pytest.approx(2.21)
     assert output[(1, 0)] == pytest.approx(2.18)
 
 
 def test_model_output_refuses_another_sweep():
     table = grid({})
-    table["v-sweep"] = np.linspace(0.3, 1.5, 13)
+    table["v-sweep"] = np.linspace(0.3, 1.5, 7)
     with pytest.raises(measure.MeasureError, match="grid"):
         model_freq.model_output(table)
 
@@ -136,9 +136,15 @@ def test_model_output_refuses_a_missing_band():
 
 
 def test_model_parameters_hold_only_the_given_entries():
-    text = model_freq.model_parameters({(0, 6): 2.2115, (1, 0): 2.1823})
-    assert "f0_6=2.2115" in text and "f1_0=2.1823" in text
+    text = model_freq.model_parameters({(0, 12): 2.2115, (1, 0): 2.1823})
+    assert "f0_12=2.2115" in text and "f1_0=2.1823" in text
     assert "f0_0" not in text
+
+
+def test_model_deck_sweeps_the_grid_at_a_tight_tolerance(tmp_path):
+    deck = model_freq.model_deck({"vdd": 1.8, "corner": "tt"}, {(0, 12): 2.2}, tmp_path / "m.raw")
+    assert "dc vtune 0.3 1.5 0.1\n" in deck
+    assert "reltol=1e-9" in deck and "vntol=1e-9" in deck
 
 
 def test_garbled_raw_file_fails(tmp_path):
@@ -171,10 +177,10 @@ def test_map_table_keeps_its_misses(tmp_path):
 
     path = tmp_path / "map.csv"
     model_freq.write_map(path, "ss_cold", {(0, 0): (2.0841, 0.52)},
-                         {(0, 6): "no oscillation (0.02 V), at last"})
+                         {(0, 12): "no oscillation (0.02 V), at last"})
     entries = freq_map.read_map(path)
     assert entries[(0, 0)] == (pytest.approx(2.0841), pytest.approx(0.52), "")
-    assert entries[(0, 6)][0] is None and "no oscillation" in entries[(0, 6)][2]
+    assert entries[(0, 12)][0] is None and "no oscillation" in entries[(0, 12)][2]
     lines = "\n".join(freq_map.corner_table("ss_cold", entries, {}))
     assert "| 0 | 21 | 2.0841 |" in lines and "miss" in lines
 
@@ -189,4 +195,4 @@ def test_map_table_keeps_its_misses(tmp_path):
 def test_missing_model_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(model_freq, "OSDI", tmp_path / "sumcolp_vco.osdi")
     with pytest.raises(model_freq.BenchError, match="make model"):
-        model_freq.run_model({"dir": tmp_path, "vdd": 1.8, "corner": "tt"}, {(0, 6): 2.2})
+        model_freq.run_model({"dir": tmp_path, "vdd": 1.8, "corner": "tt"}, {(0, 12): 2.2})

@@ -46,11 +46,27 @@ def test_freq_map_known_answer():
     found = plots.read_freq_map(FREQ_MAP)
     assert list(found) == ["tt", "ss_cold", "ff_hot"]
     vtune, bands = found["ss_cold"]
-    assert vtune == [0.3, 0.9, 1.5]
+    assert vtune == [0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5]
     assert bands[1][0] == 24
-    assert bands[1][1].tolist() == [2.02, 2.06, 2.07]
-    assert found["ff_hot"][1][0][1][2] == 2.27
-    assert math.isnan(found["tt"][1][1][1][1])
+    assert bands[1][1][[0, 5, 12]].tolist() == [2.02, 2.064, 2.075]
+    assert found["ff_hot"][1][0][1][6] == 2.248
+    assert math.isnan(found["tt"][1][1][1][6])
+    assert sorted(bands) == [0, 1]
+
+
+def test_freq_map_reads_a_map_of_fewer_points(tmp_path):
+    sections = [f"## {corner}\n\n| band | code | 0.3 V | 0.9 V | 1.5 V |\n|---|---|---|---|---|\n"
+                f"| 0 | 21 | 2.1 | 2.2 | 2.25 |\n" for corner in plots.CORNERS]
+    path = tmp_path / "map.md"
+    path.write_text("\n".join(sections))
+    assert plots.read_freq_map(path)["tt"][0] == [0.3, 0.9, 1.5]
+
+
+@pytest.mark.parametrize("old, new", [("| 0.4 V | 0.5 V |", "| 0.45 V | 0.5 V |"),
+                                      ("| 0.4 V | 0.5 V |", "| 0.5 V | 0.4 V |")])
+def test_freq_map_refuses_columns_off_the_grid(tmp_path, old, new):
+    with pytest.raises(plots.PlotError, match="grid"):
+        plots.read_freq_map(edited(tmp_path, FREQ_MAP, old, new))
 
 
 def test_freq_map_refuses_a_missing_code_column(tmp_path):
@@ -64,7 +80,7 @@ def test_freq_map_refuses_a_missing_code_column(tmp_path):
 
 def test_freq_map_refuses_a_non_number(tmp_path):
     with pytest.raises(plots.PlotError, match="not a number"):
-        plots.read_freq_map(edited(tmp_path, FREQ_MAP, "2.0600", "2.06x"))
+        plots.read_freq_map(edited(tmp_path, FREQ_MAP, "2.0640", "2.06x"))
 
 
 def test_freq_map_refuses_a_missing_corner(tmp_path):
@@ -78,8 +94,9 @@ def test_tuning_refuses_a_map_short_of_bands(tmp_path):
 
 
 def test_tuning_plot_is_small(tmp_path):
-    vtune = [0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5]
-    rising = np.array([0.0, 0.015, 0.035, 0.045, 0.047, 0.048, 0.048])
+    vtune = [round(0.3 + 0.1 * k, 1) for k in range(13)]
+    rising = np.array([0.0, 0.008, 0.015, 0.025, 0.035, 0.041, 0.045, 0.046, 0.047, 0.0475, 0.048,
+                       0.048, 0.048])
     freq_map = {corner: (vtune, {band: (25 - band, 2.1 + 0.03 * band + shift + rising)
                                  for band in range(plots.BANDS)})
                 for corner, shift in zip(plots.CORNERS, (0.0, -0.1, 0.1))}
