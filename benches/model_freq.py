@@ -35,7 +35,9 @@ LAST_CODE = 9
 # Each point is its own transient from the operating point, because a vtune step
 # couples into the varactor gate, which returns through 51 kOhm and 1.8 pF in about
 # 100 ns. The kick starts the core near its final swing, which settles within 10 ns.
-STEP = 19.7e-12
+# The deck includes the netlist with parallel fingers joined and runs the loop's 24.7 ps step,
+# whose trapezoidal error measure.trapezoidal_frequency takes back out (doc/notes.md).
+STEP = 24.7e-12
 SETTLE = 12e-9
 STOP = 20e-9
 KICK = "pulse(0 2m 0.2n 0.1n 0.1n 0.3n 1)"
@@ -106,7 +108,7 @@ def map_deck(setting, entries):
         previous = entry
     body = "\n\n".join(commands)
     return f"""* sumcolp frequency map, {setting['corner']}
-{loop.includes(setting)}
+{loop.includes(setting, merged=True)}
 
 * SUPPLIES AND CONTROLS
 Vdd vdd 0 {vdd}
@@ -317,12 +319,21 @@ def full_map():
         raise BenchError(f"unreadable SIGNOFF_FULL {text!r}") from None
 
 
+def merge_netlist(setting):
+    merged, before, after = loop.merge_parallel(Path(setting["netlist"]).read_text())
+    setting["merged"] = setting["dir"] / "merged.spice"
+    setting["merged"].write_text(merged)
+    print(f"map deck includes {setting['merged'].name}: {before} MOS instances as {after}, "
+          f"parallel fingers joined", file=sys.stderr, flush=True)
+
+
 def main():
     setting = loop.environment()
     setting["dir"].mkdir(parents=True, exist_ok=True)
     full = full_map()
     judged = needed_entries(PAIRS)
     entries = all_entries() if full else judged
+    merge_netlist(setting)
 
     measured, misses, points, map_cpu, cost = measure_map(setting, entries)
     write_map(setting["dir"] / "map.csv", setting["corner"], measured, misses)

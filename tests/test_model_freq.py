@@ -35,7 +35,7 @@ def grid(values):
 # POINT FREQUENCY
 
 def test_point_frequency_known_answer():
-    time, value = trapezoidal_sine(2.4e9, 0.5, 19.7e-12, 20e-9)
+    time, value = trapezoidal_sine(2.4e9, 0.5, model_freq.STEP, 20e-9)
     found, amplitude = model_freq.point_frequency(time, value, 12e-9)
     assert found == pytest.approx(2.4e9, abs=0.1e6)
     assert amplitude == pytest.approx(0.5, rel=0.01)
