@@ -1,5 +1,7 @@
-"""Frequency map from block transients, the Verilog-A model swept in vtune, and the band overlap."""
+"""Frequency map from block transients, the Verilog-A model swept in vtune, the band overlap and
+the tuning gain."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -18,6 +20,13 @@ VTUNE = [round(0.3 + 0.1 * k, 3) for k in range(13)]
 LOW = 0
 HIGH = len(VTUNE) - 1
 PAIRS = [(band, band + 1) for band in range(BANDS - 1)]
+
+# TUNING GAIN
+# The gain row reads every 0.2 V step from 0.4 to 1.4 V. The datasheet gives each band's gain at
+# 0.4, 0.9 and 1.4 V as a centred difference over 0.1 V either side, which needs the full map.
+GAIN_POINTS = [VTUNE.index(vtune) for vtune in (0.4, 0.6, 0.8, 1.0, 1.2, 1.4)]
+GAIN_STEPS = list(zip(GAIN_POINTS, GAIN_POINTS[1:]))
+DATASHEET_POINTS = [VTUNE.index(vtune) for vtune in (0.4, 0.9, 1.4)]
 
 OSDI = ROOT / "build" / "model" / "sumcolp_vco.osdi"
 SOURCE = ROOT / "model" / "sumcolp_vco.va"
@@ -69,6 +78,11 @@ def needed_entries(pairs):
         entries.add((low, HIGH))
         entries.add((high, LOW))
     return sorted(entries)
+
+
+def gain_entries():
+    """Map entries (band, K) that the gain steps read, every band at 0.4 to 1.4 V."""
+    return [(band, k) for band in range(BANDS) for k in GAIN_POINTS]
 
 
 def all_entries():
@@ -208,7 +222,7 @@ def write_map(path, corner, found, misses):
         row = [corner, str(band), str(code_for_band(band)), f"{VTUNE[k]:.1f}"]
         if (band, k) in found:
             frequency, amplitude = found[(band, k)]
-            row += [f"{frequency:.6f}", f"{amplitude:.4f}", ""]
+            row += [f"{frequency:.9f}", f"{amplitude:.4f}", ""]
         else:
             row += ["", "", misses[(band, k)].replace(",", ";")]
         lines.append(",".join(row))
@@ -308,15 +322,112 @@ def least_overlap(found):
     return pair, least
 
 
+# TUNING GAIN
+
+def map_frequency(model, entry):
+    """GHz of one map entry, refused when it is missing, not a number or not positive."""
+    if entry not in model:
+        raise measure.MeasureError(f"map entry {entry} is missing")
+    try:
+        value = float(model[entry])
+    except (TypeError, ValueError):
+        raise measure.MeasureError(f"map entry {entry} reads {model[entry]!r}") from None
+    if not (math.isfinite(value) and value > 0):
+        raise measure.MeasureError(f"map entry {entry} reads {value} GHz")
+    return value
+
+
+def slope(model, band, low, high):
+    """MHz/V of a band between grid points low and high."""
+    rise = map_frequency(model, (band, high)) - map_frequency(model, (band, low))
+    return rise * 1e3 / (VTUNE[high] - VTUNE[low])
+
+
+def step_gains(model, band):
+    """{(low K, high K): MHz/V} of the band's 0.2 V steps from 0.4 to 1.4 V."""
+    return {(low, high): slope(model, band, low, high) for low, high in GAIN_STEPS}
+
+
+def centred_gain(model, band, k):
+    """MHz/V of a band at grid point K, over the grid points either side."""
+    return slope(model, band, k - 1, k + 1)
+
+
+def datasheet_gains(model, band):
+    """{K: MHz/V} at 0.4, 0.9 and 1.4 V."""
+    return {k: centred_gain(model, band, k) for k in DATASHEET_POINTS}
+
+
+def gain_ratio(gains):
+    """Largest gain over the smallest.
+
+    A gain of zero or below gives an infinite ratio, which the bench prints as inf. signoff
+    reads no value from it and fails the row, so a dead or reversed step is never passed."""
+    values = [float(value) for value in gains]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise measure.MeasureError(f"no finite gains to compare: {values}")
+    if min(values) <= 0:
+        return math.inf
+    return max(values) / min(values)
+
+
+def worst_ratio(ratios):
+    """(band, ratio) of the largest ratio over the bands."""
+    if not ratios:
+        raise measure.MeasureError("no gain ratio to judge")
+    if any(math.isnan(value) for value in ratios.values()):
+        raise measure.MeasureError(f"a gain ratio is not a number: {ratios}")
+    band = max(ratios, key=lambda key: ratios[key])
+    return band, ratios[band]
+
+
+def millivolts(k):
+    return round(VTUNE[k] * 1000)
+
+
+def gain_figures(model):
+    """Named figures of every band's steps, each band's ratio and the worst over all bands."""
+    gains = {band: step_gains(model, band) for band in range(BANDS)}
+    ratios = {band: gain_ratio(steps.values()) for band, steps in gains.items()}
+    band, worst = worst_ratio(ratios)
+    every = [value for steps in gains.values() for value in steps.values()]
+    figures = {"gain_ratio": worst, "gain_ratio_band": band,
+               "gain_min_mhz_per_v": min(every), "gain_max_mhz_per_v": max(every)}
+    figures.update({f"gain{band}_ratio": ratio for band, ratio in ratios.items()})
+    for band, steps in gains.items():
+        figures.update({f"gain{band}_{millivolts(low)}_{millivolts(high)}_mhz_per_v": value
+                        for (low, high), value in steps.items()})
+    return figures
+
+
 # MAIN
 
-def full_map():
-    """True when SIGNOFF_FULL asks for all 16 codes at the 13 vtune points."""
-    text = os.environ.get("SIGNOFF_FULL", "")
+def switch(name):
+    """True when the signoff variable is set to a number other than 0."""
+    text = os.environ.get(name, "")
     try:
         return bool(text) and float(text) != 0
     except ValueError:
-        raise BenchError(f"unreadable SIGNOFF_FULL {text!r}") from None
+        raise BenchError(f"unreadable {name} {text!r}") from None
+
+
+def full_map():
+    """True when SIGNOFF_FULL asks for all 16 codes at the 13 vtune points."""
+    return switch("SIGNOFF_FULL")
+
+
+def gain_run():
+    """True when SIGNOFF_GAIN asks for every band at 0.4 to 1.4 V in place of the band ends."""
+    return switch("SIGNOFF_GAIN")
+
+
+def run_entries(full, gain):
+    """(entries to run, entries judged) of the run that the switches ask for."""
+    if full:
+        return all_entries(), sorted(set(needed_entries(PAIRS)) | set(gain_entries()))
+    if gain:
+        return gain_entries(), gain_entries()
+    return needed_entries(PAIRS), needed_entries(PAIRS)
 
 
 def merge_netlist(setting):
@@ -331,8 +442,8 @@ def main():
     setting = loop.environment()
     setting["dir"].mkdir(parents=True, exist_ok=True)
     full = full_map()
-    judged = needed_entries(PAIRS)
-    entries = all_entries() if full else judged
+    gain = gain_run()
+    entries, judged = run_entries(full, gain)
     merge_netlist(setting)
 
     measured, misses, points, map_cpu, cost = measure_map(setting, entries)
@@ -352,17 +463,29 @@ def main():
     if error > MODEL_TOLERANCE:
         raise BenchError(f"the model is {error:.3g} MHz away from its own map")
 
-    found = overlaps({entry: model[entry] for entry in judged}, PAIRS)
-    pair, least = least_overlap(found)
+    judged_model = {entry: model[entry] for entry in judged}
+    figures = {}
+    if full or gain:
+        figures.update(gain_figures(judged_model))
+        for band in range(BANDS):
+            for (low, high), value in step_gains(judged_model, band).items():
+                if value <= 0:
+                    print(f"band {band} gains {value:.4g} MHz/V from {VTUNE[low]} to "
+                          f"{VTUNE[high]} V, so its ratio prints as inf and fails the gain row",
+                          file=sys.stderr, flush=True)
+    if full or not gain:
+        found = overlaps(judged_model, PAIRS)
+        pair, least = least_overlap(found)
+        figures.update({"overlap_mhz": least, "overlap_low_band": pair[0],
+                        "overlap_high_band": pair[1]})
+        figures.update({f"overlap_{low}_{high}_mhz": value for (low, high), value in found.items()})
     amplitudes = [value[1] for value in measured.values()]
 
     print(f"map entries filled: {', '.join(f'f{band}_{k}' for band, k in sorted(frequencies))}",
           file=sys.stderr, flush=True)
-    figures = {"overlap_mhz": least, "overlap_low_band": pair[0], "overlap_high_band": pair[1]}
-    figures.update({f"overlap_{low}_{high}_mhz": value for (low, high), value in found.items()})
     figures.update({f"f{band}_{k}_ghz": value for (band, k), value in sorted(frequencies.items())})
     figures.update({"amp_min_v": min(amplitudes), "amp_max_v": max(amplitudes),
-                    "model_error_mhz": error, "map_points": points,
+                    "model_error_mhz": error, "map_entries": len(entries), "map_points": points,
                     "map_iterations": cost.get("iterations", float("nan")),
                     "map_cpu_s": map_cpu, "bench_cpu_s": sum(loop.CPU_SECONDS.values())})
     for name, value in figures.items():

@@ -97,6 +97,97 @@ def test_least_overlap_refuses_nothing_and_nan():
         model_freq.least_overlap({(0, 1): float("nan"), (1, 2): 4.0})
 
 
+# TUNING GAIN
+
+SLOPES = [120.0, 90.0, 60.0, 45.0, 30.0]  # MHz/V of the five 0.2 V steps from 0.4 V
+
+
+def sloped_map(slopes_of_band):
+    """A full map whose 0.2 V steps from 0.4 V rise at the given MHz/V, linear between them."""
+    model = {}
+    for band in range(model_freq.BANDS):
+        slopes = slopes_of_band.get(band, SLOPES)
+        frequency = 2.1 + 0.03 * band
+        for k, vtune in enumerate(model_freq.VTUNE):
+            step = min(max(int((vtune - 0.4 + 1e-9) // 0.2), 0), len(slopes) - 1)
+            model[(band, k)] = frequency
+            if k + 1 < len(model_freq.VTUNE):
+                frequency += slopes[step] * 1e-3 * 0.1
+    return model
+
+
+def test_gain_steps_known_answer():
+    gains = model_freq.step_gains(sloped_map({}), 4)
+    assert list(gains) == [(1, 3), (3, 5), (5, 7), (7, 9), (9, 11)]
+    assert list(gains.values()) == pytest.approx(SLOPES, abs=1e-6)
+
+
+def test_gain_of_a_falling_band_is_negative():
+    model = sloped_map({})
+    falling = {(2, k): model[(2, 12 - k)] for k in range(13)}
+    gains = model_freq.step_gains({**model, **falling}, 2)
+    assert list(gains.values()) == pytest.approx([-30.0, -45.0, -60.0, -90.0, -120.0], abs=1e-6)
+
+
+def test_datasheet_gains_are_centred():
+    model = sloped_map({})
+    # 80 MHz/V from 0.3 to 0.4 V, 50 MHz/V from 1.4 to 1.5 V, and 0.9 V itself off the line
+    model[(6, 0)] = model[(6, 1)] - 80e-3 * 0.1
+    model[(6, 12)] = model[(6, 11)] + 50e-3 * 0.1
+    model[(6, 6)] += 0.005
+    gains = model_freq.datasheet_gains(model, 6)
+    assert list(gains) == [1, 6, 11]
+    assert list(gains.values()) == pytest.approx([100.0, 60.0, 40.0], abs=1e-6)
+
+
+def test_gain_ratio_known_answer():
+    assert model_freq.gain_ratio(SLOPES) == pytest.approx(4.0)
+    assert model_freq.gain_ratio([50.0, 50.0]) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("steps", [[60.0, 0.0, 30.0], [60.0, -5.0, 30.0]])
+def test_dead_or_reversed_step_gives_an_infinite_ratio(steps):
+    assert model_freq.gain_ratio(steps) == math.inf
+    figures = model_freq.gain_figures(sloped_map({5: steps}))
+    assert figures["gain_ratio"] == math.inf and figures["gain_ratio_band"] == 5
+    assert f"{figures['gain_ratio']:.7g}" == "inf"
+
+
+@pytest.mark.parametrize("first, second", [(3, 9), (9, 3)])
+def test_worst_ratio_in_both_orders(first, second):
+    # band first has a ratio of 2, band second of 5
+    model = sloped_map({first: [80.0, 60.0, 40.0, 40.0, 50.0], second: [100.0, 50.0, 20.0, 30.0, 40.0]})
+    figures = model_freq.gain_figures(model)
+    assert figures["gain_ratio"] == pytest.approx(5.0)
+    assert figures["gain_ratio_band"] == second
+    assert figures[f"gain{first}_ratio"] == pytest.approx(2.0)
+    assert figures["gain_min_mhz_per_v"] == pytest.approx(20.0)
+    assert figures["gain_max_mhz_per_v"] == pytest.approx(120.0)
+    assert figures[f"gain{second}_800_1000_mhz_per_v"] == pytest.approx(20.0)
+    assert model_freq.worst_ratio({first: 2.0, second: 5.0}) == (second, 5.0)
+    assert model_freq.worst_ratio({first: 5.0, second: 2.0}) == (first, 5.0)
+
+
+@pytest.mark.parametrize("value", [None, float("nan"), "2.1x", 0.0, -2.2, float("inf")])
+def test_missing_or_garbled_entry_fails(value):
+    model = sloped_map({})
+    if value is None:
+        del model[(7, 5)]
+    else:
+        model[(7, 5)] = value
+    with pytest.raises(measure.MeasureError, match=r"\(7, 5\)"):
+        model_freq.gain_figures(model)
+
+
+def test_worst_ratio_refuses_nothing_and_nan():
+    with pytest.raises(measure.MeasureError):
+        model_freq.worst_ratio({})
+    with pytest.raises(measure.MeasureError):
+        model_freq.worst_ratio({0: float("nan"), 1: 2.0})
+    with pytest.raises(measure.MeasureError):
+        model_freq.gain_ratio([])
+
+
 # MAP ENTRIES AND MODEL TABLE
 
 def test_needed_entries_are_the_pair_ends():
@@ -158,6 +249,26 @@ def test_garbled_raw_file_fails(tmp_path):
 
 # FULL MAP
 
+def test_runs_by_switch():
+    overlap, judged = model_freq.run_entries(full=False, gain=False)
+    assert overlap == judged and len(overlap) == 30
+    gain, judged = model_freq.run_entries(full=False, gain=True)
+    assert gain == judged and len(gain) == 96
+    assert {model_freq.VTUNE[k] for _, k in gain} == {0.4, 0.6, 0.8, 1.0, 1.2, 1.4}
+    every, judged = model_freq.run_entries(full=True, gain=False)
+    assert len(every) == 16 * 13 and set(judged) == set(overlap) | set(gain)
+
+
+def test_gain_switch(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_GAIN", "1.0")
+    assert model_freq.gain_run()
+    monkeypatch.delenv("SIGNOFF_GAIN")
+    assert not model_freq.gain_run()
+    monkeypatch.setenv("SIGNOFF_GAIN", "on")
+    with pytest.raises(model_freq.BenchError, match="SIGNOFF_GAIN"):
+        model_freq.gain_run()
+
+
 def test_full_map_switch(monkeypatch):
     monkeypatch.setenv("SIGNOFF_FULL", "1.0")
     assert model_freq.full_map()
@@ -170,11 +281,15 @@ def test_full_map_switch(monkeypatch):
         model_freq.full_map()
 
 
-def test_map_table_keeps_its_misses(tmp_path):
-    spec = importlib.util.spec_from_file_location("freq_map_script", ROOT / "benches" / "freq_map.py")
-    freq_map = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(freq_map)
+def script(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_script", ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
+
+def test_map_table_keeps_its_misses(tmp_path):
+    freq_map = script("freq_map")
     path = tmp_path / "map.csv"
     model_freq.write_map(path, "ss_cold", {(0, 0): (2.0841, 0.52)},
                          {(0, 12): "no oscillation (0.02 V), at last"})
@@ -190,6 +305,28 @@ def test_map_table_keeps_its_misses(tmp_path):
     path.write_text("corner,band,code,vtune_v,f_ghz,amp_v,miss\nss_cold,0,25,0.3,,,\n")
     with pytest.raises(freq_map.MapError, match="neither"):
         freq_map.read_map(path)
+
+
+def test_map_table_gains_known_answer(tmp_path):
+    freq_map = script("freq_map")
+    plots = script("plots")
+    model = sloped_map({9: [100.0, 50.0, 20.0, 30.0, 40.0]})
+    entries = {entry: (value, 0.5, "") for entry, value in model.items()}
+    entries[(12, 3)] = (None, None, "no oscillation (0.01 V)")
+    lines = freq_map.corner_table("tt", entries, {})
+    assert "| 4 | 120.0 | 90.0 | 60.0 | 45.0 | 30.0 | 4.00 |" in lines
+    assert "| 12 | miss | miss | 60.0 | 45.0 | 30.0 | miss |" in lines
+    assert "| 4 | 120.0 | 60.0 | 30.0 |" in lines
+    assert ("Worst ratio 5.00 at band code 9, gains 20.0 to 120.0 MHz/V over all bands and steps."
+            in lines)
+
+    # the tuning plot reads the frequency table and passes over the gain tables
+    path = tmp_path / "freq_map.md"
+    path.write_text("\n".join(line for corner in plots.CORNERS
+                              for line in freq_map.corner_table(corner, entries, {})))
+    vtune, bands = plots.read_freq_map(path)["ff_hot"]
+    assert vtune == model_freq.VTUNE and len(bands) == 16
+    assert bands[4][1][7] == pytest.approx(model[(4, 7)], abs=1e-4)
 
 
 def test_missing_model_fails(tmp_path, monkeypatch):
