@@ -129,14 +129,17 @@ and 0.193 ns of hold slack, the worst of the slow and fast corners.
 ## Behavioural model
 
 model/sumcolp_vco.va, compiled by OpenVAF, holds two static maps: the oscillation frequency
-against band code and vtune, linear between vtune points 0.2 V apart, and the differential
+against band code and vtune, linear between vtune points 0.1 V apart, and the differential
 amplitude against bias code. Both are filled at each corner from block runs on the extracted
-core and bank: model_freq runs one transient per band code and vtune end, and model_cal runs one
+core and bank: model_freq runs one transient per band code and vtune end for the overlap, and
+one per band code at 0.4 to 1.4 V in 0.2 V steps for the tuning gain, and model_cal runs one
 transient in which vg steps through the 32 codes as the DAC gives them. In the model loop the
 maps stand for the analog blocks, while the comparator and the search stay in the logic in
 d_cosim, with the comparator's threshold at the flip amplitude from detector and comparator
 block runs. The whole maps at every corner are in doc/freq_map.md (`make freq_map`) and
-doc/amp_map.md (`make amp_map`).
+doc/amp_map.md (`make amp_map`). `make freq_map` also writes each band's tuning gain at 0.4, 0.9
+and 1.4 V per corner. The map now in doc/freq_map.md is the 7-point one of 93f857e, written
+before the 0.1 V grid.
 
 ## Plots
 
@@ -171,6 +174,7 @@ layout pictures come from `make layout_png`, drawn from the GDS that `make layou
   review X3), so a trial can pass about half a code early. Every settled swing after the search
   stays inside 0.40 to 0.65 V.
 - The varactor hardly tunes above 0.9 V at tt and ss_cold (doc/freq_map.md), so the PLL sees
-  little tuning gain in the top third of vtune. No row judges it.
+  little tuning gain in the top third of vtune. The gain_ratio row (at most 3 between the 0.2 V
+  steps from 0.4 to 1.4 V) fails with it: 137 at tt, band 15 (doc/notes.md).
 - The DAC draws up to 0.35 mA at ff_hot (dac_noise bench at 85 C, schematic) against the plan's
   0.2 mA, and 388 to 699 uA flow with en low (loop).

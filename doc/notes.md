@@ -571,9 +571,13 @@ core and bank with the inductor, DAC, detector and load, and judges every pair o
 codes on the model's own output. Each band runs at a fixed code, about the codes that ss_cold
 calibrates to, so that every band oscillates at every corner. With the original DAC span these
 were 25 at band 0 and one less a band. Since the span was widened (Code window) they run in
-even steps between ss_cold's codes at band 0 and band 15. The CI run fills the 30 entries that
-the overlaps read (each band at 0.3 and 1.5 V); the other entries stay zero and no judged
-figure reads them.
+even steps between ss_cold's codes at band 0 and band 15.
+
+The map's grid is 0.1 V, 13 points from 0.3 to 1.5 V. The band_overlap run fills the 30 entries
+that the overlaps read (each band at 0.3 and 1.5 V). With gain set, for the gain_ratio row, the
+same bench runs every band at 0.4 to 1.4 V in 0.2 V steps instead (96 points) and judges the
+gain of each step. The entries that a run does not fill stay zero, and no judged figure reads
+them. `make freq_map` runs all 208 points and gives both.
 
 **A vtune step does not settle inside a short window.** The varactor gate returns to its bias
 through 51 kOhm and the 1.8 pF coupling capacitor in about 100 ns, so each point is its own
@@ -581,15 +585,48 @@ transient from the operating point (20 ns, frequency from 12 to 20 ns, refused w
 halves of that window differ by more than 3% in swing or 1 MHz).
 
 **Netlist setup cost more than a point.** One ngspice start spent about 4.3 s loading and
-expanding the extracted netlists. All points now run in one ngspice run with alter, about 3.5 s
-each.
+expanding the extracted netlists. All points now run in one ngspice run with alter.
+
+**Joined fingers cut a point to 1.6 CPU s.** The gain run holds 96 points a corner, so the map
+deck now includes the netlist with identical parallel fingers joined (214 MOS instances as 97),
+as the loop does, and steps at the loop's 24.7 ps with the trapezoidal correction. We ran band 0
+and band 15 at 0.3, 0.9 and 1.5 V at tt, one ngspice run per deck on the header and netlist of a
+`signoff sim` run (extracted core and bank):
+
+| deck | CPU a point (s) | frequency against the first row (MHz) | swing against the first row (mV) |
+|---|---|---|---|
+| as extracted, 19.7 ps | 3.94 | | |
+| fingers joined, 19.7 ps | 1.57 | 0.000 | 0.00 |
+| fingers joined, 24.7 ps | 1.55 | -0.25 to -0.40 | +0.8 to +2.2 |
+
+The CPU time is the run's over its six points, setup included. The joined fingers give the
+whole saving and the same frequencies within 1 kHz. The longer step takes 18% off the
+iterations but no measurable CPU time, and moves every frequency down, band 0 by 0.30 to
+0.40 MHz and band 15 by 0.25 to 0.30 MHz. Over the 30 points of the overlap run at tt the
+frequencies moved by -0.25 to -0.45 MHz and the overlaps by -0.11 to +0.02 MHz. That run took
+164.5 CPU s before the change and 53.7 s after (`signoff sim signoff/sumcolp.toml model_freq
+--corner tt`, runs of 8a416c0 and c09f074). In the same run the gain run took 163.8 s for its
+96 points, and the whole map at tt (`make freq_map` for tt alone) 317.2 s for 208.
 
 **The bias code moves the map more than the overlap.** At tt, raising the swing from 0.53 to
 0.73 V moved band 0 by 11 MHz and its overlap with band 1 by 0.8 MHz.
 
-**The varactor hardly tunes above 0.9 V.** At tt band 0 moves 0.4 MHz from 1.1 to 1.5 V, and at
-ff_hot the tuning goes on to about 1.1 V (doc/freq_map.md). No row judges the tuning gain, but
-the PLL will see almost none in the top third of vtune.
+**The tuning gain collapses above 0.8 V.** The PLL needs a gain that holds over the whole
+vtune range, so the gain_ratio row asks that the gains of the five 0.2 V steps from 0.4 to
+1.4 V lie within a factor of 3 at every band code. At tt the present varactor gives 97 to
+166 MHz/V from 0.4 to 0.6 V and 0.80 to 1.3 MHz/V from 1.2 to 1.4 V, a ratio of 116 to 137
+(worst at band 15), so the row fails (`signoff sim signoff/sumcolp.toml model_freq --corner tt
+--at gain=1`, run of c09f074). At ff_hot the tuning goes on to about 1.1 V (doc/freq_map.md).
+
+**A dead step fails the row.** A step whose gain is zero or negative makes the ratio infinite.
+The bench then prints gain_ratio = inf and names the band and step. signoff reads no value from
+inf (nor from nan) and fails the row, as a scratch command bench that printed each showed.
+
+**The model needs a tight reltol on the 0.1 V grid.** At ngspice's default reltol of 1e-3 the
+model deck's DC sweep left four of the 13 grid points 2 MHz off a test map whose steps change
+by 2 MHz from one point to the next, which the bench's model check (1 kHz) refuses. The deck now
+sets reltol and vntol to 1e-9, and the model gives back every entry within 5e-6 MHz. A sweep in
+10 mV steps from 0.1 to 1.7 V matched linear interpolation of the map, held at its ends.
 
 Figures from model_freq runs with the original DAC span on the extracted core and bank, all
 15 pairs (tt through `signoff sim`; ss_cold and ff_hot by the bench on signoff's header and
@@ -602,8 +639,10 @@ netlist, ff_hot on an earlier revision of the bench with the same method):
 | ff_hot | 36.9 | 1 to 2 | 38.9 | 41.4 | 0.60 to 0.72 | 94 |
 
 With bit 1 drawn with three units (tests/faults/bank_bit1_three_units.patch) the least overlap at
-ss_cold is -16.0 MHz (13 to 14), and LVS of the bank also refuses that layout. The full map at
-every corner (`make freq_map`) is in doc/freq_map.md.
+ss_cold is -15.2 MHz (13 to 14) with the joined fingers and the 24.7 ps step, and was -16.0 MHz
+before them (overlap run in a patched copy of c09f074, 48.1 CPU s). LVS of the bank also refuses
+that layout. The full map at every corner (`make freq_map`) is in doc/freq_map.md, still on the
+7-point grid of 93f857e.
 
 ## Model calibration bench
 
