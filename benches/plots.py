@@ -389,7 +389,7 @@ def plot_amplitude(amp_map, codes, limits, path, caption):
 # MAIN
 
 def make_tuning(options, limits):
-    freq_map = read_freq_map(options.freq_map)
+    freq_map = read_freq_map(options.freq_map, options.corners)
     misses = sum(int(np.isnan(frequencies).sum()) for _, bands in freq_map.values()
                  for _, frequencies in bands.values())
     if misses:
