@@ -44,9 +44,9 @@ LAST_CODE = 9
 # Each point is its own transient from the operating point, because a vtune step
 # couples into the varactor gate, which returns through 51 kOhm and 1.8 pF in about
 # 100 ns. The kick starts the core near its final swing, which settles within 10 ns.
-# The deck includes the netlist with parallel fingers joined and runs the loop's 24.7 ps step,
-# whose trapezoidal error measure.trapezoidal_frequency takes back out (doc/notes.md).
-STEP = 24.7e-12
+# The deck includes the netlist with parallel fingers joined. The loop's 24.7 ps step saved
+# no CPU time here and read 0.25 to 0.40 MHz lower (doc/notes.md), so the step stays 19.7 ps.
+STEP = 19.7e-12
 SETTLE = 12e-9
 STOP = 20e-9
 KICK = "pulse(0 2m 0.2n 0.1n 0.1n 0.3n 1)"

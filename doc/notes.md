@@ -589,7 +589,7 @@ expanding the extracted netlists. All points now run in one ngspice run with alt
 
 **Joined fingers cut a point to 1.6 CPU s.** The gain run holds 96 points a corner, so the map
 deck now includes the netlist with identical parallel fingers joined (214 MOS instances as 97),
-as the loop does, and steps at the loop's 24.7 ps with the trapezoidal correction. We ran band 0
+as the loop does. The loop's 24.7 ps step was tried beside it. We ran band 0
 and band 15 at 0.3, 0.9 and 1.5 V at tt, one ngspice run per deck on the header and netlist of a
 `signoff sim` run (extracted core and bank):
 
@@ -602,11 +602,12 @@ and band 15 at 0.3, 0.9 and 1.5 V at tt, one ngspice run per deck on the header 
 The CPU time is the run's over its six points, setup included. The joined fingers give the
 whole saving and the same frequencies within 1 kHz. The longer step takes 18% off the
 iterations but no measurable CPU time, and moves every frequency down, band 0 by 0.30 to
-0.40 MHz and band 15 by 0.25 to 0.30 MHz. Over the 30 points of the overlap run at tt the
-frequencies moved by -0.25 to -0.45 MHz and the overlaps by -0.11 to +0.02 MHz. That run took
-164.5 CPU s before the change and 53.7 s after (`signoff sim signoff/sumcolp.toml model_freq
---corner tt`, runs of 8a416c0 and c09f074). In the same run the gain run took 163.8 s for its
-96 points, and the whole map at tt (`make freq_map` for tt alone) 317.2 s for 208.
+0.40 MHz and band 15 by 0.25 to 0.30 MHz, so the map keeps its 19.7 ps step. With the longer
+step, over the 30 points of the overlap run at tt, the frequencies moved by -0.25 to -0.45 MHz
+and the overlaps by -0.11 to +0.02 MHz. That run took 164.5 CPU s before the change and 53.7 s
+after (`signoff sim signoff/sumcolp.toml model_freq --corner tt`, runs of 8a416c0 and c09f074,
+both steps costing the same). In the same run the gain run took 163.8 s for its 96 points, and
+the whole map at tt (`make freq_map` for tt alone) 317.2 s for 208.
 
 **The bias code moves the map more than the overlap.** At tt, raising the swing from 0.53 to
 0.73 V moved band 0 by 11 MHz and its overlap with band 1 by 0.8 MHz.
@@ -639,7 +640,7 @@ netlist, ff_hot on an earlier revision of the bench with the same method):
 | ff_hot | 36.9 | 1 to 2 | 38.9 | 41.4 | 0.60 to 0.72 | 94 |
 
 With bit 1 drawn with three units (tests/faults/bank_bit1_three_units.patch) the least overlap at
-ss_cold is -15.2 MHz (13 to 14) with the joined fingers and the 24.7 ps step, and was -16.0 MHz
+ss_cold is -15.2 MHz (13 to 14) with the joined fingers and a 24.7 ps step, and was -16.0 MHz
 before them (overlap run in a patched copy of c09f074, 48.1 CPU s). LVS of the bank also refuses
 that layout. The full map at every corner (`make freq_map`) is in doc/freq_map.md, still on the
 7-point grid of 93f857e.
