@@ -5,21 +5,23 @@
 * the rails. A switch gate line rides on the common-mode ripple of its nodes
 * (about 50 mV at 0.7 V differential peak), and from a rail that ripple would
 * take the driver past 1.98 V at ff_hot. voff holds the off switch nodes at
-* 0.30 vdd, and vwell biases the top varactor slice's p-well at 0.25 vdd.
+* 0.30 vdd.
 XRD1 vdd vhi vss sky130_fd_pr__res_high_po w=0.35 l=15.9  ; places vhi near 0.95 vdd
 XRD2 vhi voff vss sky130_fd_pr__res_high_po w=0.35 l=214  ; 5.4 uA through the string at tt
-XRD3 voff vwell vss sky130_fd_pr__res_high_po w=0.35 l=17  ; places vwell near 0.25 vdd
-XRD4 vwell von vss sky130_fd_pr__res_high_po w=0.35 l=64.5  ; places von near 0.055 vdd
-XRD5 von vss vss sky130_fd_pr__res_high_po w=0.35 l=17.3  ; places von near 0.1 V
+XRD3 voff von vss sky130_fd_pr__res_high_po w=0.35 l=81.5  ; places von near 0.055 vdd
+XRD4 von vss vss sky130_fd_pr__res_high_po w=0.35 l=17.3  ; places von near 0.1 V
 XMDO vss voff vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  ; about 0.35 pF gate decoupling on voff
 XMDH vss vhi vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  ; as XMDO, on vhi
-XMDW vdd vwell vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  ; inverted pfet, about 0.35 pF from vwell to vdd
 
 * VARACTOR GATE BIAS
 * A PTAT current runs down a resistor string into a replica of one varactor
 * finger, so each slice's gate bias is the replica's Vgs plus a PTAT step and
 * does not follow vdd. The top of the string, vgate3, must stay at or below
 * about 1.46 V at ss_cold, so that XMPC stays saturated at vdd - 50 mV there.
+* XMCL takes part of the string current once vgate3 - vgate1 nears its
+* threshold, which happens only at the fast, hot end. It holds vgate3 about
+* 80 mV under the plain PTAT law at ff_hot, where slice 3's gate stress is
+* highest, and moves it by under 3 mV at tt and not at all at ss_cold.
 XMRA nref nref vss vss sky130_fd_pr__nfet_01v8 w=8 l=10 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; reference diode in weak inversion, long against DIBL
 XMRB pmirror nref sref vss sky130_fd_pr__nfet_01v8 w=64 l=10 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9  ; eight times XMRA, about 78 mV across XRR at tt
 XRR sref vss vss sky130_fd_pr__res_high_po w=0.35 l=150  ; 0.5 uA reference at tt
@@ -35,6 +37,14 @@ XMDG1 vss vgate1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=5 nf=4 ad=5.8 as=8.7 pd=
 XMDG2 vss vgate2 vss vss sky130_fd_pr__nfet_01v8 w=40 l=5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  ; as XMDG1
 XMDG3 vss vgate3 vss vss sky130_fd_pr__nfet_01v8 w=40 l=5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  ; as XMDG1
 XMDM vdd pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  ; about 0.8 pF, filters the mirror gate
+XMCL vgate1 vgate1 vgate3 vgate3 sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; clamp across the top two steps, own n-well on vgate3
+
+* SLICE 3 P-WELL BIAS
+* The p-well follows the replica, about 0.52 V at tt, so it sits near 0.3 vdd
+* at tt but falls at ff_hot, where the well junction leaks most. XRW and XCW
+* filter it far below 1 MHz, because a move of vwell moves slice 3's threshold.
+XRW vrep vwell vss sky130_fd_pr__res_high_po w=0.35 l=1820  ; 2 MOhm, a pole near 45 kHz with XCW
+XCW vwell vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; 1.8 pF, the largest unit the kit draws
 
 * BIT 0
 * A high band bit opens the switch and removes the bit. Its nodes then sit at
@@ -114,10 +124,9 @@ XCF1 outn outp sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3  ; matched to XCF0
 * VARACTOR
 * Three slices of the inversion-mode pair, each on its own gate bias, spread the
 * C-V transition over vtune. Slice 3 sits in an isolated p-well (deep n-well on
-* vdd) biased at vwell, which takes 0.4 V off its gate-to-bulk stress and some
-* of its body effect. vwell stays within 0.2 V above the 0.3 V floor of vtune,
-* so the p-well junction leaks under 5 nA at ff_hot. A p-well tied to vtune
-* would let slice 3 reach accumulation near vtune 1.5 V at ss_cold.
+* vdd) biased at vwell, which takes 0.5 V off its gate-to-bulk stress and some
+* of its body effect. A p-well tied to vtune would make the frequency fall with
+* vtune from 1.4 to 1.5 V at ss_cold.
 XMV1P vtune g1p vtune vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  ; slice 1, the bottom of vtune
 XMV1N vtune g1n vtune vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  ; matched to XMV1P
 XCC1P g1p outp sky130_fd_pr__cap_mim_m3_1 w=23 l=23  ; about 1.1 pF, large against the slice for low gate noise
@@ -128,13 +137,13 @@ XMV2P vtune g2p vtune vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 
 XMV2N vtune g2n vtune vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  ; matched to XMV2P
 XCC2P g2p outp sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2  ; about 0.36 pF, a small slice between the others
 XCC2N g2n outn sky130_fd_pr__cap_mim_m3_1 w=13.2 l=13.2  ; matched to XCC2P
-XRV2P g2p vgate2 vss sky130_fd_pr__res_high_po w=0.35 l=910  ; 1 MOhm, keeps the gate noise at 1 MHz low and filters the bias near 30 kHz
-XRV2N g2n vgate2 vss sky130_fd_pr__res_high_po w=0.35 l=910  ; matched to XRV2P
+XRV2P g2p vgate2 vss sky130_fd_pr__res_high_po w=0.35 l=2730  ; 3 MOhm, keeps the gate noise at 1 MHz 10 dB under the Leeson floor at ff_hot
+XRV2N g2n vgate2 vss sky130_fd_pr__res_high_po w=0.35 l=2730  ; matched to XRV2P
 XMV3P vtune g3p vtune vwell sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32  ; slice 3, the largest, because its tail sets the gain above 1.2 V
 XMV3N vtune g3n vtune vwell sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32  ; matched to XMV3P
 XCC3P g3p outp sky130_fd_pr__cap_mim_m3_1 w=26.8 l=26.8  ; about 1.47 pF, sets slice 3's share of the tuning
 XCC3N g3n outn sky130_fd_pr__cap_mim_m3_1 w=26.8 l=26.8  ; matched to XCC3P
-XRV3P g3p vgate3 vss sky130_fd_pr__res_high_po w=0.35 l=910  ; 1 MOhm, keeps the gate noise at 1 MHz low and filters the bias near 30 kHz
-XRV3N g3n vgate3 vss sky130_fd_pr__res_high_po w=0.35 l=910  ; matched to XRV3P
+XRV3P g3p vgate3 vss sky130_fd_pr__res_high_po w=0.35 l=3640  ; 4 MOhm, slice 3 carries the tuning at mid-range, so its gate noise matters most
+XRV3N g3n vgate3 vss sky130_fd_pr__res_high_po w=0.35 l=3640  ; matched to XRV3P
 
 .ends tank_bank
