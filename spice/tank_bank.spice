@@ -118,8 +118,8 @@ XRB3 b3 bias3 vss sky130_fd_pr__res_high_po w=0.35 l=19  ; 20 kOhm, as bit 0
 
 * FIXED CAPACITANCE
 * The trim that places both band edges. Two opposed plates keep the sides equal.
-XCF0 outp outn sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3  ; 310 fF
-XCF1 outn outp sky130_fd_pr__cap_mim_m3_1 w=12.3 l=12.3  ; matched to XCF0
+XCF0 outp outn sky130_fd_pr__cap_mim_m3_1 w=11.85 l=11.85  ; 290 fF
+XCF1 outn outp sky130_fd_pr__cap_mim_m3_1 w=11.85 l=11.85  ; matched to XCF0
 
 * VARACTOR
 * Three slices of the inversion-mode pair, each on its own gate bias, spread the
