@@ -730,3 +730,178 @@ The tail term sits 11 dB above the Leeson floor at both edges. With XM5's 48 mS 
 7.9 MHz/mA, against the 10 MHz/mA that a current step into the tail gave in the design review,
 and the term is 2 dB below that review's impulse-sensitivity figure (-106.6 dBc/Hz at band 0).
 The pair's gate bias is a second term at band 15, as large as the floor itself.
+
+## Tank bank, sliced varactor
+
+The varactor is cut into three slices of the inversion-mode nfet_01v8 pair, each on its own gate
+bias, so that their C-V transitions spread over vtune. Each slice couples to the tank through its
+own MIM and takes its bias through res_high_po gate resistors. The biases come from a PTAT current
+that runs down a resistor string into a replica of one varactor finger, so each is the replica's
+Vgs plus a PTAT step and follows the varactor's threshold and temperature rather than vdd. Slice 3
+sits in an isolated p-well (deep n-well on vdd) whose bias follows the replica.
+
+| slice | nfet pair, each side | coupling MIM | gate resistor | bulk | gate bias tt / ss_cold / ff_hot (V) |
+|---|---|---|---|---|---|
+| 1 | 20 / 0.5 um, 2 fingers | 23 x 23 um | 1 MOhm | vss | 0.898 / 0.892 / 0.917 |
+| 2 | 20 / 0.5 um, 2 fingers | 13.2 x 13.2 um | 3 MOhm | vss | 1.147 / 1.105 / 1.183 |
+| 3 | 60 / 0.5 um, 6 fingers | 26.8 x 26.8 um | 4 MOhm | p-well at 0.540 / 0.588 / 0.489 V | 1.564 / 1.461 / 1.629 |
+
+The biases are operating points of the schematic bank at vtune 0.3 V, where the bank draws 7.5,
+6.2 and 9.3 uA (/work/scratch/bank/runs/op_CORNER). The fixed trim is 11.85 um. Run folders
+named below are under /work/scratch/bank/runs unless a path is given.
+
+**vgate3 is bounded from both sides.** At ss_cold XMPC must keep about 0.1 V across it at vdd -
+50 mV, which caps vgate3 near 1.46 V. At ff_hot trial 1 can put up to 0.70 V a side on the tank,
+and slice 3's gate follows about 0.85 of it. The plain PTAT law gave 1.714 V there, 1.98 V
+gate-to-channel at 0.70 V a side, and 2.01 V with a 2 mV offset in XMRA/XMRB, which moves vgate3
+by about 13 mV per mV. By a linear estimate, a law through both bounds would cost 14 mV at tt, so
+the law was bent instead. XMCL, a pfet from vgate3 to vgate1 in its own n-well on vgate3, conducts only when the
+two top steps exceed its threshold, which happens at the fast, hot end alone. It takes vgate3 to
+1.629 V at ff_hot and moves it by 2 mV at tt and not at all at ss_cold. Its size comes from the
+generator alone (/work/scratch/bank/q7). A device across the top step alone hardly conducts, and an
+nfet across both steps cost three to four times more at tt for the same drop at ff_hot. With a 2 mV source in series with XMRB's gate and the core at codes 15, 19 and
+23 (0.55, 0.65 and 0.76 V a side at band 15, vtune 0.3 V), slice 3's gate-to-channel voltage
+reads 1.804, 1.888 and 1.971 V, 1.924 V at 0.70 V a side by interpolation
+(D1_stress_cCODE_ff_hot). The worst bank device is still the band input pair at 1.98 V
+gate-to-bulk with its band pin at vdd.
+
+**The gate noise at mid-range set the resistors.** Each slice's FM term is (K v)^2 / (2 (1
+MHz)^2), with v from .noise at the mean of its two gates and K from a 20 mV shift of both (the
+first cut's method). The rule is 10 dB under Leeson's figure, -119.4 / -118.3 dBc/Hz (band 0 /
+15) at tt, -120.8 / -119.1 at ss_cold and -118.3 / -117.6 at ff_hot. With 1 MOhm everywhere the
+sum at vtune 0.9 V, band 15, was -123.6 dBc/Hz at tt. Slice 3 carries the tuning there, and at
+ff_hot slice 2's transition sits near 0.8 V and adds a term of its own (-127.8 dBc/Hz with 1
+MOhm). We ran three steps:
+
+| gate resistors, slices 1 / 2 / 3 (MOhm) | ff_hot band 15 at 0.9 V (dBc/Hz) | tt band 15 at 0.9 V | run |
+|---|---|---|---|
+| 1 / 1 / 3 | -126.0 | -128.7 | /work/scratch/bank/g, B1 |
+| 1 / 3 / 3 | -127.6 | -128.8 | B2 |
+| 1 / 3 / 4 | -129.0 | -130.7 | /work/scratch/bank/c, D1 (now in the design) |
+
+The sums of the design, with the vwell term included (D1_k_CORNER, D1_n_CORNER_BAND_VTUNE,
+schematic bank, extracted core):
+
+| dBc/Hz | band 0 at 0.9 V | band 8 at 0.9 V | band 15 at 0.9 V | band 0 at 0.3 V | band 15 at 1.5 V |
+|---|---|---|---|---|---|
+| tt | -135.6 | -133.4 | -130.7 | -135.7 | -150.1 |
+| ss_cold | -137.9 | -135.5 | -132.8 | -136.6 | -152.5 |
+| ff_hot | -133.5 | -131.1 | -129.0 | -134.4 | -141.8 |
+
+The least margin is 11.4 dB, at ff_hot band 15. The longer resistors cost three things:
+
+- Their capacitance. The kit's model puts half of each resistor's poly-to-substrate capacitance
+  at each end, about 16 fF per MOhm, on the gate. It took 29 MHz off band 15 at 1.5 V at ss_cold
+  in the map bench (D1_map_ss_cold against the first cut), so the fixed trim went from 12.3 to
+  11.85 um.
+- The doublet. Slice 3's pole and zero moved from 29 to 45 kHz to 14 to 26 kHz at 0.9 V, with
+  the gain above them at 0.87 to 0.94 of the DC gain (pzF_CORNER_VTUNE). A frequency step leaves
+  a tail of up to 13% with a time constant of 6 to 11 us.
+- The wake-up. From an unpowered bank every gate settles within 10 mV in 60, 102 and 35 us and
+  within 1 mV in 85, 131 and 54 us at tt, ss_cold and ff_hot (wake_CORNER), against 50, 81 and
+  35 us and 67, 100 and 50 us before. Slice 3 is now the last to settle. XMPC's 1 uA charging the
+  decoupling still sets most of it.
+
+**vwell is filtered and tracks the replica.** The p-well bias is vrep through XRW (2 MOhm) with
+XCW (1.8 pF MIM to vss), a pole near 44 kHz, where the first cut took 0.25 vdd from the switch
+string at 62 kOhm with about 0.35 pF. Its FM term at 0.9 V is -145.3 / -143.2 / -140.2 dBc/Hz
+(band 0 / 8 / 15) at tt, -146.9 / -144.8 / -142.3 at ss_cold and -143.9 / -141.5 / -139.5 at
+ff_hot, with K of 9 to 19 MHz/V and v of 5.9 to 9.7 nV/rtHz (D1 runs above). vwell moves by
+4 mV per volt of vdd, against 0.25 V/V from the string. The p-well junction is forward biased by
+up to 0.29 V at vtune 0.3 V and draws 0.13 nA from vtune at tt, 1.5 pA at ss_cold and 4.0 nA at
+ff_hot (op_CORNER).
+
+### Gain ratio
+
+The gain_ratio row asks that the gains of the five 0.2 V steps from 0.4 to 1.4 V lie within a
+factor of 3.
+
+At ss_cold the row is out of reach with the channel on vtune and a gate bias under the 1.62 V
+supply. vgate3 is capped at 1.46 V by XMPC's headroom, and the slow, cold finger needs about
+0.66 V of gate-to-channel voltage at 1 uA, so slice 3's transition sits near vtune 0.8 V. Gain
+from 1.2 to 1.4 V would need a gate near 1.9 to 2.0 V, above the supply. The remaining routes
+move slice 3's channel instead of its gate (a follower from vtune, so that the channel no longer
+sits on vtune itself) or lower its threshold (an lvt device, which the specification rules out).
+
+At tt we made five attempts on slice 3's bulk. Each ran on the same bank, with the clamp and 3 MOhm
+on slice 3, in the map bench (model_freq's codes, extracted core, schematic bank, bands 0, 8 and
+15, runs A_NAME_CORNER from /work/scratch/bank/g/maps.py). The figure is the worst band's ratio.
+
+| attempt | slice 3 bulk | tt | ss_cold | ff_hot | also |
+|---|---|---|---|---|---|
+| 1 | vss, no deep n-well | 5.86 to 6.25 | 49.5 to 50.9 | 2.37 to 2.40 | gate-to-bulk stress 0.4 V higher |
+| 2 | vtune | 1.77 to 1.78 | 13.6 to 15.5 | 1.21 to 1.24 | frequency falls from 1.4 to 1.5 V at ss_cold, -6.6 to -12.2 MHz/V |
+| 3 | 0.25 vdd (the first cut) | 3.65 to 3.82 | 22.8 to 24.8 | 1.62 to 1.65 | 4.8 nA from vtune at ff_hot |
+| 4 | 0.3 vdd (voff) | 3.27 to 3.38 | 19.4 to 21.2 | 1.52 to 1.54 | about 58 nA from vtune at ff_hot (the first cut's estimate) |
+| 5 | the replica, vrep | 3.31 to 3.43 | 16.9 to 18.0 | 1.64 to 1.66 | 4.0 nA from vtune at ff_hot |
+
+Attempt 2 is rejected, because a negative gain at the top of vtune turns the PLL's feedback
+around there; the row does not see it, since its steps end at 1.4 V. Attempt 4 reads 0.04 better
+at tt, but the row takes the worst corner, where attempt 5 is better by 3, and attempt 5 leaks 14
+times less and does not follow vdd. The design keeps attempt 5. The first cut read 3.52 to 3.70 at
+tt in the same bench (F1_m13_tt).
+
+On the design (4 MOhm on slice 3, 3 MOhm on slice 2, trim 11.85 um), `signoff sim
+signoff/sumcolp.toml model_freq --corner tt --at gain=1` on the extracted bank gives 3.48 (band
+12), every band between 3.30 and 3.48, for example band 15 at 60.5, 65.4, 95.4, 76.9 and
+27.5 MHz/V (run at 7c27116, with the old core). The map bench reads 17.4 to 19.6 at
+ss_cold and 1.61 to 1.63 at ff_hot (bands 0, 1, 7, 8 and 15, D1_map_CORNER).
+
+### Power-down
+
+The bank has no en pin yet, and the power-down is not built. Its bias draws 7.5 uA at tt, so it
+must stop with en, and the gates must then be back within the search (2.2 us from en to done),
+not after the 35 to 102 us of a start from nothing. We would build it in three parts, none of
+them simulated:
+
+- While en is low, stop XMPC and the reference and open the string at its foot, so that nothing
+  drains the decoupling and the gate nodes. They then keep their charge for milliseconds by
+  estimate, since only junction leakage of nA or less reaches them.
+- At en, short each gate resistor and each step of the string with a switch (slice 3's in its
+  own p-well) and feed about 20 uA into vgate3 for the first microsecond. By charge alone, the
+  15 pC that the decoupling and the gates hold comes back in under 1 us.
+- Size the switches small, with dummies, so that their charge injection moves a gate by no more
+  than a few mV when they open.
+
+### Layout
+
+layout/tank_bank.tcl keeps the unit array, the switches and their drivers, and adds the varactor
+and its generator above the tank bus:
+
+- Coupling MIMs sit above the bus on each side, slice 3 inside, slice 1 outside and slice 2
+  above slice 1, each with its bottom plate strip on the bus. Each slice's pair is mirrored about
+  the tank's axis, as the unit MIMs are.
+- Slice 3's pair shares one deep n-well (sky130::deep_nwell_draw) across the axis, its p-well
+  contacted on both bottom ring sides to one vwell line up the axis, its n-well ring on vdd.
+- The gate resistors form one block of snakes above the varactors, 4, 3 and 1 MOhm outward from
+  the axis on each side, bottom ends on the gates and top ends on three bias lines.
+- The generator stands above: the decoupling, the reference pair with XMRA between the two
+  halves of XMRB, the pfets on vdd, then the string, the replica, XRW and XCW.
+- vdd reaches the generator on a metal4 line up the left edge and vss on one up the right edge,
+  since signoff's LVS refuses a source that reaches vss through the substrate alone.
+
+**Snakes extract shorter than their strips.** The generator's snake of nx strips of length l
+extracts 4.16 um shorter than nx l, less 0.13 um a bend (214 um read 211.7 um), so the script
+sets the strip length from the schematic's length with that correction.
+
+**Lone via stacks and short jogs.** A via2 on a pad that carries only metal2 leaves a metal3
+square under the minimum area, so those pads stop at via1. A metal1 jog from a resistor pad to a
+via 0.39 um away left a 0.12 um notch, and the jog is now as wide as the via's metal1.
+
+The drawn bank covers 59,600 um2, against 21,891 um2 before, most of it the 14.6 mm of gate
+resistor (a block of about 13,600 um2) and the generator. Coupling MIMs over the gate resistors
+would save about 4,500 um2 by estimate. The extracted wiring is 1,745 fF.
+
+| extracted bank, `signoff run signoff/tank_bank.toml` (SIGNOFF PASS) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| tank bench, band 0 at 0.3 V (GHz, at most 2.380) | 2.2406 | 2.1252 | 2.3671 |
+| tank bench, band 15 at 1.5 V (GHz, at least 2.5035) | 2.7602 | 2.6327 | 2.8964 |
+| supply pushing, whole, worst of bands 0, 8, 15 (MHz/V, at most 30) | 24.4 | 26.0 | 24.1 |
+| the bank's own share, band 0 / 8 / 15 (MHz/V) | 3.3 / 6.2 / 13.1 | -0.8 / 2.0 / 10.9 | 6.8 / 9.9 / 16.6 |
+
+The least overlap of all 15 pairs on the extracted bank is 21.7 MHz at tt (bands 1 to 2), 13.6 at
+ss_cold (7 to 8) and 28.8 at ff_hot (1 to 2) (`signoff sim signoff/sumcolp.toml model_freq
+--at gain=0`, the old core). Band 15 at 1.5 V at model_freq's code reads 2.5224 GHz at ss_cold
+(map bench on the extracted netlist, /work/scratch/bank/c/X2_bank.spice), which the loop's
+band_high row follows. With bit 1 drawn with three units (tests/faults/bank_bit1_three_units.patch
+on a copy) the least overlap at ss_cold is -15.8 MHz (bands 13 to 14).
