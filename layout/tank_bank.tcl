@@ -58,9 +58,9 @@ proc vwire {layer x y1 y2 w} {
 }
 
 # Resistors longer than a strip are drawn as the generator's snakes of nx
-# strips. Magic extracts a snake 4.16 um shorter than nx strips, less 0.13 um a
-# bend, so the strip length takes that back. An odd nx puts one end at the
-# bottom left and the other at the top right.
+# strips. Magic extracts a snake 4.16 um shorter than its strips' sum and
+# 0.13 um longer for each bend, so the strip length makes up for both. An odd
+# nx puts one end at the bottom left and the other at the top right.
 proc snake {name total nx} {
     set strip [expr {round(100.0*($total + 4.16 - ($nx-1)*0.13)/$nx)/100.0}]
     set ::snake_strip($name) $strip

@@ -881,8 +881,9 @@ and its generator above the tank bus:
   since signoff's LVS refuses a source that reaches vss through the substrate alone.
 
 **Snakes extract shorter than their strips.** The generator's snake of nx strips of length l
-extracts 4.16 um shorter than nx l, less 0.13 um a bend (214 um read 211.7 um), so the script
-sets the strip length from the schematic's length with that correction.
+extracts 4.16 um shorter than nx l and 0.13 um longer for each bend, so 214 um drawn as five
+strips of 43.07 um read 211.7 um and failed LVS. The script now sets the strip length from the
+schematic's length with that correction.
 
 **Lone via stacks and short jogs.** A via2 on a pad that carries only metal2 leaves a metal3
 square under the minimum area, so those pads stop at via1. A metal1 jog from a resistor pad to a
