@@ -1,8 +1,8 @@
-.subckt colpitts_core outp outn vg en vdd vss
+.subckt colpitts_core outp outn vg en done vdd vss
 
 * COLPITTS PAIR
-XM1 outp vg sp vss sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=16 ad=58 as=65.25 pd=404.64 ps=455.22  ; moderate inversion at 1.7 mA, so the stack fits under vg at ss_cold
-XM2 outn vg sn vss sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=16 ad=58 as=65.25 pd=404.64 ps=455.22  ; matched to XM1
+XM1 outp vgc sp vss sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=16 ad=58 as=65.25 pd=404.64 ps=455.22  ; moderate inversion at 1.7 mA, so the stack fits under vg at ss_cold
+XM2 outn vgc sn vss sky130_fd_pr__nfet_01v8_lvt w=400 l=0.15 nf=16 ad=58 as=65.25 pd=404.64 ps=455.22  ; matched to XM1
 
 * FEEDBACK DIVIDER
 XC1PA outp sp sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8  ; one of two 1.68 pF units for 3.35 pF drain to source
@@ -20,8 +20,8 @@ XM3 sp g3 tail vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=8 ad=29 as=36.25 
 XM4 sn g4 tail vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=8 ad=29 as=36.25 pd=202.32 ps=252.9  ; matched to XM3
 XCC3 g3 outn sky130_fd_pr__cap_mim_m3_1 w=16 l=16  ; 0.52 pF, about 0.6 of the tank swing on the gate; bottom plate on the tank node
 XCC4 g4 outp sky130_fd_pr__cap_mim_m3_1 w=16 l=16  ; matched to XCC3
-XRB3 g3 vbx vss sky130_fd_pr__res_high_po w=0.35 l=30  ; 30 kOhm, far above the gate's 0.1 kOhm at the carrier
-XRB4 g4 vbx vss sky130_fd_pr__res_high_po w=0.35 l=30  ; matched to XRB3
+XRB3 g3 vbxf vss sky130_fd_pr__res_high_po w=0.35 l=1  ; 2 kOhm, 5.7 nV/rtHz on the gate, still 20 times the gate's 0.1 kOhm at the carrier
+XRB4 g4 vbxf vss sky130_fd_pr__res_high_po w=0.35 l=1  ; matched to XRB3
 XCT0 tail vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3  ; one of two 1.6 pF units that hold the tail at the second harmonic
 XCT1 tail vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3  ; one of two 1.6 pF units
 
@@ -30,9 +30,11 @@ XCT1 tail vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3  ; one of two 1.6 pF unit
 * overshoots vdd at the enable edge (2.04 V at ff_hot), and the divider keeps the
 * footer gate 2% under en, clear of the buffer's overshoot and the tail ripple.
 * nb stays biased while en is low, so the tail comes on at its set current.
+* XM5 hangs on nbf, which follows nb through XSB during the search and through
+* the filter resistor XRF once done is high.
 XREN en eng vss sky130_fd_pr__res_high_po w=0.35 l=2  ; about 3 kOhm, 1 ns with the footer gate
 XRENB eng vss vss sky130_fd_pr__res_high_po w=0.35 l=150  ; about 150 kOhm, 12 uA from en while it is high
-XM5 tail nb foot vss sky130_fd_pr__nfet_01v8 w=1200 l=0.5 nf=20 ad=174 as=191.4 pd=1205.8 ps=1326.38  ; 40 times XMN6, within 5% of its current above 0.18 V
+XM5 tail nbf foot vss sky130_fd_pr__nfet_01v8 w=1200 l=0.5 nf=20 ad=174 as=191.4 pd=1205.8 ps=1326.38  ; 40 times XMN6, within 5% of its current above 0.18 V
 XMF foot eng vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38  ; about 4 Ohm on, off while en is low
 XMN6 nb nb f6 vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  ; one finger of XM5 at half its width
 XMF6 f6 g6 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; always on, XMF at XMN6's current, so both sources sit equally high
@@ -57,5 +59,41 @@ XMP4 vbx pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=4
 XM3R vbx vbx rt vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=0.15 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08  ; XM3 at the pair's density
 XRT rt vss vss sky130_fd_pr__res_high_po w=0.35 l=2.6  ; 3.5 kOhm
 XRC vdd rt vss sky130_fd_pr__res_high_po w=0.35 l=32  ; 33 kOhm, a floor current that does not scale with the code
+
+* QUIET BIAS
+* Once done is high the three bias nodes that move the frequency are filtered
+* far below 1 MHz: the tail gate nbf, the Colpitts gates vgc and the pair's gate
+* bias vbxf. Each filter resistor is a long pfet with its gate on vss and its
+* well on the driven side, which gives 100 MOhm on nb and about 5 MOhm a device
+* near 1 V in a few square microns, where res_high_po would need 0.1 mm2. While
+* done is low (the search, and every en low) a switch bypasses each resistor, so
+* the search sees the bias path of the first cut.
+XIDN doneb done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; drives two small gates
+XIDP doneb done vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; twice the nfet for balanced edges
+XILN donel doneb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; drives the tail gate's dummy
+XILP donel doneb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; twice the nfet for balanced edges
+
+* tail gate
+XSB nb doneb nbf vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; 0.1 to 0.55 kOhm on, under the diode's 0.6 to 1.2 kOhm
+XSBD nbf donel nbf vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; half of XSB, takes back its channel charge at the done edge
+XRF nbf vss nb nb sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; 0.1 to 0.3 GOhm, 0.5 nV/rtHz at 1 MHz on XM5's 3 pF at ff_hot
+
+* Colpitts gates
+* XCG0 and XCG1 are two of the bias DAC's filter plates, moved here, so the DAC
+* sees the same 19.5 pF while done is low and the gates keep an RF ground once it
+* is high.
+XSG vg done vgc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; about 1 kOhm on, a 4 ns lag on 4.5 pF
+XSGD vgc doneb vgc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; half of XSG, takes back its channel charge
+XRG1 rg1 vss vg vg sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; one of three in series, 1.4 to 5 MOhm each from vg of 1.3 down to 0.95 V
+XRG2 rg2 vss rg1 vg sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; one of three in series
+XRG3 vgc vss rg2 vg sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; one of three in series
+XCG0 vgc vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3  ; 1.62 pF, with XCG1 two DAC plates less the filter's own 0.4 pF
+XCG1 vgc vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3  ; 1.62 pF
+
+* pair gate bias
+XSX vbx done vbxf vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 7 to 9 kOhm on, 25 ns on XCX, which hardly moves the swing
+XSXD vbxf doneb vbxf vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; half of XSX, takes back its channel charge
+XRX vbxf vss vbx vbx sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; 9 to 20 MOhm
+XCX vbxf vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40  ; 3.2 pF, 1 nV/rtHz of XRX at 1 MHz
 
 .ends colpitts_core

@@ -30,7 +30,7 @@ XBUFCLK clk_in vss vss vdd vdd clk_buf sky130_fd_sc_hd__buf_2  ; kit cell, squar
 XBUFEN en_in vss vss vdd vdd en_buf sky130_fd_sc_hd__buf_2  ; kit cell, also drives the core's footer
 
 * analog blocks
-XCORE outp outn vg en_buf vdd vss colpitts_core
+XCORE outp outn vg en_buf done_int vdd vss colpitts_core
 XBANK outp outn vtune band0 band1 band2 band3 vdd vss tank_bank
 XIND outp outn vdd sumcolp_inductor
 XDAC code0 code1 code2 code3 code4 vg vdd vss bias_dac
