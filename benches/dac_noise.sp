@@ -18,8 +18,10 @@ Vc3 code3 0 {bit3*vdd}
 Vc4 code4 0 {bit4*vdd}
 
 * DAC WITH THE ENABLED CORE ON ITS OUTPUT
+* done is high, as after the search, so the two plates inside the core sit
+* behind its Colpitts gate filter and the DAC output sees its own eight.
 XDAC code0 code1 code2 code3 code4 vg vdd_dac 0 bias_dac
-XCORE outp outn vg vdd vdd 0 colpitts_core
+XCORE outp outn vg vdd vdd vdd 0 colpitts_core
 XIND outp outn vdd sumcolp_inductor
 
 .control

@@ -650,7 +650,8 @@ Vrst det_rst 0 0
 * stack current from the replica and bias branches.
 Vctap vdd ctap 0
 Vcore vdd vdd_core 0
-XCORE outp outn vg en vdd_core 0 colpitts_core
+Vdone done 0 {vdd}
+XCORE outp outn vg en done vdd_core 0 colpitts_core
 XBANK outp outn vtune band0 band1 band2 band3 vdd 0 tank_bank
 XIND outp outn ctap sumcolp_inductor
 XDAC code0 code1 code2 code3 code4 vg vdd 0 bias_dac
@@ -707,7 +708,8 @@ Vdd vdd 0 {vdd}
 Ven en 0 0
 Vrst det_rst 0 {vdd}
 Vstrobe strobe 0 0
-XCORE outp outn vg en vdd 0 colpitts_core
+Vdone done 0 0
+XCORE outp outn vg en done vdd 0 colpitts_core
 XBANK outp outn vtune band0 band1 band2 band3 vdd 0 tank_bank
 XIND outp outn vdd sumcolp_inductor
 XDAC code0 code1 code2 code3 code4 vg vdd 0 bias_dac
@@ -797,7 +799,8 @@ Ven en 0 pwl(0 0 {TRIAL_EN} 0 {TRIAL_EN + 0.1e-9} {vdd})
 Vrst det_rst 0 pwl(0 {vdd} {TRIAL_RELEASE} {vdd} {TRIAL_RELEASE + 0.1e-9} 0)
 Vstrobe strobe 0 pwl(0 0 {TRIAL_STROBE} 0 {TRIAL_STROBE + 0.1e-9} {vdd})
 {noise_sources(sigma, noise_seed(setting), stop)}
-XCORE outp outn vg en vdd 0 colpitts_core
+Vdone done 0 0
+XCORE outp outn vg en done vdd 0 colpitts_core
 XBANK outp outn vtune band0 band1 band2 band3 vdd 0 tank_bank
 XIND outp outn vdd sumcolp_inductor
 XDAC code0 code1 code2 code3 code4 vg vdd 0 bias_dac

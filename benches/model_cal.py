@@ -205,8 +205,9 @@ def dac_deck(setting):
 Vdd vdd 0 {vdd}
 {loop.code_sources(0, vdd)}
 Ven en 0 {vdd}
+Vdone done 0 0
 XIND outp outn vdd sumcolp_inductor
-XCORE outp outn vg en vdd 0 colpitts_core
+XCORE outp outn vg en done vdd 0 colpitts_core
 XDAC code0 code1 code2 code3 code4 vg vdd 0 bias_dac
 .control
 set num_threads=1
@@ -268,7 +269,8 @@ Ikick outp outn pwl(0 0 {MAP_KICK} 0 {MAP_KICK + 0.1e-9} 1m {MAP_KICK + 0.2e-9} 
 * through the DAC's 105 ns pole each step would take five times longer.
 {gate_source(levels)}
 
-XCORE outp outn vg en vdd 0 colpitts_core
+Vdone done 0 0
+XCORE outp outn vg en done vdd 0 colpitts_core
 XBANK outp outn vtune band0 band1 band2 band3 vdd 0 tank_bank
 XIND outp outn vdd sumcolp_inductor
 XDET outp outn vb vref det_rst det ref vdd 0 peak_detector

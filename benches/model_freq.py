@@ -114,13 +114,17 @@ Vtune_src vtune_src 0 {VTUNE[k]}
 Rtune vtune_src vtune 1k
 Ven en 0 {vdd}
 Vrst det_rst 0 0
+
+* The core's bias filters stay bypassed, as in benches/tank.sp, so each short run
+* settles at the frequency of the core after done.
+Vdone done 0 0
 Vvb vb_src 0 1.30
 Rvb vb_src vb 10k
 Vvref vref_src 0 1.53
 Rvref vref_src vref 10k
 
 * BLOCKS
-XCORE outp outn vg en vdd 0 colpitts_core
+XCORE outp outn vg en done vdd 0 colpitts_core
 XBANK outp outn vtune band0 band1 band2 band3 vdd 0 tank_bank
 XIND outp outn vdd sumcolp_inductor
 XDAC code0 code1 code2 code3 code4 vg vdd 0 bias_dac

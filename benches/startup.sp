@@ -20,6 +20,7 @@ Vct vdd ctap 0
 
 * CONTROLS
 Ven en 0 pwl(0 0 2n 0 2.1n {vdd})
+Vdone done 0 0
 Vband band 0 {edge*vdd}
 Vtune_src tune_src 0 {0.3+1.2*edge}
 Rtune tune_src vtune 1k
@@ -27,7 +28,7 @@ Ctune vtune 0 20p
 
 * DUT
 XDAC vdd vdd vdd vdd vdd vg vdd 0 bias_dac
-XCORE outp outn vg en vdd 0 colpitts_core
+XCORE outp outn vg en done vdd 0 colpitts_core
 XTANK outp outn vtune band band band band vdd 0 tank_bank
 XL outp outn ctap sumcolp_inductor
 XLOAD outp outn vdd_load 0 sumcolp_load

@@ -11,6 +11,11 @@ Vct vdd ctap 0
 
 * CONTROLS
 Ven en 0 {vdd}
+
+* done stays low, so the core's bias filters are bypassed. Engaged from the
+* operating point, they would hold nodes that the swing pumps for milliseconds,
+* and the short run would read another frequency than the settled core's.
+Vdone done 0 0
 Vband band 0 {edge*vdd}
 Vtune tune_src 0 {0.3+1.2*edge}
 Rtune tune_src vtune 1k
@@ -18,7 +23,7 @@ Ctune vtune 0 20p
 
 * DUT
 XDAC vdd vdd vdd vdd vdd vg vdd 0 bias_dac
-XCORE outp outn vg en vdd 0 colpitts_core
+XCORE outp outn vg en done vdd 0 colpitts_core
 XTANK outp outn vtune band band band band vdd 0 tank_bank
 XL outp outn ctap sumcolp_inductor
 XLOAD outp outn vdd_load 0 sumcolp_load

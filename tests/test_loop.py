@@ -84,7 +84,7 @@ def test_missing_block_fails():
 
 def test_wrong_port_count_fails():
     text = (CASES / "watched_schematic.spice").read_text().replace(
-        ".subckt colpitts_core outp outn vg en vdd vss", ".subckt colpitts_core outp outn vg en vdd")
+        ".subckt colpitts_core outp outn vg en done vdd vss", ".subckt colpitts_core outp outn vg en done vdd")
     with pytest.raises(loop.BenchError, match="ports"):
         loop.watched_devices(text, TOP)
 

@@ -1,5 +1,5 @@
 * colpitts_core, extracted by Magic (made up, flat)
-.subckt colpitts_core outp outn vg en vdd vss
+.subckt colpitts_core outp outn vg en done vdd vss
 X0 outp vg sp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
 X1 outn vg sn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
 X2 xinv_y en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15

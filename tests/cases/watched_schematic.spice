@@ -1,5 +1,5 @@
 * Made-up core and bank in schematic form, for the device voltage probes
-.subckt colpitts_core outp outn vg en vdd vss
+.subckt colpitts_core outp outn vg en done vdd vss
 XM1 outp vg sp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; pair
 XM2 outn vg sn vss sky130_fd_pr__nfet_01v8_lvt w=4
 + l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
