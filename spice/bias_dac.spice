@@ -57,9 +57,9 @@ XD1 vp vp vm vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.15 nf=4 ad=8.12 as=12.18 p
 XD2 vm vm vss vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.15 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74  ; matched to XD1
 
 * OUTPUT FILTER
-* The plates give 14.6 pF. The core adds two more 1.82 pF plates behind its
-* done switch and about 1.3 pF of gates, so the search sees 19.5 pF and a pole
-* near 1.5 MHz on 5.5 kOhm. Bottom plates sit on vss, so their parasitic is shorted.
+* The plates give 14.6 pF. The core adds 3.2 pF of plates behind its done
+* switch, 0.4 pF of its filter and about 1.3 pF of gates, so the search sees
+* 19.5 pF and a pole near 1.5 MHz on 5.5 kOhm. Bottom plates sit on vss, so their parasitic is shorted.
 XCF0 vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; one of eight 1.82 pF plates
 XCF1 vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; one of eight 1.82 pF plates
 XCF2 vg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  ; one of eight 1.82 pF plates

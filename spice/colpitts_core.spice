@@ -64,11 +64,11 @@ XRC vdd rt vss sky130_fd_pr__res_high_po w=0.35 l=32  ; 33 kOhm, a floor current
 * Once done is high the three bias nodes that move the frequency are filtered
 * far below 1 MHz: the tail gate nbf, the Colpitts gates vgc and the pair's gate
 * bias vbxf. Each filter resistor is a long pfet with its gate on vss and its
-* well on the driven side, which gives 100 MOhm on nb and about 5 MOhm a device
-* near 1 V in a few square microns, where res_high_po would need 0.1 mm2. While
+* well on the driven side, which gives 76 MOhm or more on nb and 2 to 8 MOhm a
+* device near 1 V in a few square microns, where res_high_po would need 0.1 mm2. While
 * done is low (the search, and every en low) a switch bypasses each resistor, so
 * the search sees the bias path of the first cut.
-XIDN doneb done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; drives two small gates
+XIDN doneb done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; drives the switch gates, about 20 fF
 XIDP doneb done vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; twice the nfet for balanced edges
 XILN donel doneb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; drives the tail gate's dummy
 XILP donel doneb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; twice the nfet for balanced edges
@@ -76,15 +76,15 @@ XILP donel doneb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244
 * tail gate
 XSB nb doneb nbf vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; 0.1 to 0.55 kOhm on, under the diode's 0.6 to 1.2 kOhm
 XSBD nbf donel nbf vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; half of XSB, takes back its channel charge at the done edge
-XRF nbf vss nb nb sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; 0.1 to 0.3 GOhm, 0.5 nV/rtHz at 1 MHz on XM5's 3 pF at ff_hot
+XRF nbf vss nb nb sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; 76 to 780 MOhm, at most 0.75 nV/rtHz at 1 MHz on XM5's 3.1 pF
 
 * Colpitts gates
 * XCG0 and XCG1 are two of the bias DAC's filter plates, moved here, so the DAC
 * sees the same 19.5 pF while done is low and the gates keep an RF ground once it
 * is high.
-XSG vg done vgc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; about 1 kOhm on, a 4 ns lag on 4.5 pF
+XSG vg done vgc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 1.6 to 3.1 kOhm on, a 7 to 13 ns lag on 4.1 pF
 XSGD vgc doneb vgc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; half of XSG, takes back its channel charge
-XRG1 rg1 vss vg vg sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; one of three in series, 1.4 to 5 MOhm each from vg of 1.3 down to 0.95 V
+XRG1 rg1 vss vg vg sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; one of three in series, 5.7 to 23 MOhm for the three
 XRG2 rg2 vss rg1 vg sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; one of three in series
 XRG3 vgc vss rg2 vg sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; one of three in series
 XCG0 vgc vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3  ; 1.62 pF, with XCG1 two DAC plates less the filter's own 0.4 pF
@@ -93,7 +93,7 @@ XCG1 vgc vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3  ; 1.62 pF
 * pair gate bias
 XSX vbx done vbxf vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 7 to 9 kOhm on, 25 ns on XCX, which hardly moves the swing
 XSXD vbxf doneb vbxf vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; half of XSX, takes back its channel charge
-XRX vbxf vss vbx vbx sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; 9 to 20 MOhm
+XRX vbxf vss vbx vbx sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; 9 to 22 MOhm
 XCX vbxf vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40  ; 3.2 pF, 1 nV/rtHz of XRX at 1 MHz
 
 .ends colpitts_core
