@@ -67,23 +67,38 @@ XRC vdd rt vss sky130_fd_pr__res_high_po w=0.35 l=32  ; 33 kOhm, a floor current
 * well on the driven side, which gives 76 MOhm or more on nb and 2 to 8 MOhm a
 * device near 1 V in a few square microns, where res_high_po would need 0.1 mm2. While
 * done is low (the search, and every en low) a switch bypasses each resistor, so
-* the search sees the bias path of the first cut.
-XIDN doneb done vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; drives the switch gates, about 20 fF
-XIDP doneb done vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; twice the nfet for balanced edges
-XILN donel doneb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; drives the tail gate's dummy
-XILP donel doneb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; twice the nfet for balanced edges
+* the search sees the bias path of the first cut. XSB opens while en is low, and
+* XRF then holds nbf at nb.
+* The logic sets the final code with done, so the filters wait about 2 us for
+* vg and the tail to settle at it: XDLP charges dly slowly once done is high,
+* and XDLN clears it at once when done falls. The inverters run from eng and take
+* done through a divider, 2% under each, because from the rails their outputs
+* sat at vdd and the done edge pushed them to 2.00 V at ff_hot.
+XRDN done dng vss sky130_fd_pr__res_high_po w=0.35 l=2  ; about 3 kOhm, as XREN
+XRDNB dng vss vss sky130_fd_pr__res_high_po w=0.35 l=150  ; about 150 kOhm, 12 uA from done while it is high
+XIDN doneb dng vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; drives XDLN and XDLP
+XIDP doneb dng eng vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; twice the nfet for balanced edges
+XDLN dly doneb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; empties XCD in a few ns when done falls
+XDLP dly doneb eng vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; a few hundred nA into XCD, the longest model bin
+XCD dly vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  ; 1 pF
+XIBN sw dly vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; long, so the slow dly draws little through XREN
+XIBP sw dly eng vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; twice the nfet for balanced edges
+XILN swl sw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; turns the nfet dummy on once XSB is off
+XILP swl sw eng vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; twice the nfet for balanced edges
+XIMN swb swl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; turns the pfet dummies on once XSG and XSX are off
+XIMP swb swl eng vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; twice the nfet for balanced edges
 
 * tail gate
-XSB nb doneb nbf vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; 0.1 to 0.55 kOhm on, under the diode's 0.6 to 1.2 kOhm
-XSBD nbf donel nbf vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; half of XSB, takes back its channel charge at the done edge
+XSB nbf sw nb vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16  ; 0.1 to 0.55 kOhm on, under the diode's 0.6 to 1.2 kOhm; nbf on the inner drain, half the leaking junction
+XSBD nbf swl nbf vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58  ; cancels XSB's overlap charge; the slow sw edge sends XSB's channel charge to nb
 XRF nbf vss nb nb sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; 76 to 780 MOhm, at most 0.75 nV/rtHz at 1 MHz on XM5's 3.1 pF
 
 * Colpitts gates
 * XCG0 and XCG1 are two of the bias DAC's filter plates, moved here, so the DAC
 * sees the same 19.5 pF while done is low and the gates keep an RF ground once it
 * is high.
-XSG vg done vgc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 1.6 to 3.1 kOhm on, a 7 to 13 ns lag on 4.1 pF
-XSGD vgc doneb vgc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; half of XSG, takes back its channel charge
+XSG vg swl vgc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 1.6 to 3.1 kOhm on, a 7 to 13 ns lag on 4.1 pF
+XSGD vgc swb vgc vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; half of XSG, takes back its channel charge
 XRG1 rg1 vss vg vg sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; one of three in series, 5.7 to 23 MOhm for the three
 XRG2 rg2 vss rg1 vg sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; one of three in series
 XRG3 vgc vss rg2 vg sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; one of three in series
@@ -91,8 +106,8 @@ XCG0 vgc vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3  ; 1.62 pF, with XCG1 two 
 XCG1 vgc vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3  ; 1.62 pF
 
 * pair gate bias
-XSX vbx done vbxf vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 7 to 9 kOhm on, 25 ns on XCX, which hardly moves the swing
-XSXD vbxf doneb vbxf vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; half of XSX, takes back its channel charge
+XSX vbx swl vbxf vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 7 to 9 kOhm on, 25 ns on XCX, which hardly moves the swing
+XSXD vbxf swb vbxf vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; as XSX, takes back its charge; vbx is too soft to take half
 XRX vbxf vss vbx vbx sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; 9 to 22 MOhm
 XCX vbxf vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40  ; 3.2 pF, 1 nV/rtHz of XRX at 1 MHz
 
