@@ -706,10 +706,13 @@ def small_signal(setting, code, f_center, name, header=None, bias=False):
 # moved instead), present from the operating point on, so no filter has to settle. A
 # linear fit to every node's mean in each run gives the partial derivatives, which keeps
 # the move that a vg step makes on nb out of vg's own term.
+# The tail and vg terms are read on the core's filtered nodes, the tail gate nbf and the
+# Colpitts gates vgc. Their test currents go into nb and vg, which move them equally at DC,
+# because the filter resistors behind them are 0.1 to 0.8 GOhm and 6 to 23 MOhm.
 # name: (nodes averaged, node that takes the test current, move asked for in V)
 BIAS_NODES = {
-    "tail": (("xcore.nb",), "xcore.nb", 3e-3),
-    "vg": (("vg",), "vg", 10e-3),
+    "tail": (("xcore.nbf",), "xcore.nb", 3e-3),
+    "vg": (("xcore.vgc",), "vg", 10e-3),
     "pair": (("xcore.g3", "xcore.g4"), "xcore.vbx", 20e-3),
     "varactor": (("xbank.gp", "xbank.gn"), "xbank.vvar", 20e-3),
     "vtune": (("vtune",), None, 20e-3),
@@ -806,7 +809,8 @@ Vdd vdd 0 {vdd}
 {code_sources(code, vdd)}
 Ven en 0 {vdd}
 Vrst det_rst 0 {vdd}
-XCORE outp outn vg en vdd 0 colpitts_core
+Vdone done 0 {vdd}
+XCORE outp outn vg en done vdd 0 colpitts_core
 XBANK outp outn vtune band0 band1 band2 band3 vdd 0 tank_bank
 XIND outp outn vdd sumcolp_inductor
 XDAC code0 code1 code2 code3 code4 vg vdd 0 bias_dac
