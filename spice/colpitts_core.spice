@@ -67,26 +67,26 @@ XRC vdd rt vss sky130_fd_pr__res_high_po w=0.35 l=32  ; 33 kOhm, a floor current
 * well on the driven side, which gives 76 MOhm or more on nb and 2 to 8 MOhm a
 * device near 1 V in a few square microns, where res_high_po would need 0.1 mm2. While
 * done is low (the search, and every en low) a switch bypasses each resistor, so
-* the search sees the bias path of the first cut. XSB opens while en is low, and
-* XRF then holds nbf at nb.
+* the search sees the bias path of the first cut.
 * The logic sets the final code with done, so the filters wait about 2 us for
 * vg and the tail to settle at it: XDLP charges dly slowly once done is high,
-* and XDLN clears it at once when done falls. The inverters run from eng and take
-* done through a divider, 2% under each, because from the rails their outputs
-* sat at vdd and the done edge pushed them to 2.00 V at ff_hot.
+* and XDLN clears it at once when done falls. The inverters run from g6, 40 mV
+* under vdd and up while en is low, so the switches are closed before en rises,
+* and they take done through a 2% divider. From the rails, their outputs sat at
+* vdd and the done edge pushed them to 2.00 V at ff_hot.
 XRDN done dng vss sky130_fd_pr__res_high_po w=0.35 l=2  ; about 3 kOhm, as XREN
 XRDNB dng vss vss sky130_fd_pr__res_high_po w=0.35 l=150  ; about 150 kOhm, 12 uA from done while it is high
 XIDN doneb dng vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; drives XDLN and XDLP
-XIDP doneb dng eng vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; twice the nfet for balanced edges
+XIDP doneb dng g6 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; twice the nfet for balanced edges
 XDLN dly doneb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; empties XCD in a few ns when done falls
-XDLP dly doneb eng vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; a few hundred nA into XCD, the longest model bin
+XDLP dly doneb g6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; a few hundred nA into XCD, the longest model bin
 XCD dly vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  ; 1 pF
-XIBN sw dly vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; long, so the slow dly draws little through XREN
-XIBP sw dly eng vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; twice the nfet for balanced edges
-XILN swl sw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; turns the nfet dummy on once XSB is off
-XILP swl sw eng vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; twice the nfet for balanced edges
+XIBN sw dly vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; long, so the slow dly draws a few uA through XRX1A
+XIBP sw dly g6 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; twice the nfet for balanced edges
+XILN swl sw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; turns the nfet dummy on once XSB is off; long, as sw is slow
+XILP swl sw g6 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; twice the nfet for balanced edges
 XIMN swb swl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; turns the pfet dummies on once XSG and XSX are off
-XIMP swb swl eng vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; twice the nfet for balanced edges
+XIMP swb swl g6 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; twice the nfet for balanced edges
 
 * tail gate
 XSB nbf sw nb vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16  ; 0.1 to 0.55 kOhm on, under the diode's 0.6 to 1.2 kOhm; nbf on the inner drain, half the leaking junction
