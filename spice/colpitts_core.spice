@@ -81,12 +81,12 @@ XIDP doneb dng g6 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd
 XDLN dly doneb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; empties XCD in a few ns when done falls
 XDLP dly doneb g6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; a few hundred nA into XCD, the longest model bin
 XCD dly vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  ; 1 pF
-XIBN sw dly vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; long, so the slow dly draws a few uA through XRX1A
+XIBN sw dly vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; long, as are the next two, so the slow edges draw a few uA through XRX1A
 XIBP sw dly g6 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; twice the nfet for balanced edges
-XILN swl sw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; turns the nfet dummy on once XSB is off; long, as sw is slow
+XILN swl sw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; turns the nfet dummy on once XSB is off
 XILP swl sw g6 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; twice the nfet for balanced edges
-XIMN swb swl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; turns the pfet dummies on once XSG and XSX are off
-XIMP swb swl g6 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; twice the nfet for balanced edges
+XIMN swb swl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; turns the pfet dummies on once XSG and XSX are off
+XIMP swb swl g6 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; twice the nfet for balanced edges
 
 * tail gate
 XSB nbf sw nb vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16  ; 0.1 to 0.55 kOhm on, under the diode's 0.6 to 1.2 kOhm; nbf on the inner drain, half the leaking junction
