@@ -65,10 +65,10 @@ XRC vdd rt vss sky130_fd_pr__res_high_po w=0.35 l=32  ; 33 kOhm, a floor current
 * far below 1 MHz: the tail gate nbf, the Colpitts gates vgc and the pair's gate
 * bias vbxf. Each filter resistor is a long pfet with its gate on vss and its
 * well on the driven side, which gives 76 MOhm or more on nb and 2 to 8 MOhm a
-* device near 1 V in a few square microns, where res_high_po would need 0.1 mm2. While
-* done is low (the search, and every en low) a switch bypasses each resistor, so
-* the search sees the bias path of the first cut.
-* The logic sets the final code with done, so the filters wait about 2 us for
+* device near 1 V in a few square microns, where res_high_po would need 0.1 mm2.
+* While done is low (the search, and every en low) a switch bypasses each
+* resistor, so the search sees the bias path of the first cut.
+* The logic sets the final code with done, so the filters wait 1 to 3 us for
 * vg and the tail to settle at it: XDLP charges dly slowly once done is high,
 * and XDLN clears it at once when done falls. The inverters run from g6, 40 mV
 * under vdd and up while en is low, so the switches are closed before en rises,
