@@ -34,9 +34,9 @@ XCT1 tail vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3  ; one of two 1.6 pF unit
 * the filter resistor XRF once done is high.
 XREN en eng vss sky130_fd_pr__res_high_po w=0.35 l=2  ; about 3 kOhm, 1 ns with the footer gate
 XRENB eng vss vss sky130_fd_pr__res_high_po w=0.35 l=150  ; about 150 kOhm, 12 uA from en while it is high
-XM5 tail nbf foot vss sky130_fd_pr__nfet_01v8 w=1200 l=0.5 nf=20 ad=174 as=191.4 pd=1205.8 ps=1326.38  ; 40 times XMN6, within 5% of its current above 0.18 V
+XM5 tail nbf foot vss sky130_fd_pr__nfet_01v8_lvt w=1200 l=0.5 nf=20 ad=174 as=191.4 pd=1205.8 ps=1326.38  ; 40 times XMN6; lvt, whose flicker current at 1 MHz is a twelfth of nfet_01v8's at this size
 XMF foot eng vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38  ; about 4 Ohm on, off while en is low
-XMN6 nb nb f6 vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  ; one finger of XM5 at half its width
+XMN6 nb nb f6 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58  ; one finger of XM5 at half its width
 XMF6 f6 g6 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; always on, XMF at XMN6's current, so both sources sit equally high
 
 * REPLICA
@@ -64,7 +64,7 @@ XRC vdd rt vss sky130_fd_pr__res_high_po w=0.35 l=32  ; 33 kOhm, a floor current
 * Once done is high the three bias nodes that move the frequency are filtered
 * far below 1 MHz: the tail gate nbf, the Colpitts gates vgc and the pair's gate
 * bias vbxf. Each filter resistor is a long pfet with its gate on vss and its
-* well on the driven side, which gives 76 MOhm or more on nb and 2 to 8 MOhm a
+* well on the driven side, which gives 0.47 GOhm or more on nb and 2 to 8 MOhm a
 * device near 1 V in a few square microns, where res_high_po would need 0.1 mm2.
 * While done is low (the search, and every en low) a switch bypasses each
 * resistor, so the search sees the bias path of the first cut.
@@ -89,9 +89,12 @@ XIMN swb swl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.4
 XIMP swb swl g6 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; twice the nfet for balanced edges
 
 * tail gate
-XSB nbf sw nb vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16  ; 0.1 to 0.55 kOhm on, under the diode's 0.6 to 1.2 kOhm; nbf on the inner drain, half the leaking junction
-XSBD nbf swl nbf vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58  ; cancels XSB's overlap charge; the slow sw edge sends XSB's channel charge to nb
-XRF nbf vss nb nb sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; 76 to 780 MOhm, at most 0.75 nV/rtHz at 1 MHz on XM5's 3.1 pF
+* XRF holds nbf at nb through up to 8 GOhm, so nbf must not leak. XSB and XSBD
+* sit in a p-well on nb inside a deep n-well, where a junction to the substrate
+* would pull nbf down by millivolts.
+XSB nbf sw nb nb sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16  ; on-resistance under the diode's 0.6 to 1.2 kOhm; body on nb
+XSBD nbf swl nbf nb sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58  ; cancels XSB's overlap charge; the slow sw edge sends XSB's channel charge to nb
+XRF nbf vss nb nb sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; 0.47 to 8.3 GOhm at the lvt tail gate's 0.52 to 0.67 V
 
 * Colpitts gates
 * XCG0 and XCG1 are two of the bias DAC's filter plates, moved here, so the DAC
@@ -106,9 +109,10 @@ XCG0 vgc vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3  ; 1.62 pF, with XCG1 two 
 XCG1 vgc vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3  ; 1.62 pF
 
 * pair gate bias
-XSX vbx swl vbxf vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 7 to 9 kOhm on, 25 ns on XCX, which hardly moves the swing
+XSX vbx swl vbxf vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 7 to 9 kOhm on, 25 ns on XCX0 and XCX1, which hardly moves the swing
 XSXD vbxf swb vbxf vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; as XSX, takes back its charge; vbx is too soft to take half
 XRX vbxf vss vbx vbx sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42  ; 9 to 22 MOhm
-XCX vbxf vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40  ; 3.2 pF, 1 nV/rtHz of XRX at 1 MHz
+XCX0 vbxf vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3  ; one of two 1.62 pF plates, 1 nV/rtHz of XRX at 1 MHz with both
+XCX1 vbxf vss sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3  ; one of two 1.62 pF plates
 
 .ends colpitts_core
