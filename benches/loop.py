@@ -706,17 +706,21 @@ def small_signal(setting, code, f_center, name, header=None, bias=False):
 # moved instead), present from the operating point on, so no filter has to settle. A
 # linear fit to every node's mean in each run gives the partial derivatives, which keeps
 # the move that a vg step makes on nb out of vg's own term.
-# The tail and vg terms are read on the core's filtered nodes, the tail gate nbf and the
-# Colpitts gates vgc. Their test currents go into nb and vg, which move them equally at DC,
-# because the filter resistors behind them are 0.1 to 0.8 GOhm and 6 to 23 MOhm.
-# name: (nodes averaged, node that takes the test current, move asked for in V)
+# The tail term reads the tail current itself, the center tap's current through Vctap, so
+# that XM5's own channel noise counts with its filtered gate's. Its test current goes into
+# the mirror diode nb, which moves the gate nbf equally at DC. The vg term reads the
+# Colpitts gates vgc, with its test current into vg behind a 6 to 23 MOhm filter.
+# name: (probes averaged, node that takes the test current, move asked for, unit)
 BIAS_NODES = {
-    "tail": (("xcore.nbf",), "xcore.nb", 3e-3),
-    "vg": (("xcore.vgc",), "vg", 10e-3),
-    "pair": (("xcore.g3", "xcore.g4"), "xcore.vbx", 20e-3),
-    "varactor": (("xbank.gp", "xbank.gn"), "xbank.vvar", 20e-3),
-    "vtune": (("vtune",), None, 20e-3),
+    "tail": (("i(vctap)",), "xcore.nb", 100e-6, "A"),
+    "vg": (("v(xcore.vgc)",), "vg", 10e-3, "V"),
+    "pair": (("v(xcore.g3)", "v(xcore.g4)"), "xcore.vbx", 20e-3, "V"),
+    "varactor": (("v(xbank.gp)", "v(xbank.gn)"), "xbank.vvar", 20e-3, "V"),
+    "vtune": (("v(vtune)",), None, 20e-3, "V"),
 }
+# figure names and scales of a density and a pushing, by unit
+NOISE_FIGURE = {"V": ("vn_{}_nv", 1e9), "A": ("in_{}_pa", 1e12)}
+PUSH_FIGURE = {"V": ("push_{}_mhz_per_v", 1e-6), "A": ("push_{}_mhz_per_ma", 1e-9)}
 TEST_CURRENT = 1e-6
 PUSH_STOP = 130e-9
 PUSH_WINDOW = 40e-9
@@ -726,9 +730,9 @@ PUSH_KICK = "pulse(0 3m 0.2n 0.1n 0.1n 0.3n 1)"
 def bias_node_lines():
     """A mean node and a test current source, idle at 0 A, for each bias node."""
     lines = ["* bias nodes, their means and test currents"]
-    for name, (nodes, injected, _) in BIAS_NODES.items():
-        mean = " + ".join(f"v({node})" for node in nodes)
-        lines.append(f"Bmean_{name} mean_{name} 0 V = ({mean}) / {len(nodes)}")
+    for name, (probes, injected, _, _) in BIAS_NODES.items():
+        mean = " + ".join(probes)
+        lines.append(f"Bmean_{name} mean_{name} 0 V = ({mean}) / {len(probes)}")
         if injected:
             lines.append(f"Itest_{name} 0 {injected} dc 0")
     return "\n".join(lines)
@@ -745,7 +749,7 @@ def bias_node_levels():
 def bias_node_control():
     """Each node's move under its test current, and its noise at the offset."""
     lines = []
-    for name, (_, injected, _) in BIAS_NODES.items():
+    for name, (_, injected, _, _) in BIAS_NODES.items():
         if injected:
             lines += [f"alter itest_{name} dc = {TEST_CURRENT}", "op",
                       f"let moved = v(mean_{name})", f"echo small_moved_{name} = $&moved",
@@ -760,29 +764,29 @@ def bias_node_control():
 
 
 def bias_node_readings(log, deck_name):
-    """{name: {"at", "ohm", "vn"}}: each bias node's voltage, DC resistance to its test
-    current, and noise density (V/sqrt(Hz)) at the offset."""
+    """{name: {"at", "gain", "vn"}}: each bias node's level, its move per ampere of test
+    current, and its noise density at the offset, in the node's unit."""
     names = [f"{kind}_{name}" for name in BIAS_NODES for kind in ("at", "vn", "fn")]
-    names += [f"moved_{name}" for name, (_, injected, _) in BIAS_NODES.items() if injected]
+    names += [f"moved_{name}" for name, (_, injected, _, _) in BIAS_NODES.items() if injected]
     values = echoed(log, "small_", names, deck_name)
     readings = {}
-    for name, (_, injected, _) in BIAS_NODES.items():
+    for name, (_, injected, _, _) in BIAS_NODES.items():
         if abs(values[f"fn_{name}"] - OFFSET) > 0.01 * OFFSET:
             raise BenchError(f"{deck_name}: noise of {name} read at {values[f'fn_{name}']:g} Hz")
         reading = {"at": values[f"at_{name}"], "vn": values[f"vn_{name}"]}
         if injected:
-            reading["ohm"] = (values[f"moved_{name}"] - values[f"at_{name}"]) / TEST_CURRENT
-            if not reading["ohm"] > 0:
-                raise BenchError(f"{deck_name}: {name} moved {reading['ohm'] * TEST_CURRENT:g} V "
+            reading["gain"] = (values[f"moved_{name}"] - values[f"at_{name}"]) / TEST_CURRENT
+            if not reading["gain"] > 0:
+                raise BenchError(f"{deck_name}: {name} moved {reading['gain'] * TEST_CURRENT:g} "
                                  "under its test current")
         readings[name] = reading
     return readings
 
 
 def push_currents(readings):
-    """Test current of each injected node for its asked move, from its DC resistance."""
-    return {name: move / readings[name]["ohm"]
-            for name, (_, injected, move) in BIAS_NODES.items() if injected}
+    """Test current of each injected node for its asked move."""
+    return {name: move / readings[name]["gain"]
+            for name, (_, injected, move, _) in BIAS_NODES.items() if injected}
 
 
 def push_deck(setting, code, currents):
@@ -810,9 +814,10 @@ Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vrst det_rst 0 {vdd}
 Vdone done 0 {vdd}
+Vctap vdd ctap 0
 XCORE outp outn vg en done vdd 0 colpitts_core
 XBANK outp outn vtune band0 band1 band2 band3 vdd 0 tank_bank
-XIND outp outn vdd sumcolp_inductor
+XIND outp outn ctap sumcolp_inductor
 XDAC code0 code1 code2 code3 code4 vg vdd 0 bias_dac
 XDET outp outn vb vref det_rst det ref vdd 0 peak_detector
 
@@ -866,14 +871,19 @@ def bias_noise(setting, code, readings, leeson):
     for (name, reading), coefficient, moved in zip(
             readings.items(), pushing, (row[index] - voltages[0][index]
                                         for index, row in enumerate(voltages[1:]))):
+        unit = BIAS_NODES[name][3]
+        noise_name, noise_scale = NOISE_FIGURE[unit]
+        push_name, push_scale = PUSH_FIGURE[unit]
         term = measure.fm_phase_noise(coefficient, reading["vn"], OFFSET)
         terms.append(term)
-        figures.update({f"vn_{name}_nv": reading["vn"] * 1e9,
-                        f"push_{name}_mhz_per_v": coefficient * 1e-6,
+        figures.update({noise_name.format(name): reading["vn"] * noise_scale,
+                        push_name.format(name): coefficient * push_scale,
                         f"fm_{name}_dbc": term})
-        notes.append(f"bias node {name}: {reading['vn'] * 1e9:.3g} nV/rtHz at 1 MHz, "
-                     f"{coefficient * 1e-6:+.4g} MHz/V from a {moved * 1e3:+.3g} mV move, "
-                     f"{term:.1f} dBc/Hz")
+        small = "pA" if unit == "A" else "nV"
+        large = "mA" if unit == "A" else "V"
+        notes.append(f"bias node {name}: {reading['vn'] * noise_scale:.3g} {small}/rtHz at 1 MHz, "
+                     f"{coefficient * push_scale:+.4g} MHz/{large} from a "
+                     f"{moved * 1e3:+.3g} m{unit} move, {term:.1f} dBc/Hz")
     figures["pn1m_total_dbc"] = measure.total_phase_noise(leeson, terms)
     figures["push_cpu_s"] = CPU_SECONDS["push"]
     return figures, notes

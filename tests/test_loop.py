@@ -367,16 +367,24 @@ def small_log(moves=None, points=None):
     return "\n".join(lines) + "\n"
 
 
-def test_bias_node_readings_give_resistance_and_noise():
-    readings = loop.bias_node_readings(small_log(moves={"tail": 0.933e-3}), "leeson.sp")
+def test_bias_node_readings_give_gain_and_noise():
+    # 1 uA into the mirror diode moves the tail current by 45 uA
+    readings = loop.bias_node_readings(small_log(moves={"tail": 45e-6}), "leeson.sp")
     assert list(readings) == list(loop.BIAS_NODES)
-    assert readings["tail"]["ohm"] == pytest.approx(933.0)
-    assert readings["vg"]["ohm"] == pytest.approx(1000.0)
+    assert readings["tail"]["gain"] == pytest.approx(45.0)
+    assert readings["vg"]["gain"] == pytest.approx(1000.0)
     assert readings["vg"]["vn"] == pytest.approx(2e-9)
-    assert "ohm" not in readings["vtune"]
+    assert "gain" not in readings["vtune"]
     currents = loop.push_currents(readings)
-    assert currents["tail"] == pytest.approx(loop.BIAS_NODES["tail"][2] / 933.0)
+    assert currents["tail"] == pytest.approx(loop.BIAS_NODES["tail"][2] / 45.0)
     assert "vtune" not in currents
+
+
+def test_tail_term_reads_the_center_tap_current():
+    lines = loop.bias_node_lines().splitlines()
+    assert "Bmean_tail mean_tail 0 V = (i(vctap)) / 1" in lines
+    assert "Bmean_pair mean_pair 0 V = (v(xcore.g3) + v(xcore.g4)) / 2" in lines
+    assert "Itest_tail 0 xcore.nb dc 0" in lines
 
 
 @pytest.mark.parametrize("log", [
@@ -397,6 +405,7 @@ def test_push_deck_moves_one_node_a_run(tmp_path):
     currents = {"tail": 3.2e-6, "vg": 1.8e-6, "pair": 5e-6, "varactor": 4e-7}
     deck = loop.push_deck(setting, 16, currents)
     assert deck.count("\ntran ") == len(loop.BIAS_NODES) + 1
+    assert "Vctap vdd ctap 0" in deck and "XIND outp outn ctap sumcolp_inductor" in deck
     assert "alter itest_tail dc = 3.2e-06" in deck and "alter itest_tail dc = 0" in deck
     assert "alter vtune dc = 0.32" in deck and "alter vtune dc = 0.3\n" in deck
     for index in range(len(loop.BIAS_NODES) + 1):
@@ -413,16 +422,16 @@ def raw_bytes(names, rows):
 
 
 def test_bias_noise_recovers_a_known_fm_sum(tmp_path, monkeypatch):
-    # each run moves one node, and vg's run also moves nb as the replica does
-    truth = {"tail": 350e6, "vg": 20e6, "pair": -15e6, "varactor": 60e6, "vtune": 45e6}
-    base = {"tail": 0.72, "vg": 1.15, "pair": 0.91, "varactor": 1.17, "vtune": 0.3}
+    # each run moves one node, and vg's run also moves the tail current as the replica does
+    truth = {"tail": 8e9, "vg": 20e6, "pair": -15e6, "varactor": 60e6, "vtune": 45e6}
+    base = {"tail": 3.1e-3, "vg": 1.15, "pair": 0.91, "varactor": 1.17, "vtune": 0.3}
     names = list(loop.BIAS_NODES)
     runs = [dict(base)]
     for name in names:
         moved = dict(base)
         moved[name] += loop.BIAS_NODES[name][2]
         if name == "vg":
-            moved["tail"] += 0.4e-3
+            moved["tail"] += 20e-6
         runs.append(moved)
     step = 24.7e-12
     time = np.arange(0.0, loop.PUSH_STOP, step)
@@ -443,19 +452,26 @@ def test_bias_noise_recovers_a_known_fm_sum(tmp_path, monkeypatch):
     monkeypatch.setattr(loop, "run_ngspice", fake_ngspice)
     setting = {"header": "h.spice", "netlist": "n.spice", "merged": "m.spice", "dir": tmp_path,
                "vdd": 1.8, "corner": "tt", "edge": 0, "seed": ""}
-    readings = {name: {"at": base[name], "vn": 10e-9, "ohm": 1e3} for name in names}
-    del readings["vtune"]["ohm"]
+    readings = {name: {"at": base[name], "vn": 10e-9, "gain": 1e3} for name in names}
+    readings["tail"].update(vn=50e-12, gain=45.0)
+    del readings["vtune"]["gain"]
     figures, notes = loop.bias_noise(setting, 16, readings, -120.0)
     # crossings read a 40 ns window to about 10 kHz
     for name in names:
-        error = figures[f"push_{name}_mhz_per_v"] * 1e6 - truth[name]
-        assert abs(error) * loop.BIAS_NODES[name][2] < 10e3
-    assert figures["push_tail_mhz_per_v"] == pytest.approx(350.0, rel=0.01)
-    # 350 MHz/V on 10 nV/rtHz is 3.5 Hz/rtHz, -112.1 dBc/Hz at 1 MHz
-    assert figures["fm_tail_dbc"] == pytest.approx(-112.13, abs=0.1)
+        found = figures.get(f"push_{name}_mhz_per_v", figures.get(f"push_{name}_mhz_per_ma"))
+        scale = 1e9 if name == "tail" else 1e6
+        assert abs(found * scale - truth[name]) * loop.BIAS_NODES[name][2] < 10e3
+    assert figures["push_tail_mhz_per_ma"] == pytest.approx(8.0, rel=0.01)
+    assert figures["in_tail_pa"] == pytest.approx(50.0)
+    assert "vn_tail_nv" not in figures and "push_tail_mhz_per_v" not in figures
+    # 8 MHz/mA on 50 pA/rtHz is 0.4 Hz/rtHz, -131.0 dBc/Hz at 1 MHz
+    assert figures["fm_tail_dbc"] == pytest.approx(-130.97, abs=0.1)
     expected = measure.total_phase_noise(-120.0, [figures[f"fm_{name}_dbc"] for name in names])
     assert figures["pn1m_total_dbc"] == pytest.approx(expected)
-    assert -112.2 < figures["pn1m_total_dbc"] < -111.0
+    assert figures["pn1m_total_dbc"] == pytest.approx(
+        measure.total_phase_noise(-120.0, [-130.97, figures["fm_vg_dbc"], figures["fm_pair_dbc"],
+                                           figures["fm_varactor_dbc"], figures["fm_vtune_dbc"]]),
+        abs=0.1)
     assert len(notes) == len(names)
     assert not list(tmp_path.glob("push_*.raw"))
 
@@ -476,6 +492,6 @@ def test_bias_noise_needs_an_oscillation(tmp_path, monkeypatch):
     monkeypatch.setattr(loop, "run_ngspice", quiet_ngspice)
     setting = {"header": "h.spice", "netlist": "n.spice", "merged": "m.spice", "dir": tmp_path,
                "vdd": 1.8, "corner": "tt", "edge": 1, "seed": ""}
-    readings = {name: {"at": 1.0, "vn": 1e-9, "ohm": 1e3} for name in names}
+    readings = {name: {"at": 1.0, "vn": 1e-9, "gain": 1e3} for name in names}
     with pytest.raises(loop.BenchError, match="no oscillation"):
         loop.bias_noise(setting, 7, readings, -118.0)
