@@ -42,6 +42,13 @@ proc via1 {x y} {
     rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
 }
 proc via2 {x y} { contact via2 metal2 metal3 $x $y 0.15 0.07 }
+# ring tap up to metal2
+proc tap {x y} {
+    rect locali [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    rect mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+    rect metal1 [expr {$x-0.145}] [expr {$y-0.205}] [expr {$x+0.145}] [expr {$y+0.205}]
+    via1 $x $y
+}
 proc via3 {x y} { contact via3 metal3 metal4 $x $y 0.17 0.07 }
 proc stack24 {x y} {
     via2 $x $y
@@ -93,8 +100,8 @@ proc gates {x1 x2 yc ends {sides {1 -1}}} {
 
 # SIZES
 # Every size must equal spice/colpitts_core.spice. Each pair device is drawn as
-# two equal cells, XRX1B as five equal segments and XRENB as five equal
-# segments in series.
+# two equal cells, XRX1B as five equal segments, XRENB as five and XRDNB as ten
+# equal segments in series.
 set pair_w 25.0
 set pair_nf 8
 set cross_w 25.0
@@ -105,17 +112,17 @@ set c2_w 27.4
 set ct_w 28.3
 set tail_w 60.0
 set tail_nf 20
-set bias_l 30.0
+set bias_l 1.0
 
 set pair [device pair sky130_fd_pr__nfet_01v8_lvt w $pair_w l 0.15 nf $pair_nf]
 set cross [device cross sky130_fd_pr__nfet_01v8_lvt w $cross_w l 0.15 nf $cross_nf]
-set tail [device tail sky130_fd_pr__nfet_01v8 w $tail_w l 0.5 nf $tail_nf viagb 100]
+set tail [device tail sky130_fd_pr__nfet_01v8_lvt w $tail_w l 0.5 nf $tail_nf viagb 100]
 set c1 [device c1 sky130_fd_pr__cap_mim_m3_1 w $c1_w l $c1_w]
 set cc [device cc sky130_fd_pr__cap_mim_m3_1 w $cc_w l $cc_w]
 set c2 [device c2 sky130_fd_pr__cap_mim_m3_1 w $c2_w l $c2_w]
 set ct [device ct sky130_fd_pr__cap_mim_m3_1 w $ct_w l $ct_w]
 set rb [device rb sky130_fd_pr__res_high_po_0p35 l $bias_l]
-set diode [device diode sky130_fd_pr__nfet_01v8 w 30 l 0.5 nf 1]
+set diode [device diode sky130_fd_pr__nfet_01v8_lvt w 30 l 0.5 nf 1]
 set replica [device replica sky130_fd_pr__nfet_01v8_lvt w 20 l 0.15 nf 1]
 set replica3 [device replica3 sky130_fd_pr__nfet_01v8_lvt w 1.25 l 0.15 nf 1]
 set footer [device footer sky130_fd_pr__nfet_01v8 w 10 l 0.15 nf 20 viagb 100]
@@ -155,6 +162,12 @@ set vdd_y -179.0
 set bias_y -140.0
 set vbx_y -132.5
 set pfet_y -164.0
+set vg_y -100.0
+set vgc_y -102.0
+set vbxt_y -104.0
+set vbxf_y -106.0
+set nbf_y -108.0
+set nb_y -112.8
 
 # COLPITTS PAIR
 # Outer strips are sources (sp, sn), inner strips drains (outp, outn).
@@ -167,7 +180,7 @@ foreach side {-1 1} {
     set x [expr {$side*13.2}]
     via1 $x [expr {$pair_y + 12.775}]
     via1 $x [expr {$pair_y - 12.775}]
-    vwire metal2 $x [expr {$pair_y + 12.775}] [expr {$bias_y + 10.275}] 0.4
+    vwire metal2 $x [expr {$pair_y + 12.775}] [expr {$vgc_y - 0.4}] 0.4
 }
 
 # DRAIN CHANNEL
@@ -255,10 +268,10 @@ foreach side {-1 1} yg [list $yg4 $yg3] {
     via1 $xs -21.0
     stack24 $xs -21.0
     rect metal4 $xs -21.5 [expr {$side*($mim_edge + 0.9)}] -20.5
-    place $rb $x -37.5
-    via1 $x -53.5
-    vwire metal2 $x -53.5 $vbx_y 0.4
-    via2 $x $vbx_y
+    place $rb $x -23.0
+    via1 $x -24.5
+    vwire metal2 $x -24.5 $vbxf_y 0.4
+    via2 $x $vbxf_y
 }
 
 # TAIL
@@ -355,10 +368,10 @@ foreach x $cells {
 rect locali -9.5 [expr {$cross_y - 13.3}] 9.5 [expr {$tail_y + 30.8}]
 
 # TAIL MIRROR DIODE
-# XMN6 stands beside XM5, its gate on XM5's gate strap.
+# XMN6 stands beside XM5, its gate and drain on a short strap of their own.
 set xd 10.85
 place $diode $xd -95.0
-rect metal1 9.6 [expr {$tail_y - 30.39}] 12.1 [expr {$tail_y - 30.16}]
+rect metal1 10.1 [expr {$tail_y - 30.39}] 12.1 [expr {$tail_y - 30.16}]
 rect metal1 [expr {$xd-0.23}] [expr {$tail_y - 30.39}] [expr {$xd+0.23}] -110.3
 via1 [expr {$xd+0.395}] -109.6
 via1 11.9 [expr {$tail_y - 30.275}]
@@ -383,8 +396,10 @@ via2 $x6 [expr {$y6-3.3}]
 # XM1R on the axis under XM5, source (sr) up, drain (pg) down to the mirror.
 place $replica 0 $bias_y
 straps 0 $bias_y 1 0.44 10.0 0
-rect metal1 -13.33 [expr {$bias_y + 10.16}] 0.3 [expr {$bias_y + 10.39}]
-via1 -13.2 [expr {$bias_y + 10.275}]
+rect metal1 -12.0 [expr {$bias_y + 10.16}] 0.3 [expr {$bias_y + 10.39}]
+via1 -11.8 [expr {$bias_y + 10.275}]
+vwire metal2 -11.8 [expr {$bias_y + 10.275}] $vg_y 0.4
+via2 -11.8 $vg_y
 rect metal1 -0.145 [expr {$bias_y - 10.6}] 0.145 [expr {$bias_y - 10.16}]
 via2 0 [expr {$bias_y + 9.325}]
 rect metal3 -43.0 [expr {$bias_y + 9.025}] 0.22 [expr {$bias_y + 9.625}]
@@ -403,7 +418,7 @@ rect metal2 [expr {$x3-0.19}] [expr {$bias_y - 0.19}] [expr {$x3+0.41}] [expr {$
 rect metal1 [expr {$x3-0.145}] [expr {$bias_y - 1.2}] [expr {$x3+0.145}] [expr {$bias_y - 0.785}]
 via2 [expr {$x3+0.1}] [expr {$bias_y + 0.65}]
 rect metal3 [expr {$x3-0.2}] [expr {$bias_y + 0.35}] [expr {$x3+0.4}] $vbx_y
-rect metal3 -14.9 [expr {$vbx_y-0.3}] 14.9 [expr {$vbx_y+0.3}]
+rect metal3 -5.5 [expr {$vbx_y-0.3}] 2.25 [expr {$vbx_y+0.3}]
 hwire metal2 [expr {$x3-1.1}] -22.7 $bias_y 0.4
 
 # RESISTORS
@@ -525,12 +540,363 @@ vwire metal2 [expr {$xr + 1.1}] [expr {$foot_y - 5.275}] $high 0.4
 via1 $xr [expr {$ye + 12.2}]
 rect metal2 [expr {$xr-0.2}] [expr {$ye + 10.8}] [expr {$xr+0.2}] [expr {$ye + 12.39}]
 
+# BIAS TRACKS
+# vg, vgc, vbx, vbxf, nbf and nb leave the core on metal3 for the quiet bias
+# right of the capacitor column, and g6 follows below them.
+via2 13.2 $vgc_y
+hwire metal3 -11.8 74.68 $vg_y 0.6
+hwire metal3 13.2 77.72 $vgc_y 0.6
+hwire metal3 -14.9 82.52 $vbxf_y 0.6
+
+# vbx passes under g6's riser on metal2
+hwire metal3 2.25 15.4 $vbx_y 0.6
+via2 15.4 $vbx_y
+vwire metal2 15.4 $vbx_y $vbxt_y 0.4
+via2 15.4 $vbxt_y
+hwire metal3 15.4 79.48 $vbxt_y 0.6
+
+# nbf from XM5's gate strap, nb from the mirror's drain wire
+set yt [expr {$tail_y - 30.275}]
+via1 -9.35 $yt
+via2 -9.35 $yt
+vwire metal3 -9.35 $yt $nbf_y 0.6
+hwire metal3 -9.35 57.4 $nbf_y 0.6
+via2 11.45 $nb_y
+hwire metal3 11.45 71.47 $nb_y 0.6
+hwire metal3 16.5 62.4 $yg 0.6
+
+# QUIET BIAS
+# The filter resistors, switches and done delay stand right of the core's
+# capacitor column, below their own column of plates. Metal3 runs across and
+# metal2 down, so nets cross only between those two layers.
+set lp [device lp sky130_fd_pr__pfet_01v8 w 0.42 l 20]
+set sg [device sg sky130_fd_pr__pfet_01v8_lvt w 4 l 0.35 nf 1]
+set sx [device sx sky130_fd_pr__pfet_01v8_lvt w 2 l 0.35 nf 1]
+set sb [device sb sky130_fd_pr__nfet_01v8_lvt w 6 l 0.15 nf 2]
+set sbd [device sbd sky130_fd_pr__nfet_01v8_lvt w 3.5 l 0.15 nf 1]
+set in1 [device in1 sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1]
+set ip1 [device ip1 sky130_fd_pr__pfet_01v8 w 0.84 l 0.15 nf 1]
+set in4 [device in4 sky130_fd_pr__nfet_01v8 w 0.42 l 4 nf 1]
+set ip4 [device ip4 sky130_fd_pr__pfet_01v8 w 0.84 l 4 nf 1]
+set rdn [device rdn sky130_fd_pr__res_high_po_0p35 l 2]
+set rdnb [device rdnb sky130_fd_pr__res_high_po_0p35 l 15]
+set plate [device plate sky130_fd_pr__cap_mim_m3_1 w 28.3 l 28.3]
+set cd [device cd sky130_fd_pr__cap_mim_m3_1 w 22 l 22]
+
+# channel ends of a long pfet, a via1 beyond each
+proc long_ends {x y} {
+    rect metal1 [expr {$x-10.6}] [expr {$y-0.19}] [expr {$x-10.03}] [expr {$y+0.19}]
+    rect metal1 [expr {$x+10.03}] [expr {$y-0.19}] [expr {$x+10.6}] [expr {$y+0.19}]
+    via1 [expr {$x-10.47}] $y
+    via1 [expr {$x+10.47}] $y
+}
+
+# LONG PFETS
+# XRF, XRG3, XRG2, XRG1 and XRX in one column, each in its own well. Their
+# gates are on vss through the metal2 column at x = lx.
+set lx 61.0
+set lxl [expr {$lx - 10.47}]
+set lxr [expr {$lx + 10.47}]
+foreach y {-112.0 -116.0 -120.0 -124.0 -128.0} {
+    place $lp $lx $y
+    long_ends $lx $y
+    via1 $lx [expr {$y + 0.53}]
+}
+vwire metal2 $lx -111.47 $vss_y 0.4
+stack24 $lx $vss_y
+
+# XRF: nbf to nb, well on nb
+via2 $lxl $nbf_y
+vwire metal2 $lxl $nbf_y -112.0 0.4
+via2 $lxr $nb_y
+vwire metal2 $lxr $nb_y -112.0 0.4
+tap 69.0 -110.96
+vwire metal2 69.0 -110.96 $nb_y 0.4
+via2 69.0 $nb_y
+
+# XRG3 to XRG1: vgc, rg2, rg1, vg; the three wells on vg, joined by li
+via2 48.9 $vgc_y
+vwire metal2 48.9 $vgc_y -116.0 0.4
+hwire metal2 48.9 $lxl -116.0 0.4
+vwire metal2 $lxr -116.0 -120.0 0.4
+vwire metal2 $lxl -120.0 -124.0 0.4
+foreach x {55.0 67.0} {
+    rect locali [expr {$x-0.2}] -118.9 [expr {$x+0.2}] -117.1
+    rect locali [expr {$x-0.2}] -122.9 [expr {$x+0.2}] -121.1
+}
+tap 67.5 -125.04
+via2 73.4 $vg_y
+vwire metal2 73.4 $vg_y -125.04 0.4
+hwire metal2 $lxr 73.4 -124.0 0.4
+hwire metal2 67.5 73.4 -125.04 0.4
+
+# XRX: vbxf to vbx, well on vbx
+via2 48.3 $vbxf_y
+vwire metal2 48.3 $vbxf_y -128.0 0.4
+hwire metal2 48.3 $lxl -128.0 0.4
+tap 66.0 -129.04
+hwire metal2 66.0 $lxr -129.04 0.4
+vwire metal2 $lxr -129.04 -127.0 0.4
+via2 $lxr -127.0
+hwire metal3 $lxr 79.48 -127.0 0.6
+
+# SWITCHES
+# XSG, XSGD, XSX and XSXD in one well on vdd. Each pair's drains are joined
+# on metal1, swl reaches the switches' gates below them and swb the dummies'
+# above them.
+set ys -114.0
+foreach x {75.0 77.4 79.8 82.2} def [list $sg $sx $sx $sx] {
+    place $def $x $ys
+}
+rect nwell 73.85 -117.09 83.35 -110.91
+rect metal1 75.205 [expr {$ys-0.15}] 77.835 [expr {$ys+0.15}]
+rect metal1 80.005 [expr {$ys-0.15}] 82.635 [expr {$ys+0.15}]
+foreach x {74.68 77.72 79.48 82.52} y [list $vg_y $vgc_y $vbxt_y $vbxf_y] {
+    via1 $x $ys
+    via2 $x $y
+    vwire metal2 $x $y $ys 0.4
+}
+vwire metal2 79.48 $ys -127.0 0.4
+via2 79.48 -127.0
+
+# swl under XSG and XSX, swb over XSGD and XSXD
+rect metal1 74.845 -116.435 75.155 -116.88
+rect metal1 79.645 -115.435 79.955 -116.88
+rect metal1 74.845 -117.12 79.955 -116.88
+via1 78.6 -117.0
+vwire metal2 78.6 -117.0 -118.0 0.4
+via2 78.6 -118.0
+rect metal1 77.245 -112.7 77.555 -111.95
+rect metal1 82.045 -112.7 82.355 -111.95
+rect metal1 77.245 -112.19 84.2 -111.95
+via1 84.0 -112.07
+via2 84.0 -112.07
+
+# well tap to the vdd column on the right
+tap 83.09 $ys
+rect metal1 83.09 [expr {$ys-0.2}] 85.95 [expr {$ys+0.2}]
+via1 85.8 $ys
+
+# DEEP N-WELL
+# XSB and XSBD sit in a p-well on nb, inside a deep n-well whose ring is on
+# vdd, so that every junction on nbf faces nb.
+rect dnwell 50.0 -150.8 59.8 -138.2
+rect nwell 49.6 -151.2 60.2 -149.77
+rect nwell 49.6 -139.23 60.2 -137.8
+rect nwell 49.6 -151.2 51.03 -137.8
+rect nwell 58.77 -151.2 60.2 -137.8
+rect pwell 51.03 -149.77 58.77 -139.23
+rect nsd 52.0 -138.75 59.0 -138.25
+rect nsc 52.2 -138.585 58.8 -138.415
+rect locali 52.0 -138.67 59.0 -138.33
+rect mcon 52.2 -138.585 58.8 -138.415
+rect metal1 52.0 -138.7 59.0 -138.3
+via1 55.5 -138.5
+place $sb 53.5 -144.5
+place $sbd 56.5 -144.5
+
+# nb on XSB's outer drains and the p-well, nbf on its inner drain and XSBD
+via2 51.8 $nb_y
+vwire metal2 51.8 $nb_y -146.0 0.4
+hwire metal2 51.8 54.17 -146.0 0.4
+via1 53.02 -146.0
+via1 53.98 -146.0
+tap 52.45 -144.5
+hwire metal2 51.8 52.45 -144.5 0.4
+via1 53.5 -143.0
+via1 56.28 -143.5
+via1 56.72 -145.5
+rect metal2 56.09 -145.69 56.91 -142.8
+hwire metal2 53.5 57.4 -143.0 0.4
+via2 57.4 $nbf_y
+vwire metal2 57.4 $nbf_y -143.0 0.4
+
+# sw on XSB's two gates, swl on XSBD's
+rect metal1 53.115 -149.09 53.405 -147.66
+via1 53.26 -148.9
+via2 53.26 -148.9
+rect metal1 53.595 -141.34 53.885 -139.91
+via1 53.74 -140.1
+via2 53.74 -140.1
+hwire metal3 52.5 53.74 -140.1 0.6
+hwire metal3 52.5 53.26 -148.9 0.6
+vwire metal3 52.5 -140.1 -153.0 0.6
+rect metal1 56.355 -142.59 56.645 -141.26
+via1 56.5 -141.45
+via2 56.5 -141.45
+
+# unused gate contacts, grown to the least first-metal area
+foreach {x y d} {52.3 -164.185 -1 52.3 -159.76 1 55.3 -163.215 1 75.0 -111.68 1 77.4 -115.32 -1 79.8 -112.68 1 82.2 -115.32 -1 56.5 -146.525 -1} {
+    rect metal1 [expr {$x-0.145}] [expr {$y-0.115+min($d,0)*0.2}] [expr {$x+0.145}] [expr {$y+0.115+max($d,0)*0.2}]
+}
+
+# VDD
+via2 55.5 -110.0
+vwire metal2 55.5 -110.0 -138.5 0.4
+hwire metal3 55.5 85.8 -110.0 0.6
+via2 85.8 -110.0
+vwire metal2 85.8 -110.0 -178.5 0.4
+stack24 85.8 -178.5
+
+# DIVIDER
+# XRDNB is ten segments in series, joined at alternate ends: dng at the first
+# one's lower end, vss at the last one's.
+set ry -144.5
+set rk {}
+for {set k 0} {$k < 10} {incr k} { lappend rk [expr {64.8 + 2.2*$k}] }
+foreach x $rk { place $rdnb $x $ry }
+set rtop [expr {$ry + 8.5}]
+set rbot [expr {$ry - 8.5}]
+foreach {a b y} [list 0 1 $rtop 1 2 $rbot 2 3 $rtop 3 4 $rbot 4 5 $rtop 5 6 $rbot 6 7 $rtop 7 8 $rbot 8 9 $rtop] {
+    rect metal1 [expr {[lindex $rk $a]-0.125}] [expr {$y-0.2}] [expr {[lindex $rk $b]+0.125}] [expr {$y+0.2}]
+}
+set r0 [lindex $rk 0]
+set r9 [lindex $rk 9]
+via1 $r0 $rbot
+vwire metal2 $r0 $rbot -155.5 0.4
+via2 $r0 -155.5
+via1 $r9 $rbot
+vwire metal2 $r9 $rbot -165.6 0.4
+via2 $r9 -165.6
+
+# XRDN: done at its lower end, dng at its upper end
+set dx 48.9
+place $rdn $dx -160.0
+hwire metal3 $dx $r0 -155.5 0.6
+via2 $dx -155.5
+vwire metal2 $dx -155.5 -158.0 0.4
+via1 $dx -158.0
+via1 $dx -162.0
+
+# INVERTERS
+# One row from dng to swb: XIDN and XIDP, XDLN, then the three long inverters.
+# Sources reach g6 above the pfets on metal1 and vss below the nfets on metal3,
+# and each output meets the next gate on metal1 between the rows.
+set yp -160.5
+set yn -163.7
+set yq -162.3
+set g6r -158.3
+set vsr -165.6
+set ix {52.3 59.5 67.0 74.0}
+place $ip1 52.3 $yp
+place $in1 52.3 $yn
+place $in1 55.3 $yn
+foreach x [lrange $ix 1 end] {
+    place $ip4 $x $yp
+    place $in4 $x $yn
+}
+rect nwell 51.245 -162.015 76.98 -158.985
+hwire metal1 50.4 76.0 $g6r 0.3
+hwire metal3 51.0 $r9 $vsr 0.6
+
+# each inverter: gate, drain, and sources
+foreach x $ix half {0.145 1.0 1.0 1.0} s {0.22 2.145 2.145 2.145} {
+    rect metal1 [expr {$x-$half}] [expr {$yn+0.37}] [expr {$x+$half}] [expr {$yp-0.625}]
+    set xd [expr {$x+$s}]
+    via1 $xd $yp
+    via1 $xd $yn
+    vwire metal2 $xd $yn $yp 0.4
+    set xs [expr {$x-$s-0.6}]
+    rect metal1 [expr {$xs-0.14}] [expr {$yp-0.19}] [expr {$x-$s+0.1}] [expr {$yp+0.19}]
+    rect metal1 [expr {$xs-0.14}] $yp [expr {$xs+0.14}] $g6r
+    rect metal1 [expr {$xs-0.14}] [expr {$yn-0.19}] [expr {$x-$s+0.1}] [expr {$yn+0.19}]
+    rect metal1 [expr {$xs-0.14}] $yn [expr {$xs+0.14}] $vsr
+    via1 $xs $vsr
+    via2 $xs $vsr
+}
+
+# XDLN: dly on its right drain, vss on its left, doneb on its gate
+rect metal1 54.48 [expr {$yn-0.19}] 55.18 [expr {$yn+0.19}]
+rect metal1 54.46 $yn 54.74 $vsr
+via1 54.6 $vsr
+via2 54.6 $vsr
+via1 55.52 $yn
+
+# links between the rows: dng into the first gate, then dly, sw and swl
+hwire metal1 51.6 52.3 $yq 0.24
+via1 51.7 $yq
+via2 51.7 -155.5
+vwire metal2 51.7 -155.5 $yq 0.4
+vwire metal2 55.52 $yn $yq 0.4
+via1 55.52 $yq
+hwire metal1 55.52 58.5 $yq 0.24
+foreach a {61.645 69.145} b {66.0 73.0} {
+    via1 $a $yq
+    hwire metal1 $a $b $yq 0.24
+}
+
+# outputs: sw to XSB, swl to XSBD and the switches, swb to the dummies
+vwire metal2 61.645 $yp -153.0 0.4
+via2 61.645 -153.0
+hwire metal3 52.5 61.645 -153.0 0.6
+vwire metal2 69.145 $yp -153.0 0.4
+via2 69.145 -153.0
+vwire metal3 69.145 -153.0 -118.0 0.6
+hwire metal3 56.5 69.145 -141.45 0.6
+hwire metal3 69.145 78.6 -118.0 0.6
+vwire metal2 76.145 $yp -156.0 0.4
+via2 76.145 -156.0
+hwire metal3 76.145 84.0 -156.0 0.6
+vwire metal3 84.0 -156.0 -112.07 0.6
+
+# XDLP below the row: g6 to dly, gate on doneb, well on vdd
+set dly_y -168.5
+place $lp $lx $dly_y
+long_ends $lx $dly_y
+vwire metal2 $lxl $g6r $dly_y 0.4
+via1 $lxl $g6r
+via2 62.4 $yg
+vwire metal2 62.4 $yg $g6r 0.4
+via1 62.4 $g6r
+vwire metal2 52.52 $yn -167.97 0.4
+via1 52.52 -167.97
+rect metal1 55.155 -167.9 55.445 [expr {$yn-0.37}]
+vwire metal2 55.52 $yn -171.0 0.4
+hwire metal2 55.52 $lxr -171.0 0.4
+vwire metal2 $lxr -171.0 $dly_y 0.4
+tap 52.5 -169.54
+vwire metal2 52.5 -169.54 -178.5 0.4
+stack24 52.5 -178.5
+
+# the row's well to the vdd column
+tap 76.715 $yp
+rect metal1 76.715 [expr {$yp-0.2}] 85.95 [expr {$yp+0.2}]
+via1 85.8 $yp
+
+# PLATES
+# XCX1, XCX0, XCG1, XCG0 and XCD in one column. vbxf and vgc climb the left
+# edge on metal4, dly comes down the right edge, and the bottom plates are
+# joined on metal3 and reach vss down the strip of bottom-plate contacts.
+set px 66.0
+foreach y {-82.45 -52.55 -22.65 7.25} { place $plate $px $y }
+place $cd $px 34.0
+rect metal4 77.43 21.7 81.06 22.3
+rect metal4 77.43 21.7 77.91 23.0
+rect metal4 55.0 -68.9 75.0 -66.1
+rect metal4 55.0 -9.1 75.0 -6.3
+via3 49.7 $vbxf_y
+vwire metal4 49.7 $vbxf_y -90.7 0.6
+rect metal4 49.4 -91.0 52.0 -90.4
+via3 48.5 $vgc_y
+vwire metal4 48.5 $vgc_y -30.0 0.6
+rect metal4 48.2 -30.3 52.0 -29.7
+rect metal4 80.58 $vsr 81.06 22.3
+via3 80.8 $vsr
+rect metal4 74.0 44.6 75.0 46.2
+rect metal4 74.0 45.6 82.8 46.2
+vwire metal4 82.5 45.9 -99.0 0.6
+via3 82.5 -99.0
+hwire metal3 63.2 82.5 -99.0 0.6
+via2 63.2 -99.0
+vwire metal2 63.2 -99.0 -171.0 0.4
+
 # PORTS
-rect metal4 -47.5 [expr {$vss_y - 1.5}] 47.5 [expr {$vss_y + 1.5}]
+rect metal4 -47.5 [expr {$vss_y - 1.5}] 86.5 [expr {$vss_y + 1.5}]
 label_at vss metal4 0 $vss_y
-rect metal4 -47.5 [expr {$vdd_y - 1.5}] 47.5 [expr {$vdd_y + 1.5}]
+rect metal4 -47.5 [expr {$vdd_y - 1.5}] 86.5 [expr {$vdd_y + 1.5}]
 label_at vdd metal4 0 $vdd_y
-label_at vg metal2 -13.2 -100.0
+label_at vg metal2 -11.8 -115.0
+label_at done metal2 48.9 -162.0
 label_at en metal2 $xr [expr {$ye + 11.2}]
 foreach side {-1 1} name {outp outn} {
     rect metal4 [expr {$side*1.0}] [expr {$c1a_y + $c1_w/2.0 + 1.5}] [expr {$side*46.8}] [expr {$c1a_y + $c1_w/2.0 + 3.5}]
