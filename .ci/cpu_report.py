@@ -25,16 +25,19 @@ def configuration_time(path):
 
 
 def bench_time(folder):
-    """(seconds, 'CPU', 'wall' or 'uncounted', runs) of one bench's run folders.
+    """(seconds, 'CPU', 'wall' or 'uncounted', runs, runs without a count) of one bench's
+    run folders.
 
     A command bench that runs ngspice prints its own CPU time as bench_cpu_s; a deck's run
     gives only its wall time, from its deck's and its log's files. The logic's benches and the
-    flow count none."""
+    flow count none. A command bench's run that failed before it printed its time is counted
+    as missing, so the sum is a lower bound and the report says so."""
     runs = sorted(path for path in folder.iterdir() if path.is_dir())
     if not runs:
         raise ReportError(f"{folder} holds no run")
     cpu, wall = 0.0, 0.0
     counted = set()
+    missing = 0
     for run in runs:
         command = run / "command.log"
         if command.is_file():
@@ -44,17 +47,18 @@ def bench_time(folder):
                 counted.add("CPU")
             else:
                 counted.add("uncounted")
+                missing += 1
         elif (run / "run.sp").is_file() and (run / "run.log").is_file():
             wall += (run / "run.log").stat().st_mtime - (run / "run.sp").stat().st_mtime
             counted.add("wall")
         else:
             raise ReportError(f"{run} holds neither command.log nor run.sp and run.log")
-    if counted == {"CPU"}:
-        return cpu, "CPU", len(runs)
+    if counted in ({"CPU"}, {"CPU", "uncounted"}):
+        return cpu, "CPU", len(runs), missing
     if counted == {"wall"}:
-        return wall, "wall", len(runs)
+        return wall, "wall", len(runs), 0
     if counted == {"uncounted"}:
-        return 0.0, "uncounted", len(runs)
+        return 0.0, "uncounted", len(runs), missing
     raise ReportError(f"{folder} mixes runs that count their time in different ways")
 
 
@@ -75,14 +79,20 @@ def report(build):
         if not spec.is_dir():
             raise ReportError(f"{spec} is missing")
         for folder in sorted(path for path in spec.iterdir() if path.is_dir()):
-            seconds, kind, runs = bench_time(folder)
-            benches.append((seconds, kind, runs, f"{name} {folder.name}"))
+            seconds, kind, runs, missing = bench_time(folder)
+            benches.append((seconds, kind, runs, f"{name} {folder.name}", missing))
     lines.append(f"  {'all':<16} {total:8.0f} s CPU  ({total / 60:.1f} min)")
     lines.append("Longest benches (CPU s that a command bench counts for its ngspice runs, "
                  "else the wall s of a deck's runs):")
     counted = [bench for bench in benches if bench[1] != "uncounted"]
-    for seconds, kind, runs, name in sorted(counted, reverse=True)[:SHOWN]:
-        lines.append(f"  {name:<28} {runs:3d} runs {seconds:8.0f} s {kind}")
+    for seconds, kind, runs, name, missing in sorted(counted, reverse=True)[:SHOWN]:
+        short = f", {missing} printed none" if missing else ""
+        lines.append(f"  {name:<28} {runs:3d} runs {seconds:8.0f} s {kind}{short}")
+    partial = [f"{bench[3]} ({bench[4]} of {bench[2]} runs)" for bench in benches
+               if bench[1] == "CPU" and bench[4]]
+    if partial:
+        lines.append(f"  runs that failed before printing their CPU time, so their bench's "
+                     f"sum is a lower bound: {', '.join(partial)}")
     uncounted = [bench[3] for bench in benches if bench[1] == "uncounted"]
     if uncounted:
         lines.append(f"  not counted: {', '.join(uncounted)}")

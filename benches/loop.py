@@ -710,18 +710,26 @@ def small_signal(setting, code, f_center, name, header=None, bias=False):
 # that XM5's own channel noise counts with its filtered gate's. Its test current goes into
 # the mirror diode nb, which moves the gate nbf equally at DC. The vg term reads the
 # Colpitts gates vgc, with its test current into vg behind a 6 to 23 MOhm filter.
-# name: (probes averaged, node that takes the test current, move asked for, unit)
+# Each varactor slice's term reads the mean of its two gates, with equal test currents
+# into both gates, so that the move stays on that slice: a current into the gate bias
+# string would move all three slices and the replica together. The gates sit behind 1, 3
+# and 4 MOhm, so their test current is 10 nA, a move of 10 to 40 mV; 1 uA would push
+# them into their junctions. Slice 3's p-well vwell sits behind 2 MOhm from the replica.
+# name: (probes averaged, nodes that each take the test current, move asked for, unit,
+#        test current)
 BIAS_NODES = {
-    "tail": (("i(vctap)",), "xcore.nb", 100e-6, "A"),
-    "vg": (("v(xcore.vgc)",), "vg", 10e-3, "V"),
-    "pair": (("v(xcore.g3)", "v(xcore.g4)"), "xcore.vbx", 20e-3, "V"),
-    "varactor": (("v(xbank.gp)", "v(xbank.gn)"), "xbank.vvar", 20e-3, "V"),
-    "vtune": (("v(vtune)",), None, 20e-3, "V"),
+    "tail": (("i(vctap)",), ("xcore.nb",), 100e-6, "A", 1e-6),
+    "vg": (("v(xcore.vgc)",), ("vg",), 10e-3, "V", 1e-6),
+    "pair": (("v(xcore.g3)", "v(xcore.g4)"), ("xcore.vbx",), 20e-3, "V", 1e-6),
+    "varactor1": (("v(xbank.g1p)", "v(xbank.g1n)"), ("xbank.g1p", "xbank.g1n"), 20e-3, "V", 10e-9),
+    "varactor2": (("v(xbank.g2p)", "v(xbank.g2n)"), ("xbank.g2p", "xbank.g2n"), 20e-3, "V", 10e-9),
+    "varactor3": (("v(xbank.g3p)", "v(xbank.g3n)"), ("xbank.g3p", "xbank.g3n"), 20e-3, "V", 10e-9),
+    "pwell": (("v(xbank.vwell)",), ("xbank.vwell",), 20e-3, "V", 10e-9),
+    "vtune": (("v(vtune)",), (), 20e-3, "V", 0.0),
 }
 # figure names and scales of a density and a pushing, by unit
 NOISE_FIGURE = {"V": ("vn_{}_nv", 1e9), "A": ("in_{}_pa", 1e12)}
 PUSH_FIGURE = {"V": ("push_{}_mhz_per_v", 1e-6), "A": ("push_{}_mhz_per_ma", 1e-9)}
-TEST_CURRENT = 1e-6
 PUSH_STOP = 130e-9
 PUSH_WINDOW = 40e-9
 PUSH_KICK = "pulse(0 3m 0.2n 0.1n 0.1n 0.3n 1)"
@@ -730,12 +738,18 @@ PUSH_KICK = "pulse(0 3m 0.2n 0.1n 0.1n 0.3n 1)"
 def bias_node_lines():
     """A mean node and a test current source, idle at 0 A, for each bias node."""
     lines = ["* bias nodes, their means and test currents"]
-    for name, (probes, injected, _, _) in BIAS_NODES.items():
+    for name, (probes, injected, _, _, _) in BIAS_NODES.items():
         mean = " + ".join(probes)
         lines.append(f"Bmean_{name} mean_{name} 0 V = ({mean}) / {len(probes)}")
-        if injected:
-            lines.append(f"Itest_{name} 0 {injected} dc 0")
+        for index, node in enumerate(injected):
+            lines.append(f"Itest_{name}_{index} 0 {node} dc 0")
     return "\n".join(lines)
+
+
+def test_current_lines(name, current):
+    """alter lines that set every test current of one node."""
+    return [f"alter itest_{name}_{index} dc = {current:.6g}"
+            for index in range(len(BIAS_NODES[name][1]))]
 
 
 def bias_node_levels():
@@ -749,11 +763,11 @@ def bias_node_levels():
 def bias_node_control():
     """Each node's move under its test current, and its noise at the offset."""
     lines = []
-    for name, (_, injected, _, _) in BIAS_NODES.items():
+    for name, (_, injected, _, _, current) in BIAS_NODES.items():
         if injected:
-            lines += [f"alter itest_{name} dc = {TEST_CURRENT}", "op",
-                      f"let moved = v(mean_{name})", f"echo small_moved_{name} = $&moved",
-                      f"alter itest_{name} dc = 0"]
+            lines += test_current_lines(name, current)
+            lines += ["op", f"let moved = v(mean_{name})", f"echo small_moved_{name} = $&moved"]
+            lines += test_current_lines(name, 0.0)
     for name in BIAS_NODES:
         # the spectrum is the plot before the integrated noise that the run leaves current
         lines += [f"noise v(mean_{name}) itest lin 3 {0.99 * OFFSET} {1.01 * OFFSET}",
@@ -767,17 +781,17 @@ def bias_node_readings(log, deck_name):
     """{name: {"at", "gain", "vn"}}: each bias node's level, its move per ampere of test
     current, and its noise density at the offset, in the node's unit."""
     names = [f"{kind}_{name}" for name in BIAS_NODES for kind in ("at", "vn", "fn")]
-    names += [f"moved_{name}" for name, (_, injected, _, _) in BIAS_NODES.items() if injected]
+    names += [f"moved_{name}" for name, (_, injected, _, _, _) in BIAS_NODES.items() if injected]
     values = echoed(log, "small_", names, deck_name)
     readings = {}
-    for name, (_, injected, _, _) in BIAS_NODES.items():
+    for name, (_, injected, _, _, current) in BIAS_NODES.items():
         if abs(values[f"fn_{name}"] - OFFSET) > 0.01 * OFFSET:
             raise BenchError(f"{deck_name}: noise of {name} read at {values[f'fn_{name}']:g} Hz")
         reading = {"at": values[f"at_{name}"], "vn": values[f"vn_{name}"]}
         if injected:
-            reading["gain"] = (values[f"moved_{name}"] - values[f"at_{name}"]) / TEST_CURRENT
+            reading["gain"] = (values[f"moved_{name}"] - values[f"at_{name}"]) / current
             if not reading["gain"] > 0:
-                raise BenchError(f"{deck_name}: {name} moved {reading['gain'] * TEST_CURRENT:g} "
+                raise BenchError(f"{deck_name}: {name} moved {reading['gain'] * current:g} "
                                  "under its test current")
         readings[name] = reading
     return readings
@@ -786,7 +800,7 @@ def bias_node_readings(log, deck_name):
 def push_currents(readings):
     """Test current of each injected node for its asked move."""
     return {name: move / readings[name]["gain"]
-            for name, (_, injected, move, _) in BIAS_NODES.items() if injected}
+            for name, (_, injected, move, _, _) in BIAS_NODES.items() if injected}
 
 
 def push_deck(setting, code, currents):
@@ -798,8 +812,8 @@ def push_deck(setting, code, currents):
         if name is None:
             setup, undo = [], []
         elif name in currents:
-            setup = [f"alter itest_{name} dc = {currents[name]:.6g}"]
-            undo = [f"alter itest_{name} dc = 0"]
+            setup = test_current_lines(name, currents[name])
+            undo = test_current_lines(name, 0.0)
         else:
             setup = [f"alter vtune dc = {vtune + BIAS_NODES[name][2]:.6g}"]
             undo = [f"alter vtune dc = {vtune}"]

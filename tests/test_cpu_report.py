@@ -72,9 +72,16 @@ def test_command_benches_that_count_no_cpu_are_named(build):
     assert "not counted: sumcolp logic" in text
 
 
-def test_bench_with_counted_and_uncounted_runs_fails(build):
+def test_failed_runs_of_a_counted_bench_are_named(build):
     (build / "signoff" / "sumcolp" / "spec" / "loop" / "tt_edge_1" / "command.log").write_text(
         "loop bench failed: no oscillation\n")
+    text = cpu_report.report(build)
+    assert "sumcolp loop                   2 runs      400 s CPU, 1 printed none" in text
+    assert "lower bound: sumcolp loop (1 of 2 runs)" in text
+
+
+def test_bench_with_counted_runs_and_deck_runs_fails(build):
+    deck_run(build / "signoff" / "sumcolp" / "spec" / "loop" / "ss_cold_edge_0", 30.0)
     with pytest.raises(cpu_report.ReportError, match="different ways"):
         cpu_report.report(build)
 

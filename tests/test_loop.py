@@ -384,7 +384,20 @@ def test_tail_term_reads_the_center_tap_current():
     lines = loop.bias_node_lines().splitlines()
     assert "Bmean_tail mean_tail 0 V = (i(vctap)) / 1" in lines
     assert "Bmean_pair mean_pair 0 V = (v(xcore.g3) + v(xcore.g4)) / 2" in lines
-    assert "Itest_tail 0 xcore.nb dc 0" in lines
+    assert "Itest_tail_0 0 xcore.nb dc 0" in lines
+
+
+def test_varactor_slice_takes_its_test_current_into_both_gates():
+    lines = loop.bias_node_lines().splitlines()
+    assert "Bmean_varactor3 mean_varactor3 0 V = (v(xbank.g3p) + v(xbank.g3n)) / 2" in lines
+    assert "Itest_varactor3_0 0 xbank.g3p dc 0" in lines
+    assert "Itest_varactor3_1 0 xbank.g3n dc 0" in lines
+    assert not any(line.startswith("Itest_vtune") for line in lines)
+    control = loop.bias_node_control()
+    assert "alter itest_varactor3_0 dc = 1e-08\nalter itest_varactor3_1 dc = 1e-08\nop" in control
+    # 10 nA that moves the gates by 30 mV is 3 MOhm
+    readings = loop.bias_node_readings(small_log(moves={"varactor2": 30e-3}), "leeson.sp")
+    assert readings["varactor2"]["gain"] == pytest.approx(3e6)
 
 
 @pytest.mark.parametrize("log", [
@@ -392,7 +405,7 @@ def test_tail_term_reads_the_center_tap_current():
     small_log().replace("small_at_tail = 0.5", "small_at_tail = abc"),
     small_log(moves={"pair": -1e-3}),                            # moved the wrong way
     small_log(moves={"pair": 0.0}),                              # never moved
-    small_log(points={"varactor": 1e7}),                         # noise read elsewhere
+    small_log(points={"varactor2": 1e7}),                         # noise read elsewhere
 ])
 def test_bias_node_readings_refuse_a_bad_log(log):
     with pytest.raises(loop.BenchError):
@@ -402,11 +415,13 @@ def test_bias_node_readings_refuse_a_bad_log(log):
 def test_push_deck_moves_one_node_a_run(tmp_path):
     setting = {"header": "h.spice", "netlist": "n.spice", "merged": "m.spice", "dir": tmp_path,
                "vdd": 1.8, "corner": "tt", "edge": 0, "seed": ""}
-    currents = {"tail": 3.2e-6, "vg": 1.8e-6, "pair": 5e-6, "varactor": 4e-7}
+    currents = {"tail": 3.2e-6, "vg": 1.8e-6, "pair": 5e-6, "varactor1": 2e-8,
+                "varactor2": 7e-9, "varactor3": 5e-9, "pwell": 1e-8}
     deck = loop.push_deck(setting, 16, currents)
     assert deck.count("\ntran ") == len(loop.BIAS_NODES) + 1
     assert "Vctap vdd ctap 0" in deck and "XIND outp outn ctap sumcolp_inductor" in deck
-    assert "alter itest_tail dc = 3.2e-06" in deck and "alter itest_tail dc = 0" in deck
+    assert "alter itest_tail_0 dc = 3.2e-06" in deck and "alter itest_tail_0 dc = 0\n" in deck
+    assert "alter itest_varactor2_0 dc = 7e-09\nalter itest_varactor2_1 dc = 7e-09\ntran" in deck
     assert "alter vtune dc = 0.32" in deck and "alter vtune dc = 0.3\n" in deck
     for index in range(len(loop.BIAS_NODES) + 1):
         assert f"push_{index}.raw" in deck
@@ -423,8 +438,10 @@ def raw_bytes(names, rows):
 
 def test_bias_noise_recovers_a_known_fm_sum(tmp_path, monkeypatch):
     # each run moves one node, and vg's run also moves the tail current as the replica does
-    truth = {"tail": 8e9, "vg": 20e6, "pair": -15e6, "varactor": 60e6, "vtune": 45e6}
-    base = {"tail": 3.1e-3, "vg": 1.15, "pair": 0.91, "varactor": 1.17, "vtune": 0.3}
+    truth = {"tail": 8e9, "vg": 20e6, "pair": -15e6, "varactor1": 60e6, "varactor2": 25e6,
+             "varactor3": 110e6, "pwell": -12e6, "vtune": 45e6}
+    base = {"tail": 3.1e-3, "vg": 1.15, "pair": 0.91, "varactor1": 1.17, "varactor2": 1.42,
+            "varactor3": 1.81, "pwell": 0.58, "vtune": 0.3}
     names = list(loop.BIAS_NODES)
     runs = [dict(base)]
     for name in names:
@@ -469,8 +486,8 @@ def test_bias_noise_recovers_a_known_fm_sum(tmp_path, monkeypatch):
     expected = measure.total_phase_noise(-120.0, [figures[f"fm_{name}_dbc"] for name in names])
     assert figures["pn1m_total_dbc"] == pytest.approx(expected)
     assert figures["pn1m_total_dbc"] == pytest.approx(
-        measure.total_phase_noise(-120.0, [-130.97, figures["fm_vg_dbc"], figures["fm_pair_dbc"],
-                                           figures["fm_varactor_dbc"], figures["fm_vtune_dbc"]]),
+        measure.total_phase_noise(-120.0, [-130.97] + [figures[f"fm_{name}_dbc"]
+                                                       for name in names[1:]]),
         abs=0.1)
     assert len(notes) == len(names)
     assert not list(tmp_path.glob("push_*.raw"))
