@@ -345,11 +345,16 @@ def plot_calibration(trace, done_ns, limits, path, caption):
     return save(figure, path, caption)
 
 
-def plot_phase_noise(curves, limits, path, caption):
+def plot_phase_noise(curves, totals, limits, path, caption):
+    """Leeson's curve of each run, and its total with the bias nodes' FM at 1 MHz as a dot."""
     figure, axis = new_figure()
     for (corner, edge), curve in curves.items():
         axis.semilogx(OFFSETS, curve, color=COLOURS.get(corner, "k"), linestyle=EDGE_STYLES[edge],
                       linewidth=1.1, label=f"{corner}, {EDGE_NAMES[edge]}")
+        axis.plot([1e6], [totals[(corner, edge)]], marker="o", color=COLOURS.get(corner, "k"),
+                  markersize=4, markerfacecolor="none", linestyle="none")
+    axis.plot([], [], marker="o", color="k", markersize=4, markerfacecolor="none",
+              linestyle="none", label="with the bias nodes' FM, at 1 MHz")
     limit = limits["phase_noise_max"]
     axis.plot([1e6], [limit], marker="v", color="k", markersize=8, linestyle="none",
               label=f"limit {limit:g} dBc/Hz at 1 MHz")
@@ -426,9 +431,9 @@ def make_calibration(options, limits):
 
 def make_phase_noise(options, limits):
     values = read_values(options.values)
-    names = ["f_ghz", "amp_v", "rp_ohm", "ql", "noise_factor", "pn1m_dbc"]
+    names = ["f_ghz", "amp_v", "rp_ohm", "ql", "noise_factor", "pn1m_dbc", "pn1m_total_dbc"]
     runs = loop_runs(options.values, options.corners, names)
-    curves = {}
+    curves, totals = {}, {}
     for (corner, edge), figures in runs.items():
         if ("phase_noise", corner, edge) not in values:
             raise PlotError(f"{options.values}: no phase_noise row at {corner} edge {edge}")
@@ -441,8 +446,15 @@ def make_phase_noise(options, limits):
             raise PlotError(f"{corner} edge {edge}: the printed figures give {at_1mhz:.2f} dBc/Hz "
                             f"at 1 MHz, values.csv {listed:.2f}")
         curves[(corner, edge)] = curve
-    caption = f"{run_label(options.values)}, Leeson estimate from the loop's printed figures"
-    return plot_phase_noise(curves, limits, Path(options.output) / "phase_noise.png", caption)
+        # the total adds powers to Leeson's figure, so it can never lie below it
+        if figures["pn1m_total_dbc"] < figures["pn1m_dbc"] - 0.01:
+            raise PlotError(f"{corner} edge {edge}: total {figures['pn1m_total_dbc']:.2f} dBc/Hz "
+                            f"below Leeson's {figures['pn1m_dbc']:.2f}")
+        totals[(corner, edge)] = figures["pn1m_total_dbc"]
+    caption = (f"{run_label(options.values)}, Leeson estimate from the loop's printed figures; "
+               "dots add the bias nodes' FM at 1 MHz")
+    return plot_phase_noise(curves, totals, limits, Path(options.output) / "phase_noise.png",
+                            caption)
 
 
 def make_amplitude(options, limits):

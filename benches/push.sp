@@ -17,6 +17,10 @@ Vct vdd_bank ctap 0
 
 * CONTROLS
 Ven en 0 {vdd+core_dv}
+* done stays low, as in tank.sp: the core's bias filters carry no DC current, so
+* they move with the supply as the bypassed path does, and engaged from the
+* operating point they would hold nodes that the swing pumps.
+Vdone done 0 0
 Vb0 band0 0 {band==15 ? vdd+dv : 0}
 Vb1 band1 0 {band==15 ? vdd+dv : 0}
 Vb2 band2 0 {band==15 ? vdd+dv : 0}
@@ -27,7 +31,7 @@ Ctune vtune 0 20p
 
 * DUT
 XDAC vdd_core vdd_core vdd_core vdd_core vdd_core vg vdd_core 0 bias_dac
-XCORE outp outn vg en vdd_core 0 colpitts_core
+XCORE outp outn vg en done vdd_core 0 colpitts_core
 XTANK outp outn vtune band0 band1 band2 band3 vdd_bank 0 tank_bank
 XL outp outn ctap sumcolp_inductor
 XLOAD outp outn vdd_load 0 sumcolp_load

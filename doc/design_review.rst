@@ -12,6 +12,13 @@ four single-device runs. Its findings are cases N1 to N4. Loop runs at corners t
 three do not cross gave case X1, which was fixed by resizing the DAC within its planned
 structure. One reviewer with no part in it then read that resize against the specification and
 the plan, with hand work and scratch runs of the DAC and the core, and found cases X2 and X3.
+A review of the built design, an independent phase-noise estimate and a clean-clone run gave
+cases P1, P2, B2, B3, B4 and M3, which this table carries; the same review's B1, M1, M2 and M4
+to M6 belong to the power-down and its repairs and stand in ``signoff/pending`` until they are
+built. The quiet core bias and the sliced varactor that answer P1, B2 and B3 were written up
+before they were built and read by one reviewer with no part in them, who had only the
+specification, the plan and the two proposals and worked by hand with three small scratch decks
+per corner. Its findings are cases Q1 to Q8.
 Each row gives the failing case, how serious it was, the fix now in the design, and the bench
 or run that covers it. Where that bench is not built yet, the row says so and the item stands
 in ``signoff/pending``.
@@ -267,3 +274,125 @@ in ``signoff/pending``.
        of every loop's CPU time.
      - ``amplitude`` and ``amplitude_mismatch`` (settled swing after the real search);
        ``model_agreement``
+   * - P1
+     - The tail current pushes the frequency by -10 to -12.6 MHz/mA, and the tail mirror's gate
+       had no filter: 13.9 nV/rtHz at 1 MHz, mostly XMN6's flicker. As FM this sat about 13 dB
+       above Leeson's figure, and the total reached -105.25 dBc/Hz at ss_cold band 0, while the
+       .noise run at the bias point cannot see it.
+     - serious
+     - The core's bias is filtered once the search has ended: the tail gate nbf behind a
+       76 to 780 MOhm long pfet on XM5's own 3.1 pF, the Colpitts gates vgc behind 6 to 23 MOhm
+       on 3.2 pF, the pair's gate bias vbxf behind 9 to 22 MOhm on 3.2 pF, each bypassed by a
+       switch while done is low and for 1 to 3 us after it. The loop adds every bias node's FM
+       term to Leeson's figure. At tt the tail term is -134.6 / -133.8 dBc/Hz (band 0 / 15),
+       15 dB under Leeson's figure, and the total -118.9 / -117.7 dBc/Hz (signoff sim of
+       44ef8da, extracted core and bank).
+     - ``phase_noise_total`` (at most -105 dBc/Hz) and ``phase_noise_total_tt`` (stretch -112)
+       from ``loop`` at every corner and both edges
+   * - P2
+     - The cross-coupled pair conducts where the tank's sensitivity is 0.65 to 0.74 of its
+       peak, and is the largest device noise.
+     - minor
+     - None. The pair's bias resistors fell from 30 to 2 kOhm for P1, which does not change its
+       phase. Leeson's figure keeps 12 dB or more under the -105 row at every corner.
+     - ``phase_noise`` (Leeson) from ``loop``; open in ``signoff/pending``
+   * - B2
+     - The tuning gain collapsed above about 0.8 V (76 down to 0.5 MHz/V at tt band 0), so a
+       band search at mid-range could pick a band whose top lies below the channel.
+     - serious
+     - The varactor is three slices of the nfet_01v8 pair on gate biases about 0.25 to 0.4 V
+       apart, from a PTAT current down a string into a replica of one varactor finger, so the
+       biases follow the varactor's threshold and not vdd. Slice 3 sits in a deep n-well p-well
+       on the replica. The worst gain ratio is 3.48 at tt, 17 to 20 at ss_cold and 1.6 at
+       ff_hot, against 3: at ss_cold slice 3 would need a gate above the 1.62 V supply.
+     - ``gain_ratio`` (model_freq, ``--at gain=1``) at tt, out of reach after five recorded
+       attempts and open in ``signoff/pending``; ``make freq_map`` for every corner;
+       ``band_low``, ``band_high`` and ``band_overlap``
+   * - B3
+     - The varactor gates sat at 0.65 vdd from an unfiltered divider through 51 kOhm: supply
+       pushing of 92 to 116 MHz/V near the channels and about -112.6 dBc/Hz from the divider
+       and gate resistors at tt band 11.
+     - serious
+     - The slice biases above, decoupled by 1.7 pF each and reaching the gates through 1, 3 and
+       4 MOhm (poles near 14 to 45 kHz). Supply pushing at vtune 0.9 V is 24.4 / 26.0 / 24.1
+       MHz/V at tt / ss_cold / ff_hot on the extracted bank at code 31.
+     - ``supply_pushing`` from ``push`` in ``signoff run signoff/tank_bank.toml``; the varactor
+       slices' FM terms from ``loop`` at both edges; the channel points at vtune 0.9 V were run
+       only as scratch decks on the schematic bank (doc/notes.md, Tank bank, sliced varactor),
+       not by a bench, and stand in ``signoff/pending``
+   * - B4
+     - In a clone under a path with capital letters ngspice lowercased the d_cosim path, and the
+       loop ran on without its logic for minutes.
+     - serious
+     - Every bench that runs d_cosim copies the compiled logic into its run folder and names it
+       by a relative lower-case path, and stops ngspice at once on a load error, with the
+       simulator's message.
+     - ``tests/test_logic_load.py`` (a clone under a path with capital letters, and a missing
+       compiled logic that must fail at once)
+   * - M3
+     - The varactor gate network puts a doublet in the tuning path, which a PLL model needs.
+     - minor
+     - The datasheet gives it for the sliced varactor: slice 3's pole and zero at 14 to 26 kHz
+       at vtune 0.9 V, the gain above them 0.87 to 0.94 of the DC gain (slices 1 and 2 near
+       30 to 45 kHz).
+     - scratch pole-zero runs of the schematic bank at the three corners (doc/notes.md, Tank
+       bank, sliced varactor); no bench
+   * - Q1
+     - XM5's own low-frequency noise acts on the tail as nbf's does and was neither filtered
+       nor counted: -122.7 to -123.9 dBc/Hz by hand, 2.3 to 5.6 dB under Leeson's figure.
+     - serious
+     - XM5 and XMN6 are nfet_01v8_lvt, whose flicker at 1 MHz is about a twelfth of
+       nfet_01v8's, and the loop's tail term reads the tail current itself through the center
+       tap, so XM5's channel noise counts with its gate's.
+     - ``loop`` (in_tail_pa and fm_tail_dbc at every corner and both edges)
+   * - Q2
+     - The gain ratio misses 3 at every corner but ff_hot, and at ss_cold cannot be met with
+       the channel on vtune and a gate under the supply.
+     - serious
+     - Five attempts on slice 3's bulk; the design keeps the p-well on the replica (3.48 at tt).
+     - as B2; open in ``signoff/pending``
+   * - Q3
+     - A bank started from no bias takes 35 to 102 us to settle its gates, far beyond the
+       search, which the planned power-down must not do.
+     - serious for the power-down
+     - None yet. The bank has no en pin; the power-down is not built.
+     - open in ``signoff/pending`` until the power-down is built
+   * - Q4
+     - The varactor gate noise at vtune 0.9 V came within 10 dB of Leeson's figure at band 15
+       (-123.6 dBc/Hz at tt with 1 MOhm on every slice).
+     - serious against the plan
+     - Slice 2 on 3 MOhm and slice 3 on 4 MOhm: the sum at 0.9 V is -130.7 dBc/Hz at tt band 15
+       and -129.0 at ff_hot, 11.4 dB under Leeson's figure at the least.
+     - scratch runs of the schematic bank with the extracted core at bands 0, 8 and 15
+       (doc/notes.md); the loop's edges only by a bench
+   * - Q5
+     - Supply pushing at the calibrated codes exceeds 30 MHz/V at ss_cold (about +27 and +43
+       MHz/V by sum), while the tank bench holds code 31.
+     - serious
+     - None yet. The core's share comes from vg, the tail and vbx following vdd through the
+       DAC's pedestal; the remedies change the DAC or the calibration law.
+     - scratch pushing runs of the schematic core (doc/notes.md, Quiet core bias); open in
+       ``signoff/pending``
+   * - Q6
+     - With the planned power-down the filtered nodes nbf, vgc and vbxf would rest between the
+       rails while en is low.
+     - minor
+     - None yet. Today the bias stays on while en is low, so each filtered node sits on its
+       driven node through its closed switch or its filter; the pull-downs come with the
+       power-down.
+     - open in ``signoff/pending`` until the power-down is built
+   * - Q7
+     - Slice 3's gate-to-channel voltage would reach about 2.01 V at ff_hot under trial 1's
+       largest swing with a 2 mV offset in the reference mirror.
+     - minor
+     - The clamp XMCL bends the PTAT law at the fast, hot end only: 1.924 V at 0.70 V a side
+       with the offset.
+     - ``loop`` (largest bank Vgd, Vgs, Vds in the search at every corner); a scratch stress
+       run with the offset at ff_hot
+   * - Q8
+     - vwell, slice 3's p-well bias, sets the varactor's capacitance but was filtered only
+       near 6 to 7 MHz and not counted.
+     - minor
+     - vwell comes from the replica through 2 MOhm onto 1.8 pF, a pole near 44 kHz, and the
+       loop counts it: -168.8 / -154.0 dBc/Hz at tt band 0 / 15 (signoff sim of 44ef8da).
+     - ``loop`` (fm_pwell_dbc at every corner and both edges)

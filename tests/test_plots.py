@@ -239,6 +239,20 @@ def test_phase_noise_refuses_figures_of_another_run(tmp_path, capsys):
     assert not (tmp_path / "phase_noise.png").exists()
 
 
+@pytest.mark.parametrize("line, total", [("pn1m_total_dbc = -113.104\n", ""),
+                                         ("pn1m_total_dbc = -113.104", "pn1m_total_dbc = -115.0")])
+def test_phase_noise_refuses_a_missing_or_impossible_total(tmp_path, capsys, line, total):
+    # a total below Leeson's -114.461 cannot be a sum of powers with it
+    run = copied_run(tmp_path)
+    log = run / "loop" / "tt_edge_1" / "command.log"
+    log.write_text(log.read_text().replace(line, total))
+    arguments = ["phase_noise", "--values", str(run / "values.csv"), "--corner", "tt",
+                 "--output", str(tmp_path)]
+    assert plots.main(arguments) == 1
+    assert "tt" in capsys.readouterr().err
+    assert not (tmp_path / "phase_noise.png").exists()
+
+
 def test_phase_noise_needs_every_corner_unless_told(tmp_path):
     arguments = ["phase_noise", "--values", str(RUN / "values.csv"), "--output", str(tmp_path)]
     assert plots.main(arguments) == 1

@@ -731,6 +731,68 @@ The tail term sits 11 dB above the Leeson floor at both edges. With XM5's 48 mS 
 and the term is 2 dB below that review's impulse-sensitivity figure (-106.6 dBc/Hz at band 0).
 The pair's gate bias is a second term at band 15, as large as the floor itself.
 
+With the sliced varactor the loop reads eight nodes: the tail current through the center tap
+(the core's own term, below), the Colpitts gates vgc, the pair's gates, each varactor slice's
+two gates, slice 3's p-well vwell and vtune. A slice's test current goes into both of its gates
+(10 nA, a 10 to 40 mV move behind 1 to 4 MOhm), since a current into the bias string would move
+all three slices and the replica together. The pushing runs now take about 150 CPU s an edge.
+
+## Quiet core bias
+
+The core's bias is filtered once the search has ended. Each filter is a long pfet
+(pfet_01v8 0.42/20 um, gate on vss, well on the driven side) into the node's own capacitance:
+
+| node | sets | filter | time constant |
+|---|---|---|---|
+| nbf, XM5's gate | the tail current | XRF, 76 to 780 MOhm, on XM5's 3.1 pF | 0.24 to 2.4 ms |
+| vgc, XM1 and XM2's gates | the Colpitts drive | XRG1 to XRG3, 6 to 23 MOhm, on XCG0 and XCG1 (3.2 pF) | 24 to 95 us |
+| vbxf, the pair's gate bias | the pair's drain-source voltage | XRX, 9 to 22 MOhm, on XCX (3.2 pF) | 28 to 69 us |
+
+While done is low, and for 1 to 3 us after it rises, a switch with a dummy bypasses each filter,
+so the search, the start-up and the settling of the final code see the unfiltered path. The
+logic sets the final code with done, so a first version that opened the switches at done froze
+the nodes at the last trial's bias: at ff_hot band 15 the swing stayed at 0.453 V where the
+unfiltered core settled at 0.540 V. The delay (a 0.42/20 um pfet into 1 pF, 0.97 to 2.9 us)
+fixed it. A first version that ran the switch inverters from vdd put 1.98 and 2.00 V across two
+of their devices at ff_hot; they now run from g6, the replica divider's top, behind a 2%
+divider on done. With the inverters on eng the tail gate floated for the first nanoseconds
+after en and start-up took 20.2, 27.8 and 18.9 ns at band 0; from g6 the switches are closed
+before en rises. The pair's bias resistors fell from 30 to 2 kOhm, since their own noise on
+each gate (22 nV/rtHz) was a term of its own. Two of the DAC's ten filter plates moved into the
+core as XCG0 and XCG1, so the search still sees 19.5 pF on vg.
+
+A design review of the change (hand work and scratch decks) found that XM5's own flicker
+(2.7 to 3.0 nV/rtHz at its gate) acts on the tail as nbf's noise does and was left out of the
+sum. XM5 and the mirror diode XMN6 are now nfet_01v8_lvt, whose flicker at 1 MHz is about a
+twelfth of nfet_01v8's, and the loop's tail term reads the tail current itself, through a
+0 V source at the inductor's center tap, so XM5's channel noise counts with its gate's.
+
+At tt (signoff sim of the loop at 44ef8da, extracted core and bank) the tail term is 37.6 /
+29.1 pA/rtHz at +7.0 / +9.9 MHz/mA, -134.6 / -133.8 dBc/Hz at band 0 / band 15, where it was
+-108.6 / -108.7 dBc/Hz. The pair's term fell from -126.4 / -118.4 to -141.2 / -136.1 dBc/Hz and
+vg's from -132.6 / -126.9 to -141.4 / -137.9. Every core term is 14 dB or more under Leeson's
+figure there, and the total is -118.9 / -117.7 dBc/Hz against Leeson's -119.2 / -118.0. The
+code at band 0 moved from 16 to 17 with the new bank.
+
+The switches leave a step on each filtered node when they open: -0.11 mV on nbf and -70 kHz at
+tt band 15, +0.21 mV and +34 kHz at ff_hot band 15 (scratch runs of the schematic core with
+done rising in a kicked transient). The steps relax within 0.1 to 2.4 ms. At ff_hot the
+switches' drain junctions leak about 10 pA from nbf, which XRF turns into 0.7 mV between nb
+and nbf, 1% of the tail current, over XRF's 0.4 ms. A code step into the DAC and the core with
+done low gives the same lag of the tail gate at the detector release as before the change
+(0.185 / 0.263 / 0.120 LSB at tt / ss_cold / ff_hot, scratch settling runs), and the extracted
+core starts in 16.9 / 14.2 ns at tt, 17.1 / 14.1 ns at ss_cold and 17.2 / 14.6 ns at ff_hot
+(band 0 / 15, `signoff run signoff/colpitts_core.toml` at 44ef8da).
+
+**Supply pushing at the calibrated codes is left open.** The core's share of the pushing at
+vtune 0.9 V (scratch runs of the schematic core, done low) is +15 to +20 MHz/V at tt and up to
++30 to +34 MHz/V at ss_cold at the calibrated codes, because vg (0.13 to 0.42 V/V through the
+DAC's pedestal), the tail current and vbx follow vdd. With the bank's share this sums to about
++27 and +43 MHz/V at ss_cold band 0 and band 15, while the tank bench at code 31 reads 26 MHz/V.
+The remedies are a supply-independent pedestal or a vdd term in the calibration law, both
+changes of the DAC and the code window, which the power-down reworks as well; the item stands
+in signoff/pending.
+
 ## Tank bank, sliced varactor
 
 The varactor is cut into three slices of the inversion-mode nfet_01v8 pair, each on its own gate
