@@ -46,7 +46,9 @@ set worst_bank = 0
 
 * Each reading is one transient from its own operating point, so the bias
 * networks start settled at each supply. The frequency is read as in tank.sp,
-* from 25 to 40 ns, with the trapezoidal rule's shift undone.
+* from 25 to 40 ns, with the trapezoidal rule's shift undone. The step is 10 ps,
+* where tank.sp takes 5 ps: the pushing is a difference of two runs at the same
+* step, so the shift that the correction leaves cancels in it, at half the CPU.
 foreach band 0 8 15
   foreach share 1 0
     foreach sign 1 -1
@@ -57,7 +59,7 @@ foreach band 0 8 15
       alterparam core_dv = $&core_step
       reset
       save v(outp) v(outn)
-      tran 5p 40n 0 5p
+      tran 10p 40n 0 10p
       let vdiff = v(outp) - v(outn)
       meas tran early_max max vdiff from=25n to=30n
       meas tran early_min min vdiff from=25n to=30n

@@ -37,11 +37,13 @@ Inoise outp outn dc 0 trrandom(2 {ts_noise} 0 {sigma_noise} 0)
 .control
 set num_threads=1
 save v(outp) v(outn) v(en) v(vdd) i(Vct)
-tran 10p 200n 0 10p
+* The core reaches 90% of its swing within 45 ns at every corner tried, so the
+* final swing is read from 120 to 150 ns; 200 ns read it 0.3% higher.
+tran 10p 150n 0 10p
 let vdiff = v(outp) - v(outn)
 let en_frac = v(en)/v(vdd)
 meas tran t_en when en_frac=0.5 rise=1
-let t_end = 200e-9
+let t_end = 150e-9
 let t_fin = t_end - 30e-9
 let nwin = 30
 let env = vector(nwin)
