@@ -23,9 +23,11 @@ OSDI := build/model/sumcolp_vco.osdi
 
 model: $(OSDI)
 
+# Compiled under a name of its own process and then moved, so two make targets that both
+# need the model (freq_map and amp_map side by side) do not overwrite each other's objects.
 $(OSDI): model/sumcolp_vco.va
 	mkdir -p $(dir $@)
-	openvaf $< -o $@
+	openvaf $< -o $(dir $@)part_$$$$.osdi && mv $(dir $@)part_$$$$.osdi $@
 
 # LAYOUT
 # Each script draws one cell from the kit's generators and writes build/layout/CELL.gds.

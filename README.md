@@ -2,9 +2,9 @@
 
 sumcolp is a 2.4 GHz LC VCO hard block in SKY130 for the Bluetooth Low Energy radio of a
 wearable patch. A noise-shifting differential Colpitts core oscillates in a tank of a lumped
-2 nH, Q 10 inductor, a 4-bit switched MIM bank and an inversion-mode varactor. At each rising
-enable a successive-approximation search sets the core's gate bias to the lowest code at which
-a peak detector and a StrongARM comparator see the target swing.
+2 nH, Q 10 inductor, a 4-bit switched MIM bank and an inversion-mode varactor in three
+slices. At each rising enable a successive-approximation search sets the core's gate bias to
+the lowest code at which a peak detector and a StrongARM comparator see the target swing.
 
 ```
             vdd (center tap)
@@ -12,8 +12,8 @@ a peak detector and a StrongARM comparator see the target swing.
           L 2 nH diff, Q 10 (lumped, top netlist)
           outp |          | outn ---------------> next buffer input (bench load)
    +-----------+----------+------------+
-   |  tank_bank: 4-bit MIM bank, varactor pair   <-- band[3:0], vtune
-   |  colpitts_core: CG Colpitts on AC-coupled cross-coupled pair  <-- vg, en
+   |  tank_bank: 4-bit MIM bank, three varactor slices on a PTAT bias   <-- band[3:0], vtune
+   |  colpitts_core: CG Colpitts on AC-coupled cross-coupled pair  <-- vg, en, done
    +-----------+----------+------------+
                |          |
         peak_detector (AC-coupled followers, hold cap, replica) <-- vb, vref
@@ -22,7 +22,7 @@ a peak detector and a StrongARM comparator see the target swing.
                | cmp
         sumcolp_cal (SAR logic, SystemVerilog, d_cosim)  <-- clk, en
           | code[4:0], det_rst, strobe, done, fail
-        bias_dac: 5-bit R-2R on a tracking pedestal, 18 pF MIM filter --> vg
+        bias_dac: 5-bit R-2R on a tracking pedestal, MIM filter --> vg
 ```
 
 The core's tail current follows vg through a replica of the Colpitts device, one twentieth of
@@ -33,99 +33,134 @@ own density, so the stack holds one Vgs and one Vds. The DAC gives
 vg = 0.74 vp + 0.26 vdd code/32, where vp is two stacked lvt diodes, so the code window
 follows the stack's Vgs across the corners.
 
+Once the search has ended, the core's bias nodes that move the frequency (the tail gate, the
+Colpitts gates and the pair's gate bias) sit behind long-pfet filters of 6 to 780 MOhm on their
+own 3.1 to 3.2 pF, poles well under 1 MHz; a switch bypasses each filter while done is low and
+for 1 to 3 us after it, so the search and the settling of the final code see the fast path.
+The varactor is three slices of the nfet_01v8 pair, each coupled through its own MIM and biased
+through 1, 3 or 4 MOhm from a PTAT current down a string into a replica of one varactor finger,
+so the gate biases follow the varactor's threshold and not vdd, and their C-V transitions
+spread over vtune.
+
 ## Results
 
-Every figure below comes from the `.ci/run` on a clean clone of commit 1f91576, unless its row
-names another run. In it `signoff run signoff/sumcolp.toml` ended SIGNOFF PASS (19 of 19 rows,
-the three planted faults caught), and colpitts_core and tank_bank each ended SIGNOFF PASS in
-their own configurations; the `.ci/run` exited 0. In the sumcolp runs colpitts_core and
-tank_bank are simulated from their extracted layouts, and the DAC, detector and comparator from
-their schematics with wire-load estimates (signoff's table calls such a mixed run "schematic").
-Two values are band 0 at vtune 0.3 V (edge 0) and band 15 at vtune 1.5 V (edge 1). The phase
-noise is an estimate by Leeson's formula from .noise on the core at its calibrated bias and the
-tank Q from .ac, as ngspice has no periodic noise analysis. The tightest row is band 15 at
-ss_cold, 9.5 MHz above its limit.
+Every figure below comes from the `.ci/run` on a clean clone of commit 8d9ae7e, under a path
+with capital letters and an empty HOME, unless its row names another run. In it
+`signoff run signoff/sumcolp.toml` ended SIGNOFF OPEN: 20 of 21 rows met, the gain-ratio row
+missed at ss_cold and tt and listed in `signoff/pending`, and the three planted faults caught.
+colpitts_core and tank_bank each ended SIGNOFF PASS in their own configurations, and the
+`.ci/run` exited 0. In the sumcolp runs colpitts_core and tank_bank are simulated from their
+extracted layouts, and the DAC, detector and comparator from their schematics with wire-load
+estimates (signoff's table calls such a mixed run "schematic"). Two values are band 0 at vtune
+0.3 V (edge 0) and band 15 at vtune 1.5 V (edge 1). The start-up and pushing benches were then
+shortened (0d785fc, 150 ns and a 10 ps step); at tt they read the same start-up times and the
+same pushing to four digits (`signoff sim` of each at tt).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| enable to done (us) | at most 3.0 | 2.232 / 2.232 | 2.233 / 2.233 | 2.232 / 2.232 |
+| enable to done (us) | at most 3.0 | 2.2325 / 2.2325 | 2.2326 / 2.2326 | 2.2325 / 2.2325 |
 | fail after the search | 0 | 0 / 0 | 0 / 0 | 0 / 0 |
-| calibrated code |  | 16 / 7 | 22 / 9 | 13 / 4 |
-| calibrated amplitude (V, differential peak) | 0.40 to 0.65 | 0.511 / 0.521 | 0.544 / 0.496 | 0.517 / 0.541 |
-| band 0 frequency (GHz, edge 0) | at most 2.380 | 2.1581 | 2.0658 | 2.2675 |
-| band 15 frequency (GHz, edge 1) | at least 2.5035 | 2.6268 | 2.5130 | 2.7508 |
-| phase noise at 1 MHz (dBc/Hz, Leeson estimate) | at most -105 | -119.4 / -118.3 | -120.8 / -119.1 | -118.3 / -117.6 |
-| supply current after calibration (mA) | at most 4.5 at tt | 3.72 / 2.41 | 4.12 / 2.31 | 3.83 / 2.57 |
-| current saving, stretch (%) | at least 25 at tt | 18.1 / 10.4 (slow-corner code 21 / 9) |  |  |
-| amplitude step at the calibrated code (mV) | 60 (plan) | 28 / 44 | 23 / 38 | 35 / 51 |
-| model's code against the loop's (LSB) | at most 1 | 0 / 1 (16 and 16, 6 and 7) | 1 / 0 (21 and 22, 9 and 9) | 0 / 0 |
-| flip amplitude used by the model loop (V) |  | 0.507 / 0.498 | 0.511 / 0.499 | 0.502 / 0.493 |
-| least band overlap (MHz, model, all 15 pairs) | at least 5 | 27.4 (bands 1 to 2) | 13.5 (7 to 8) | 37.2 (1 to 2) |
-| largest core Vgd ; Vgs ; Vds in the search (V) | 1.98 (plan) | 1.767 / 1.764 ; 1.765 / 1.765 ; 1.360 / 1.422 | 1.590 / 1.588 ; 1.588 / 1.588 ; 1.225 / 1.250 | 1.941 / 1.941 ; 1.944 / 1.944 ; 1.562 / 1.565 |
-| largest bank Vgd ; Vgs ; Vds in the search (V) | 1.98 (plan) | 1.762 / 1.716 ; 1.762 / 1.716 ; 1.661 / 1.629 | 1.585 / 1.544 ; 1.586 / 1.544 ; 1.494 / 1.465 | 1.917 / 1.887 ; 1.917 / 1.887 ; 1.806 / 1.792 |
-| tail current / bias branches (mA / uA), ratio |  | 3.15 / 287, 11.0 ; 1.97 / 225, 8.8 | 3.64 / 300, 12.1 ; 1.97 / 212, 9.3 | 3.13 / 298, 10.5 ; 1.91 / 235, 8.1 |
-| current with en low (uA) |  | 521 | 388 | 699 |
+| calibrated code |  | 17 / 7 | 22 / 10 | 13 / 4 |
+| calibrated amplitude (V, differential peak) | 0.40 to 0.65 | 0.520 / 0.507 | 0.534 / 0.531 | 0.514 / 0.529 |
+| band 0 frequency (GHz, edge 0) | at most 2.380 | 2.1752 | 2.0739 | 2.2885 |
+| band 15 frequency (GHz, edge 1) | at least 2.5035 | 2.6413 | 2.5268 | 2.7690 |
+| phase noise at 1 MHz (dBc/Hz), Leeson estimate | at most -105 | -119.2 / -118.0 | -120.4 / -119.4 | -118.0 / -117.2 |
+| phase noise at 1 MHz (dBc/Hz), with the bias nodes' FM | at most -105 (own row; -112 at tt) | -118.9 / -117.7 | -120.1 / -119.1 | -117.7 / -117.0 |
+| largest FM term (dBc/Hz, node) |  | -134.6 tail / -133.8 tail | -135.9 tail / -134.9 tail | -134.2 tail / -134.0 tail |
+| supply current after calibration (mA) | at most 4.5 at tt | 3.82 / 2.41 | 4.10 / 2.47 | 3.84 / 2.57 |
+| current saving, stretch (%) | at least 25 at tt | 16.9 / 15.1 |  |  |
+| amplitude step at the calibrated code (mV) | 60 (plan) | 28 / 43 | 23 / 38 | 35 / 51 |
+| model's code against the loop's (LSB) | at most 1 | 0 / 0 (17 and 17, 7 and 7) | 0 / 0 (22 and 22, 10 and 10) | 0 / 0 (13 and 13, 4 and 4) |
+| least band overlap (MHz, model, all 15 pairs) | at least 5 | 21.9 (bands 1 to 2) | 13.7 (7 to 8) | 29.0 (1 to 2) |
+| tuning gain ratio, 0.2 V steps from 0.4 to 1.4 V | at most 3 (own row) | 3.59 (band 11) | 22.6 (band 7) | 1.62 (band 12) |
+| largest core Vgd ; Vgs ; Vds in the search (V) | 1.98 (plan) | 1.784 / 1.782 ; 1.785 / 1.782 ; 1.785 / 1.782 | 1.613 / 1.610 ; 1.613 / 1.610 ; 1.613 / 1.610 | 1.959 / 1.957 ; 1.960 / 1.959 ; 1.960 / 1.959 |
+| largest bank Vgd ; Vgs ; Vds in the search (V) | 1.98 (plan) | 1.750 / 1.715 ; 1.751 / 1.715 ; 1.651 / 1.624 | 1.574 / 1.543 ; 1.575 / 1.543 ; 1.485 / 1.461 | 1.909 / 1.886 ; 1.909 / 1.886 ; 1.798 / 1.785 |
+| tail current / bias branches (mA / uA), ratio |  | 3.28 / 295, 11.1 ; 1.96 / 225, 8.7 | 3.61 / 300, 12.0 ; 2.07 / 219, 9.4 | 3.15 / 299, 10.5 ; 1.92 / 236, 8.2 |
+| current with en low (uA) |  | 513 | 381 | 689 |
+
+The Leeson estimate comes from .noise on the core at its calibrated bias and the tank Q from
+.ac, as ngspice has no periodic noise analysis; it holds the 1/f^2 region of the tank's and the
+core's white noise only. The second estimate adds, as powers, the FM of eight low-frequency
+sources on bias nodes: the tail current, the Colpitts gates, the pair's gate bias, the gates of
+the three varactor slices, slice 3's p-well and vtune behind its 1 kOhm source, each .noise at
+that node at 1 MHz times the node's pushing, measured by a small step in a short transient at
+the found code. It leaves out the low-frequency noise of the core's own switching devices XM1
+to XM4, the correlation between nodes, and every other vtune point than the band edges: at the
+channels (vtune 0.9 V) the varactor slices' terms sum to -130.7 dBc/Hz at tt band 15 and -129.0
+at ff_hot in scratch runs of the schematic bank (doc/notes.md), 11 dB or more under Leeson's
+figure. The tail term was -108.6 / -108.7 dBc/Hz at tt before the core's bias was filtered.
 
 The amplitude step is the larger change to either neighbouring code in model_cal's settled
-amplitude map (one transient of the extracted core and bank with vg stepped through the codes),
-at the code that the transistor loop found. The model rows come from the Verilog-A model with
-maps that model_freq and model_cal fill from block runs at the same corner (see the datasheet).
+amplitude map (`make amp_map` at 44ef8da, the circuit of the run above), at the code that the
+transistor loop found. The model rows come from the Verilog-A model with maps that model_freq
+and model_cal fill from block runs at the same corner (see the datasheet).
 
 | row | limit | figure | view and run |
 |---|---|---|---|
-| amplitude under mismatch, tt band 15 (V) | 0.40 to 0.65 | 0.500 to 0.518, codes 6, 7, 7, 7, 7 (5 samples) | loop, as above |
-| core start-up at code 31 (ns) | at most 100 | 17.3 / 13.3 (tt), 17.0 / 13.3 (ss_cold), 17.9 / 13.9 (ff_hot) | extracted core; `signoff run signoff/colpitts_core.toml` |
-| tank bench, band 0 / band 15 (GHz) | at most 2.380 / at least 2.5035 | 2.2308 / 2.7531 (tt), 2.1228 / 2.6255 (ss_cold), 2.3514 / 2.8885 (ff_hot) | extracted bank, schematic core at code 31; `signoff run signoff/tank_bank.toml` |
-| bias DAC noise, 10 kHz to 10 MHz at 85 C (uV) | at most 20 | 15.8 (tt), 15.0 (ss_cold), 16.5 (ff_hot), worst of codes 0, 15 and 31 | schematic |
+| amplitude under mismatch, tt band 15 (V) | 0.40 to 0.65 | 0.490 to 0.527, codes 7, 6, 7, 7, 7 (5 samples) | loop, as above |
+| core start-up at code 31 (ns) | at most 100 | 16.9 / 14.2 (tt), 17.1 / 14.1 (ss_cold), 17.2 / 14.6 (ff_hot) | extracted core; `signoff run signoff/colpitts_core.toml` |
+| tank bench, band 0 / band 15 (GHz) | at most 2.380 / at least 2.5035 | 2.2457 / 2.7662 (tt), 2.1295 / 2.6375 (ss_cold), 2.3731 / 2.9033 (ff_hot) | extracted bank, schematic core at code 31; `signoff run signoff/tank_bank.toml` |
+| supply pushing at vtune 0.9 V, worst of bands 0, 8 and 15 (MHz/V) | at most 30 (own row) | 24.9 (tt), 26.2 (ss_cold), 24.7 (ff_hot) at code 31 | extracted bank, schematic core; the same run |
+| bias DAC noise, 10 kHz to 10 MHz at 85 C (uV) | at most 20 | 17.5 (tt), 16.8 (ss_cold), 18.3 (ff_hot), worst of codes 0, 15 and 31 | schematic |
 | comparator offset sigma (mV) | at most 5 | 2.50 (tt, 30 samples) | schematic |
 | logic bench failures | 0 | 0 of 820 checks | RTL in Icarus |
 | unknown outputs after reset | 0 | 0 (405 samples) | RTL in Icarus |
 | setup / hold slack, slow and fast, 5% derate (ns) | at least 0 | 22.008 / 0.193 | routed sky130_fd_sc_hd netlist; flow/run.sh |
 | detailed-route violations | 0 | 0 | the same flow |
-| flip amplitude, det = ref (V) | 0.48 to 0.52 (plan) | 0.4989 / 0.4985 (tt), 0.5005 / 0.5002 (ss_cold), 0.4945 / 0.4940 (ff_hot), at 2.24 / 2.70 GHz | schematic; `make flip`, an earlier run on the same detector and comparator |
+| flip amplitude, det = ref (V) | 0.48 to 0.52 (plan) | 0.4985 / 0.4981 (tt), 0.5004 / 0.5003 (ss_cold), 0.4942 / 0.4940 (ff_hot), at each corner's band 0 and band 15 frequency | schematic; model_cal in the run above |
 
-The current saving of the stretch row is 18.1 / 10.4%. The bench searches for the slow
+The tuning gain of the sliced varactor meets the factor of 3 only at ff_hot. At tt the worst
+band reads 3.59, and at ss_cold slice 3's transition sits near vtune 0.8 V, because its gate
+cannot rise above the 1.62 V supply, so the gain falls to 1 to 2 MHz/V near 1.4 V. Five
+attempts on slice 3's bulk are recorded in doc/notes.md (Tank bank, sliced varactor), and the
+row stands in `signoff/pending`. The pushing row is judged at code 31; at the calibrated codes
+the core's share alone reaches about 34 MHz/V at ss_cold in scratch runs, which stays open
+(design review Q5).
+
+The current saving of the stretch row is 16.9 / 15.1%. The bench searches for the slow
 corner's code at ss_cold's transistors, supply, temperature and passives (doc/notes.md, Current
 saving). With the bias law tracking the stack, the current at a given code hardly depends on
 the transistors' speed, so only the tank's loss and the cold devices raise the slow corner's
-code, by 5 and 2 codes, which draw 0.73 and 0.29 mA more at tt.
+code.
 
-With en low the circuit draws 388 to 699 uA, because the core's replica and mirror and the DAC
-stay biased so that the tail starts at its set current. The DAC alone draws 0.18 to 0.22 mA at
-tt's process and supply and up to 0.35 mA at ff_hot (dac_noise bench at 85 C), above the plan's
+With en low the circuit draws 381 to 689 uA, because the core's replica and mirror, the DAC
+and the bank's bias stay on so that the tail starts at its set current; the power-down is not
+built yet (`signoff/pending`, B1). The DAC alone draws 0.18 to 0.22 mA at tt's process and
+supply and up to 0.35 mA at ff_hot (dac_noise bench at 85 C, an earlier run), above the plan's
 0.2 mA.
 
 Each drawn block has its own configuration of kind analog:
 
 | block | area (um2) | extracted wiring (fF) | DRC (KLayout, Magic) | LVS |
 |---|---|---|---|---|
-| colpitts_core | 21,556 | 1,676 | 0 errors | match |
-| tank_bank | 21,891 | 941 | 0 errors | match |
+| colpitts_core | 30,405 | 2,346 | 0 errors | match |
+| tank_bank | 59,600 | 1,745 | 0 errors | match |
 
-The wiring figure is signoff's CELL.wiring_fF over all nets. In the core 219 fF of it sits
-between each tank node and its source node, most of it Magic's top-plate to bottom-plate
-capacitance on C1, and the outp and outn sides agree within 1%.
+The wiring figure is signoff's CELL.wiring_fF over all nets. The core grew by the bias filters,
+their switches and the two plates moved from the DAC, and the bank by the three varactor slices,
+their coupling plates, gate resistors and bias generator.
 
-The run-time budgets are not held. The whole `.ci/run` above took 26 minutes of wall time and
-163 CPU minutes on 8 cores, inside its 30 minutes, but a later clean-clone run of commit 72c9f9e,
-with the same circuit and decks, took 37 minutes and 208 CPU minutes on the same machine, so
-the CPU time of identical runs moves by about a quarter with the machine's load. A loop run took
-313 to 382 CPU s in the run above and 375 to 483 s in the later one, against 360 s. doc/notes.md
-records the attempts. `signoff/pending` lists both budgets and the stretch row's shortfall,
-which gates nothing; `.ci/run` prints the list.
+The run-time budgets are not held. The whole `.ci/run` above took 40 minutes 26 s of wall time
+and 263 CPU minutes on 8 cores (sumcolp 13,558 s, tank_bank 1,156 s, colpitts_core 1,072 s),
+against 180 CPU minutes, with a map run of one process beside it for most of its length. Its
+17 transistor loops (eleven in the loop bench, six inside model_cal) took 481 to 538 CPU s
+each, and the six nominal loop runs another 118 to 128 s each for the pushing runs. doc/notes.md
+records the attempts, and `signoff/pending` lists the budgets and the stretch row's shortfall,
+which gates nothing; `.ci/run` prints the list and, at its end, the CPU time of each
+configuration and of its longest benches.
 
-The loop also calibrates at five corners that the locked three do not cross: ss at 1.62 V and
-85 C, ff at 1.98 V and -20 C, ff at 1.62 V and 85 C, each with resistors and capacitors at their
-process's side, ss at 1.62 V and -20 C with them low, and ff at 1.98 V and 85 C with them high.
-Those runs (`signoff sim` from scratch configurations, not in CI, extracted core and bank) end
-with fail low at codes 3 to 28 and 0.484 to 0.547 V. Before the DAC's span was widened from
-0.19 to 0.26 vdd, band 0 failed at two of them (doc/notes.md, Crossed corners and Code
-window). Band 15 at ss, 1.62 V, 85 C reads 2.5045 GHz, 1.0 MHz above its limit.
+The loop also calibrated, before the quiet core bias and the sliced varactor, at five corners
+that the locked three do not cross: ss at 1.62 V and 85 C, ff at 1.98 V and -20 C, ff at 1.62 V
+and 85 C, each with resistors and capacitors at their process's side, ss at 1.62 V and -20 C
+with them low, and ff at 1.98 V and 85 C with them high. Those runs (`signoff sim` from scratch
+configurations, extracted core and bank of that time) ended with fail low at codes 3 to 28 and
+0.484 to 0.547 V (doc/notes.md, Crossed corners and Code window). They were not run again on
+the present circuit.
 
-Not run: a band change after done (the operating rule below forbids it), crossings of the
-corners other than those five, the tank, start-up and DAC noise benches at the crossings after
-the last DAC resize, the flip bench after its earlier `make flip` run, and any phase-noise
-figure beyond Leeson's estimate.
+Not run: the crossed corners on the present circuit, a band change after done (the operating
+rule below forbids it), the FM sum at the channel points by a bench (scratch runs only), the
+pushing at the calibrated codes by a bench, the start-up and tank benches with the detector on
+the tank (M4), impulse-sensitivity or periodic noise analyses, and the sf and fs corners.
 
 ## Ports
 
@@ -145,8 +180,8 @@ figure beyond Leeson's estimate.
 
 The calibrated code is only valid for the band at which it was found. The tank's loss changes
 with frequency, because the inductor's series resistance is fixed and the bank's switches load
-the low bands. The loaded tank's Rp is 215 Ohm at band 0 and 357 Ohm at band 15 (tt loop runs
-of the run in Results, extracted core and bank), and those runs calibrate at codes 16 and 7,
+the low bands. The loaded tank's Rp is 211 Ohm at band 0 and 346 Ohm at band 15 (tt loop runs
+of the run in Results, extracted core and bank), and those runs calibrate at codes 17 and 7,
 so a code found at one band gives a swing far outside 0.40 to 0.65 V at another. The band must
 therefore be stable before en rises, and every later band change needs an en low pulse and a
 new search before the output is used.

@@ -737,6 +737,38 @@ two gates, slice 3's p-well vwell and vtune. A slice's test current goes into bo
 (10 nA, a 10 to 40 mV move behind 1 to 4 MOhm), since a current into the bias string would move
 all three slices and the replica together. The pushing runs now take about 150 CPU s an edge.
 
+## Run time after the quiet bias
+
+The clean-clone `.ci/run` of 8d9ae7e, the first with the filtered core and the sliced varactor,
+took 40 minutes 26 s of wall time and 263 CPU minutes on 8 cores (sumcolp 13,558 s, tank_bank
+1,156 s, colpitts_core 1,072 s), against 180 CPU minutes, with a one-process frequency-map run
+beside it for most of its length. Its longest benches were the loop (6,643 CPU s over eleven
+runs), model_cal (3,686 s over three), the start-up runs of colpitts_core's configuration
+(2,623 s of wall time over six) and tank_bank's pushing bench (1,547 s of wall time over
+three). The 17 transistor loops took 481 to 538 CPU s each, and the six nominal loop runs 118
+to 128 s more each for their nine pushing runs.
+
+- **Noise sources (a check).** A 300 ns cut of the tt band 0 loop deck took 46.9 CPU s with
+  its fifteen noise sources and 49.3 s without them (two runs side by side, 12,301 points each),
+  so they cost nothing measurable. Device evaluation was 32.0 of the 47.2 s.
+- **Pushing bench at a 10 ps step (first attempt).** The pushing is a difference of two runs
+  at the same step, so the shift that the trapezoidal correction leaves cancels in it. At tt
+  the bench took 109 s of wall time against 183 s at 5 ps and read 24.86 MHz/V both times
+  (`signoff sim signoff/tank_bank.toml push --corner tt`); the bank's own share read 12.28
+  against 12.67 MHz/V.
+- **Start-up over 150 ns (second attempt).** The core reaches 90% of its swing within 45 ns,
+  so the final swing is read from 120 to 150 ns. At tt the extracted core read 16.870 and
+  14.224 ns, the same as over 200 ns, in 84 and 89 s of wall time against about 100 s.
+- **Pushing runs out of the mismatch samples (third attempt, with the loop's FM terms).** The
+  five mismatch samples run the search and the Leeson figure only, 500 to 543 CPU s each
+  against 608 to 783 s for a nominal run.
+
+None of these comes near the 80 CPU minutes that the budget needs. The 17 transistor loops that
+the locked rows need (both edges at three corners in the loop bench and again inside model_cal,
+which shares no results with it, and five mismatch samples) take about 140 CPU minutes at the
+machine's load by themselves, and device evaluation is most of each. The row stands in
+signoff/pending as ci_cpu.
+
 ## Quiet core bias
 
 The core's bias is filtered once the search has ended. Each filter is a long pfet
