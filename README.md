@@ -53,8 +53,10 @@ colpitts_core and tank_bank each ended SIGNOFF PASS in their own configurations,
 extracted layouts, and the DAC, detector and comparator from their schematics with wire-load
 estimates (signoff's table calls such a mixed run "schematic"). Two values are band 0 at vtune
 0.3 V (edge 0) and band 15 at vtune 1.5 V (edge 1). The start-up and pushing benches were then
-shortened (0d785fc, 150 ns and a 10 ps step); at tt they read the same start-up times and the
-same pushing to four digits (`signoff sim` of each at tt).
+shortened (0d785fc, 150 ns and a 10 ps step). In the clean-clone `.ci/run` of b9cb978, with
+them, every other figure of the sumcolp configuration came out the same, the start-up times
+moved by under 1 ps and the pushing by under 0.1 MHz/V (24.86, 26.23 and 24.61 MHz/V); that run
+also exited 0 with the same three verdicts.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -144,7 +146,10 @@ The run-time budgets are not held. The whole `.ci/run` above took 40 minutes 26 
 and 263 CPU minutes on 8 cores (sumcolp 13,558 s, tank_bank 1,156 s, colpitts_core 1,072 s),
 against 180 CPU minutes, with a map run of one process beside it for most of its length. Its
 17 transistor loops (eleven in the loop bench, six inside model_cal) took 481 to 538 CPU s
-each, and the six nominal loop runs another 118 to 128 s each for the pushing runs. doc/notes.md
+each, and the six nominal loop runs another 118 to 128 s each for the pushing runs. The run of
+b9cb978, with the shorter start-up and pushing benches and nothing else on the machine, took
+40 minutes 40 s and 285 CPU minutes (sumcolp 15,182 s, tank_bank 924 s, colpitts_core 973 s),
+its loops 538 to 629 CPU s each: the same loop costs a fifth more from one run to the next. doc/notes.md
 records the attempts, and `signoff/pending` lists the budgets and the stretch row's shortfall,
 which gates nothing; `.ci/run` prints the list and, at its end, the CPU time of each
 configuration and of its longest benches.
@@ -233,3 +238,4 @@ make flip          # the flip amplitude of detector and comparator at each corne
 | signoff/ | sign-off configuration, the locked limits and the open items |
 | doc/ | datasheet, design review table, design notes, maps and plots |
 | tests/ | pytest tests, the logic testbenches, test cases and planted faults |
+| .ci/ | the CI script, which installs what it uses and runs `make test`, and the report of each configuration's CPU time that it prints at its end |

@@ -103,7 +103,8 @@ another run, and each row says which view made it. "Loop" is the whole circuit o
 with the logic in d_cosim, colpitts_core and tank_bank extracted from their layouts, and the
 DAC, detector and comparator as schematics with estimated wire loads. Two values are band 0 at
 vtune 0.3 V and band 15 at vtune 1.5 V. The start-up and pushing benches were shortened after
-that run (0d785fc) and read the same figures at tt.
+that run (0d785fc); in the clean-clone run of b9cb978 the start-up times moved by under 1 ps and
+the pushing by under 0.1 MHz/V, and every other figure came out the same.
 
 | parameter | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|
@@ -276,8 +277,8 @@ Every item below also stands in `signoff/pending`.
   tracks the stack, so the slow corner's code sits only a few codes above typical's, from the
   tank's loss and the cold devices alone.
 - Run time: the whole `.ci/run` of 8d9ae7e took 263 CPU minutes and 40 minutes of wall time on
-  8 cores, against 180 CPU minutes; its 17 transistor loops took 481 to 538 CPU s each, against
-  360 s (doc/notes.md).
+  8 cores, and that of b9cb978 285 CPU minutes and 41 minutes, against 180 CPU minutes; their
+  17 transistor loops took 481 to 629 CPU s each, against 360 s (doc/notes.md).
 - At the detector release the DAC is still 0.34 to 0.51 LSB behind a falling code (design
   review X3), so a trial can pass about half a code early. Every settled swing after the search
   stays inside 0.40 to 0.65 V. The calibrated amplitude is read in the 200 ns after done, while

@@ -763,7 +763,13 @@ to 128 s more each for their nine pushing runs.
   five mismatch samples run the search and the Leeson figure only, 500 to 543 CPU s each
   against 608 to 783 s for a nominal run.
 
-None of these comes near the 80 CPU minutes that the budget needs. The 17 transistor loops that
+The clean-clone `.ci/run` of b9cb978, with the first two attempts in it and nothing else on the
+machine, took 40 minutes 40 s and 285 CPU minutes (sumcolp 15,182 s, tank_bank 924 s,
+colpitts_core 973 s). tank_bank's pushing bench fell from 1,547 to 1,032 s of wall time and
+colpitts_core's start-up runs from 2,623 to 2,230 s, but its 17 transistor loops took 538 to
+629 CPU s each against 481 to 538 s in the run before, with the same decks, so the saving was
+lost in the spread of the machine's CPU seconds. None of these comes near the 80 to 105 CPU
+minutes that the budget needs. The 17 transistor loops that
 the locked rows need (both edges at three corners in the loop bench and again inside model_cal,
 which shares no results with it, and five mismatch samples) take about 140 CPU minutes at the
 machine's load by themselves, and device evaluation is most of each. The row stands in
