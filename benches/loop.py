@@ -713,8 +713,8 @@ def small_signal(setting, code, f_center, name, header=None, bias=False):
 # Each varactor slice's term reads the mean of its two gates, with equal test currents
 # into both gates, so that the move stays on that slice: a current into the gate bias
 # string would move all three slices and the replica together. The gates sit behind 1, 3
-# and 4 MOhm, so their test current is 10 nA, a move of 10 to 40 mV; 1 uA would push
-# them into their junctions. Slice 3's p-well vwell sits behind 2 MOhm from the replica.
+# and 4 MOhm, so their test current is 10 nA, a move of 10 to 40 mV; 1 uA would move
+# them by 1 to 4 V, far from a small step. Slice 3's p-well vwell sits behind 2 MOhm.
 # name: (probes averaged, nodes that each take the test current, move asked for, unit,
 #        test current)
 BIAS_NODES = {

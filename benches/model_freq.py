@@ -42,8 +42,8 @@ LAST_CODE = 9
 
 # TRANSIENT SETTINGS
 # Each point is its own transient from the operating point, because a vtune step
-# couples into the varactor gates, which return through 1 MOhm and up to 1.7 pF in
-# about 2 us. The kick starts the core near its final swing, which settles within 10 ns.
+# couples into the varactor gates, which return through 1 to 4 MOhm in about 1 to 6
+# us. The kick starts the core near its final swing, which settles within 10 ns.
 # The deck includes the netlist with parallel fingers joined. The loop's 24.7 ps step saved
 # no CPU time here and read 0.25 to 0.40 MHz lower (doc/notes.md), so the step stays 19.7 ps.
 STEP = 19.7e-12

@@ -37,8 +37,9 @@ Inoise outp outn dc 0 trrandom(2 {ts_noise} 0 {sigma_noise} 0)
 .control
 set num_threads=1
 save v(outp) v(outn) v(en) v(vdd) i(Vct)
-* The core reaches 90% of its swing within 45 ns at every corner tried, so the
-* final swing is read from 120 to 150 ns; 200 ns read it 0.3% higher.
+* The core reaches 90% of its swing within 20 ns at every corner, so the final
+* swing is read from 120 to 150 ns. On the extracted core at tt, 200 ns read it
+* 0.2% higher at band 0 (0.981 against 0.980 V) with the same start-up time.
 tran 10p 150n 0 10p
 let vdiff = v(outp) - v(outn)
 let en_frac = v(en)/v(vdd)

@@ -281,7 +281,7 @@ in ``signoff/pending``.
        .noise run at the bias point cannot see it.
      - serious
      - The core's bias is filtered once the search has ended: the tail gate nbf behind a
-       76 to 780 MOhm long pfet on XM5's own 3.1 pF, the Colpitts gates vgc behind 6 to 23 MOhm
+       0.47 to 8.3 GOhm long pfet on XM5's own 3.1 pF, the Colpitts gates vgc behind 6 to 23 MOhm
        on 3.2 pF, the pair's gate bias vbxf behind 9 to 22 MOhm on 3.2 pF, each bypassed by a
        switch while done is low and for 1 to 3 us after it. The loop adds every bias node's FM
        term to Leeson's figure. At tt the tail term is -134.6 / -133.8 dBc/Hz (band 0 / 15),

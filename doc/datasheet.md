@@ -34,7 +34,7 @@ vg = 0.74 vp + 0.26 vdd code/32 on a pedestal vp of two stacked lvt diodes, so t
 follows the stack's Vgs across process and temperature.
 
 After the search the core's bias is filtered: the tail gate, the Colpitts gates and the pair's
-gate bias each sit behind a long-pfet resistor of 6 to 780 MOhm on 3.1 to 3.2 pF, which a switch
+gate bias each sit behind a long-pfet resistor of 6 MOhm to 8 GOhm on 3.1 to 3.2 pF, which a switch
 bypasses while done is low and for 1 to 3 us after done rises, so the final code settles on the
 fast path first. The varactor is three slices of the nfet_01v8 pair, each on its own gate bias
 (about 0.9, 1.15 and 1.56 V at tt) through 1, 3 and 4 MOhm, from a PTAT current down a resistor
@@ -91,8 +91,9 @@ follows en. Without it done rises 2.23 us after en, as in every loop run.
 
 One to three microseconds after done rises, the core's bias switches open and the filters take
 over. The opening leaves a step of well under 1 mV on the filtered nodes and moves the
-frequency by 70 kHz or less (scratch runs of the schematic core at tt and ff_hot band 15),
-which relaxes within 0.1 to 2.4 ms, inside the reach of a PLL that is locking.
+frequency by 70 kHz or less (scratch runs of the schematic core at tt and ff_hot band 15,
+made before the tail devices became lvt), which relaxes over milliseconds (about 1.5 to 26 ms
+on the tail gate by its filter's values), slow enough for a locked PLL to follow.
 
 ![calibration transient](calibration.png)
 

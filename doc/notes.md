@@ -737,6 +737,26 @@ two gates, slice 3's p-well vwell and vtune. A slice's test current goes into bo
 (10 nA, a 10 to 40 mV move behind 1 to 4 MOhm), since a current into the bias string would move
 all three slices and the replica together. The pushing runs now take about 150 CPU s an edge.
 
+## Failures met while merging the core and the bank
+
+- **The loop read nodes that the sliced bank no longer has.** With the sliced varactor in and
+  the filtered core not yet merged, the loop's FM terms still probed the single varactor's
+  gates and injected into its old bias node. The `.ci/run` of 7161dfa ended SIGNOFF FAIL on
+  sumcolp's spec rows, with loop runs that printed no CPU time; only that summary was read, not
+  the runs' logs, so this cause is the one found in the bench, not one read from the failing run.
+  Cause: the bias-node table named nets of the first bank. Fix: one entry for each slice's gate pair and
+  one for slice 3's p-well, each with its own test current, and tests of the deck lines.
+- **The CPU report failed on that run.** A bench whose failed runs printed no CPU time mixed
+  counted and uncounted runs, which the report refused, so a failed CI printed no CPU times at
+  all. Fix: it sums the runs that printed their time and names the others, so the sum is a
+  lower bound; a bench that mixes command and deck runs still fails it.
+- **The pushing bench lacked the core's new done pin** after the merge; it now holds done low,
+  as tank.sp does, since the filters carry no DC current.
+- **Two make targets deleted the compiled model.** `make freq_map` and `make amp_map` side by
+  side both ran OpenVAF on the same output name, and the second removed the first's objects, so
+  amp_map found no .osdi. Fix: the model compiles under a name of its own process and is moved
+  into place.
+
 ## Run time after the quiet bias
 
 The clean-clone `.ci/run` of 8d9ae7e, the first with the filtered core and the sliced varactor,
@@ -782,7 +802,7 @@ The core's bias is filtered once the search has ended. Each filter is a long pfe
 
 | node | sets | filter | time constant |
 |---|---|---|---|
-| nbf, XM5's gate | the tail current | XRF, 76 to 780 MOhm, on XM5's 3.1 pF | 0.24 to 2.4 ms |
+| nbf, XM5's gate | the tail current | XRF, 0.47 to 8.3 GOhm at the lvt tail gate's 0.52 to 0.67 V, on XM5's 3.1 pF | about 1.5 to 26 ms |
 | vgc, XM1 and XM2's gates | the Colpitts drive | XRG1 to XRG3, 6 to 23 MOhm, on XCG0 and XCG1 (3.2 pF) | 24 to 95 us |
 | vbxf, the pair's gate bias | the pair's drain-source voltage | XRX, 9 to 22 MOhm, on XCX (3.2 pF) | 28 to 69 us |
 
@@ -814,9 +834,13 @@ code at band 0 moved from 16 to 17 with the new bank.
 
 The switches leave a step on each filtered node when they open: -0.11 mV on nbf and -70 kHz at
 tt band 15, +0.21 mV and +34 kHz at ff_hot band 15 (scratch runs of the schematic core with
-done rising in a kicked transient). The steps relax within 0.1 to 2.4 ms. At ff_hot the
-switches' drain junctions leak about 10 pA from nbf, which XRF turns into 0.7 mV between nb
-and nbf, 1% of the tail current, over XRF's 0.4 ms. A code step into the DAC and the core with
+done rising in a kicked transient). Those runs were made before XM5 and XMN6 became lvt and
+XSB moved into a deep n-well, when XRF was 76 to 780 MOhm and the steps relaxed within 0.1 to
+2.4 ms; with the lvt tail gate near 0.52 to 0.67 V XRF is 0.47 to 8.3 GOhm, so the step on nbf
+now relaxes over about 1.5 to 26 ms, and the done-edge runs were not repeated. In that first
+sizing XSB's and XSBD's junctions to the substrate leaked about 10 pA from nbf at ff_hot, 0.7 mV
+between nb and nbf and 1% of the tail current. Their p-well now sits on nb inside a deep n-well,
+so nbf has no junction to the substrate; the leak was not measured again. A code step into the DAC and the core with
 done low gives the same lag of the tail gate at the detector release as before the change
 (0.185 / 0.263 / 0.120 LSB at tt / ss_cold / ff_hot, scratch settling runs), and the extracted
 core starts in 16.9 / 14.2 ns at tt, 17.1 / 14.1 ns at ss_cold and 17.2 / 14.6 ns at ff_hot
