@@ -34,7 +34,7 @@ vg = 0.74 vp + 0.26 vdd code/32, where vp is two stacked lvt diodes, so the code
 follows the stack's Vgs across the corners.
 
 Once the search has ended, the core's bias nodes that move the frequency (the tail gate, the
-Colpitts gates and the pair's gate bias) sit behind long-pfet filters of 6 to 780 MOhm on their
+Colpitts gates and the pair's gate bias) sit behind long-pfet filters of 6 MOhm to 8 GOhm on their
 own 3.1 to 3.2 pF, poles well under 1 MHz; a switch bypasses each filter while done is low and
 for 1 to 3 us after it, so the search and the settling of the final code see the fast path.
 The varactor is three slices of the nfet_01v8 pair, each coupled through its own MIM and biased
