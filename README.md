@@ -149,7 +149,9 @@ against 180 CPU minutes, with a map run of one process beside it for most of its
 each, and the six nominal loop runs another 118 to 128 s each for the pushing runs. The run of
 b9cb978, with the shorter start-up and pushing benches and nothing else on the machine, took
 40 minutes 40 s and 285 CPU minutes (sumcolp 15,182 s, tank_bank 924 s, colpitts_core 973 s),
-its loops 538 to 629 CPU s each: the same loop costs a fifth more from one run to the next. doc/notes.md
+its loops 538 to 629 CPU s each: the same loop costs a fifth more from one run to the next. A
+last run of 811357b (comments and documents changed only) took 45 minutes 48 s and 320 CPU
+minutes, again with exit 0 and the same three verdicts. doc/notes.md
 records the attempts, and `signoff/pending` lists the budgets and the stretch row's shortfall,
 which gates nothing; `.ci/run` prints the list and, at its end, the CPU time of each
 configuration and of its longest benches.

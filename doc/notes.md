@@ -788,7 +788,8 @@ machine, took 40 minutes 40 s and 285 CPU minutes (sumcolp 15,182 s, tank_bank 9
 colpitts_core 973 s). tank_bank's pushing bench fell from 1,547 to 1,032 s of wall time and
 colpitts_core's start-up runs from 2,623 to 2,230 s, but its 17 transistor loops took 538 to
 629 CPU s each against 481 to 538 s in the run before, with the same decks, so the saving was
-lost in the spread of the machine's CPU seconds. None of these comes near the 80 to 105 CPU
+lost in the spread of the machine's CPU seconds. The run of 811357b, whose decks differ only in
+comments, took 45 minutes 48 s and 320 CPU minutes. None of these comes near the 80 to 105 CPU
 minutes that the budget needs. The 17 transistor loops that
 the locked rows need (both edges at three corners in the loop bench and again inside model_cal,
 which shares no results with it, and five mismatch samples) take about 140 CPU minutes at the
