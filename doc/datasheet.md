@@ -90,10 +90,13 @@ longest search, with a sixth trial, ends 80 cycles (2.5 us) after the first cloc
 follows en. Without it done rises 2.23 us after en, as in every loop run.
 
 One to three microseconds after done rises, the core's bias switches open and the filters take
-over. The opening leaves a step of well under 1 mV on the filtered nodes and moves the
-frequency by 70 kHz or less (scratch runs of the schematic core at tt and ff_hot band 15,
-made before the tail devices became lvt), which relaxes over milliseconds (about 1.5 to 26 ms
-on the tail gate by its filter's values), slow enough for a locked PLL to follow.
+over. The opening leaves a step of under 1 mV on the filtered nodes and moves the frequency by
+more than 70 kHz at tt and ff_hot band 15 (the 70 kHz of scratch runs of an earlier core fails
+on the present circuit), which relaxes over milliseconds (about 1.5 to 26 ms on the tail gate
+by its filter's values), slow enough for a locked PLL to follow. A transient of the block past
+the opening needs a reltol tighter than ngspice's default of 1e-3, because at the default the
+solver's charge error drifts the filtered nodes, which have no DC path but their filters, and
+the swing with them.
 
 ![calibration transient](calibration.png)
 

@@ -838,14 +838,25 @@ tt band 15, +0.21 mV and +34 kHz at ff_hot band 15 (scratch runs of the schemati
 done rising in a kicked transient). Those runs were made before XM5 and XMN6 became lvt and
 XSB moved into a deep n-well, when XRF was 76 to 780 MOhm and the steps relaxed within 0.1 to
 2.4 ms; with the lvt tail gate near 0.52 to 0.67 V XRF is 0.47 to 8.3 GOhm, so the step on nbf
-now relaxes over about 1.5 to 26 ms, and the done-edge runs were not repeated. In that first
-sizing XSB's and XSBD's junctions to the substrate leaked about 10 pA from nbf at ff_hot, 0.7 mV
-between nb and nbf and 1% of the tail current. Their p-well now sits on nb inside a deep n-well,
-so nbf has no junction to the substrate; the leak was not measured again. A code step into the DAC and the core with
-done low gives the same lag of the tail gate at the detector release as before the change
+now relaxes over about 1.5 to 26 ms. In that first sizing XSB's and XSBD's junctions to the
+substrate leaked about 10 pA from nbf at ff_hot, 0.7 mV between nb and nbf and 1% of the tail
+current. Their p-well now sits on nb inside a deep n-well, so nbf has no junction to the
+substrate, and the leak was not measured again. A code step into the DAC and the core with done
+low gives the same lag of the tail gate at the detector release as before the change
 (0.185 / 0.263 / 0.120 LSB at tt / ss_cold / ff_hot, scratch settling runs), and the extracted
 core starts in 16.9 / 14.2 ns at tt, 17.1 / 14.1 ns at ss_cold and 17.2 / 14.6 ns at ff_hot
 (band 0 / 15, `signoff run signoff/colpitts_core.toml` at 44ef8da).
+
+**The step at the opening outgrew the earlier core's figure.** The datasheet carried the 70 kHz
+of the runs above as the frequency step at the opening. Scratch runs of the present circuit
+past the opening (extracted core and bank, tt and ff_hot band 15, at the found code) show a
+step under 1 mV on the filtered nodes but a frequency step above 70 kHz. The figure of an
+earlier core was kept after the tail gate and XSB changed, and no bench runs through the
+opening, because the loop stops about 200 ns after done. The datasheet now says only that the
+step exceeds 70 kHz there. Those runs also showed the filtered nodes drifting at ngspice's
+default reltol of 1e-3, because they have no DC path but their filters and the solver's charge
+error moves them, and the swing drifts with them. At a tighter reltol the drift is gone, and the
+datasheet tells integrators so.
 
 **Supply pushing at the calibrated codes is left open.** The core's share of the pushing at
 vtune 0.9 V (scratch runs of the schematic core, done low) is +15 to +20 MHz/V at tt and up to
