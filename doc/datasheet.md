@@ -91,12 +91,12 @@ follows en. Without it done rises 2.23 us after en, as in every loop run.
 
 One to three microseconds after done rises, the core's bias switches open and the filters take
 over. The opening leaves a step of under 1 mV on the filtered nodes and moves the frequency by
-more than 70 kHz at tt and ff_hot band 15 (the 70 kHz of scratch runs of an earlier core fails
-on the present circuit), which relaxes over milliseconds (about 1.5 to 26 ms on the tail gate
-by its filter's values), slow enough for a locked PLL to follow. A transient of the block past
-the opening needs a reltol tighter than ngspice's default of 1e-3, because at the default the
-solver's charge error drifts the filtered nodes, which have no DC path but their filters, and
-the swing with them.
+more than 70 kHz at tt and ff_hot band 15 (scratch runs of the extracted core and bank at the
+found code, in which the 70 kHz of an earlier core's scratch runs fails), which relaxes over
+milliseconds (about 1.5 to 26 ms on the tail gate by its filter's values), slow enough for a
+locked PLL to follow. A transient of the block past the opening needs a reltol tighter than
+ngspice's default of 1e-3, because at the default the solver's charge error drifts the filtered
+nodes, which have no DC path but their filters, and the swing with them.
 
 ![calibration transient](calibration.png)
 
